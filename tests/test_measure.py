@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from bigilt import measure
+
+
+def uneven_time(stop, step=10e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.3, 1.0, int(2 * stop / step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+# FREQUENCY
+
+def test_frequency_of_a_sine_on_uneven_steps():
+    time = uneven_time(40e-9)
+    value = np.sin(2 * np.pi * 1.9e9 * time + 0.3)
+    found = measure.frequency(time, value, 5e-9, 40e-9)
+    assert found == pytest.approx(1.9e9, rel=2e-5)
+
+
+def test_frequency_tells_a_halved_signal():
+    time = uneven_time(40e-9)
+    value = np.sin(2 * np.pi * 0.95e9 * time)
+    assert measure.frequency(time, value) == pytest.approx(0.95e9, rel=2e-5)
+
+
+def test_rising_crossings_ignore_falling_edges():
+    time = np.linspace(0, 1, 1001)
+    value = np.sin(2 * np.pi * 2 * time + 0.1)
+    rising = measure.rising_crossings(time, value)
+    assert rising == pytest.approx([(1 - 0.1 / (2 * np.pi)) / 2, 1 - 0.1 / (2 * np.pi) / 2], abs=1e-4)
+
+
+def test_frequency_needs_crossings():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.ones_like(time))
+
+
+# POWER
+
+def test_mean_power_of_a_sine():
+    time = uneven_time(20e-9)
+    value = 0.7 * np.sin(2 * np.pi * 1.9e9 * time)
+    watts = measure.mean_power(time, value, 200.0, 2e-9, 2e-9 + 30 / 1.9e9)
+    assert watts == pytest.approx(0.7 ** 2 / 2 / 200, rel=2e-3)
+    assert measure.dbm(watts) == pytest.approx(10 * math.log10(0.49 / 400 / 1e-3), abs=0.01)
+
+
+def test_mean_power_window_must_lie_inside():
+    time = np.linspace(0, 1e-9, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, time, 200.0, 0.5e-9, 2e-9)
+
+
+# LOCK
+
+def locked_pair(tau, start_deg, final_deg, stop=400e-9, key=50e-9, f=1.9e9):
+    """Reference and an output whose phase settles exponentially after the key."""
+    time = uneven_time(stop, 5e-12)
+    lag = np.where(time < key, start_deg,
+                   final_deg + (start_deg - final_deg) * np.exp(-(time - key) / tau))
+    reference = np.sin(2 * np.pi * f * time)
+    output = np.where(time < key, 0.0, 1.0) * np.sin(2 * np.pi * f * time + np.radians(lag))
+    return time, output, reference, key
+
+
+def test_lock_time_of_an_exponential_settling():
+    tau = 20e-9
+    time, output, reference, key = locked_pair(tau, 60.0, 20.0)
+    found, final = measure.lock_time(time, output, reference, key, time[-1])
+    # A leading phase makes the output cross earlier, so its measured phase is the negative.
+    assert final == pytest.approx(-20.0, abs=0.2)
+    assert found == pytest.approx(tau * math.log(40.0 / 10.0), rel=0.03)
+
+
+def test_lock_time_sign_of_phase():
+    time, output, reference, key = locked_pair(20e-9, -60.0, -20.0)
+    found, final = measure.lock_time(time, output, reference, key, time[-1])
+    assert final == pytest.approx(20.0, abs=0.2)
+    assert found == pytest.approx(20e-9 * math.log(4.0), rel=0.03)
+
+
+def test_unlocked_output_fails():
+    time = uneven_time(300e-9, 5e-12)
+    reference = np.sin(2 * np.pi * 1.9e9 * time)
+    output = np.sin(2 * np.pi * 1.906e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(time, output, reference, 10e-9, time[-1])
+
+
+def test_settle_time_interpolates_the_last_exit():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.settle_time(times, [30.0, 14.0, 6.0, 5.0], 0.0, 10.0) == pytest.approx(1.5)
+    assert measure.settle_time(times, [-30.0, -14.0, -6.0, -5.0], 0.0, 10.0) == pytest.approx(1.5)
+
+
+# FILES
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
+    data = measure.read_wrdata(path)
+    assert list(data) == ["time", "v(a)"]
+    assert data["v(a)"][-1] == 3
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1e-12 x\n",
+                                  " time v(a)\n 0 1\n 0 2\n", " time v(a)\n 0 1 2\n"])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
