@@ -12,7 +12,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/bigilt_analog.spice
+
+# The top level is SPICE over the blocks' own netlists.
+build/netlist/bigilt_analog.spice: spice/bigilt_analog.spice build/netlist/core.spice build/netlist/bias.spice build/netlist/pierce.spice build/netlist/prescaler.spice
+	cat $^ > $@
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem

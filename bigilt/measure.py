@@ -80,16 +80,23 @@ def cycle_amplitudes(time, value, crossings):
 
 # POWER
 
-def mean_power(time, value, load_ohm, start, stop):
-    """Time average of value^2 / load over [start, stop], trapezoidal on the simulator's own steps."""
+def mean(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal on the simulator's own steps."""
     time, value = _checked(time, value)
-    if load_ohm <= 0 or stop <= start:
-        raise MeasureError("load must be positive and the window forward")
+    if stop <= start:
+        raise MeasureError("window must run forward")
     if start < time[0] or stop > time[-1]:
-        raise MeasureError("power window outside the waveform")
+        raise MeasureError("window outside the waveform")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    square = np.interp(grid, time, value) ** 2
-    return np.trapezoid(square, grid) / (stop - start) / load_ohm
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def mean_power(time, value, load_ohm, start, stop):
+    """Mean of value^2 / load over [start, stop]."""
+    if load_ohm <= 0:
+        raise MeasureError("load must be positive")
+    time, value = _checked(time, value)
+    return mean(time, value ** 2, start, stop) / load_ohm
 
 
 def dbm(watts):

@@ -121,3 +121,8 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_mean_of_a_ramp():
+    time = uneven_time(10e-9)
+    assert measure.mean(time, time * 1e9, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-9)

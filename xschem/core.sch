@@ -1,0 +1,75 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -320 0 0 {name=p3 lab=rfp}
+C {iopin.sym} -600 -280 0 0 {name=p4 lab=rfn}
+C {ipin.sym} -600 -240 0 0 {name=p5 lab=vb_po}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=vb_inj}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=xin}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=xout}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=foot_m}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=foot1}
+C {ipin.sym} -600 0 0 0 {name=p11 lab=foot2}
+C {ipin.sym} -600 40 0 0 {name=p12 lab=foot4}
+C {ipin.sym} -600 80 0 0 {name=p13 lab=foot_inj}
+C {ipin.sym} -600 120 0 0 {name=p14 lab=code[6:0]}
+C {opin.sym} -600 160 0 0 {name=p15 lab=po_tap}
+C {po.sym} 0 0 0 0 {name=xpo}
+C {lab_pin.sym} -120 -70 0 0 {name=l1 lab=rfp}
+C {lab_pin.sym} -120 -50 0 0 {name=l2 lab=rfn}
+C {lab_pin.sym} -120 -30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} -120 -10 0 0 {name=l4 lab=vb_po}
+C {lab_pin.sym} -120 10 0 0 {name=l5 lab=foot_m}
+C {lab_pin.sym} -120 30 0 0 {name=l6 lab=foot1}
+C {lab_pin.sym} -120 50 0 0 {name=l7 lab=foot2}
+C {lab_pin.sym} -120 70 0 0 {name=l8 lab=foot4}
+C {inj.sym} 0 400 0 0 {name=xinj}
+C {lab_pin.sym} -120 340 0 0 {name=l9 lab=rfp}
+C {lab_pin.sym} -120 360 0 0 {name=l10 lab=rfn}
+C {lab_pin.sym} -120 380 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -120 400 0 0 {name=l12 lab=vb_inj}
+C {lab_pin.sym} -120 420 0 0 {name=l13 lab=xin}
+C {lab_pin.sym} -120 440 0 0 {name=l14 lab=xout}
+C {lab_pin.sym} -120 460 0 0 {name=l15 lab=foot_inj}
+C {bank.sym} 0 800 0 0 {name=xbank}
+C {lab_pin.sym} -80 800 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} -80 820 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -80 840 0 0 {name=l18 lab=rfp}
+C {lab_pin.sym} -80 860 0 0 {name=l19 lab=rfn}
+C {lab_pin.sym} -80 880 0 0 {name=l20 lab=code[6:0]}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CFIX model=cap_cmim w=20.5u l=20.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -330 0 0 {name=l21 lab=rfp}
+C {lab_pin.sym} 400 -270 0 0 {name=l22 lab=rfn}
+T {fixed tank MIM, tracks the bank's MIM corner} 430 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CTAP model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l23 lab=rfp}
+C {lab_pin.sym} 600 -270 0 0 {name=l24 lab=po_tap}
+T {prescaler tap, 15 fF} 630 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CTAPD model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 0 {name=l25 lab=rfn}
+C {lab_pin.sym} 800 -270 0 0 {name=l26 lab=tap_dummy}
+T {dummy tap keeps rfn equal to rfp} 830 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CDUM model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -180 0 0 {name=l27 lab=tap_dummy}
+C {lab_pin.sym} 800 -120 0 0 {name=l28 lab=vss}
+T {prescaler input load} 830 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -150 0 0 {name=RTB model=rhigh w=0.5u l=34u m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1000 -180 0 0 {name=l29 lab=po_tap}
+C {lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
+T {100 kohm bleed, the prescaler input is AC coupled too} 1030 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 -150 0 0 {name=RTD model=rhigh w=0.5u l=34u m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1100 -180 0 0 {name=l31 lab=tap_dummy}
+C {lab_pin.sym} 1100 -120 0 0 {name=l32 lab=vss}
+C {capa.sym} 1000 -300 0 0 {name=CWP value=20f m=1}
+C {lab_pin.sym} 1000 -330 0 0 {name=l33 lab=rfp}
+C {lab_pin.sym} 1000 -270 0 0 {name=l34 lab=vss}
+T {wire estimate} 1020 -360 0 0 0.2 0.2 {}
+C {capa.sym} 1100 -300 0 0 {name=CWN value=20f m=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=l35 lab=rfn}
+C {lab_pin.sym} 1100 -270 0 0 {name=l36 lab=vss}
+T {wire estimate} 1120 -360 0 0 0.2 0.2 {}
