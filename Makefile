@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists test pytest signoff clean r1-record r5-record
 
 all: netlists
 
@@ -33,3 +33,21 @@ test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# Outside CI: each writes its record in runs/, failures too.
+RECORD = signoff sim benches/records.toml
+
+r1-record: netlists
+	@mkdir -p runs
+	{ echo "# $(RECORD) series_lm --corner typical, $$(date -u +%F)"; \
+	  $(RECORD) series_lm --corner typical --samples 0; \
+	  cat build/signoff/records.sim.series_lm/spec/series_lm/typical/command.log; } > runs/r1_series_resonance.txt 2>&1 || true
+	cat runs/r1_series_resonance.txt
+
+r5-record: netlists
+	@mkdir -p runs
+	{ echo "# $(RECORD) settling --corner typical, $$(date -u +%F)"; \
+	  $(RECORD) settling --corner typical --samples 0; \
+	  cat build/signoff/records.sim.settling/spec/settling/typical/command.log; } > runs/r5_settling.txt 2>&1 || true
+	cat runs/r5_settling.txt

@@ -66,6 +66,8 @@ let cin_shift_ff = cin_on_ff - $cin_off_value
 echo "cin_on_ff = $&cin_on_ff"
 echo "cin_shift_ff = $&cin_shift_ff"
 
-rusage time
+
+* RUN TIME
+shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

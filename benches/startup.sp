@@ -19,23 +19,18 @@ lm xin nm1 {lmotion}
 cm nm1 nm2 {cmotion}
 rm nm2 xout 3.2
 
-* INJECTION PAIR GATES
-xcin xin gin cap_cmim w=5.7u l=5.7u m=1
-xrin gin vb_inj 0 rhigh w=0.5u l=6.8u m=1 b=0
-xmin vpo gin 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=1.7p ad=1.7p ps=6.36u pd=1.36u
-xcout xout gout cap_cmim w=5.7u l=5.7u m=1
-xrout gout vb_inj 0 rhigh w=0.5u l=6.8u m=1 b=0
-xmout vpo gout 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=1.7p ad=1.7p ps=6.36u pd=1.36u
+* LOADS
+* The injection pair is on, as in transmit; the reference prescaler runs, as at power-up.
+xinj vpo vpo 0 vb_inj xin xout en inj
+xcpre xout npre cap_cmim w=3.65u l=3.65u m=1
+xps vdd 0 en npre ref_div prescaler
+cdiv ref_div 0 5f
 
-* PRESCALER INPUT
-xcpre xout npre cap_cmim w=3.6u l=3.6u m=1
-cpre npre 0 10f
-rpre npre 0 1meg
-
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(xout) i(vdd)
-tran 20p 12u 0 10p
+tran 25p 12u
 
 * FINAL AMPLITUDE AND FREQUENCY
 meas tran vtop max v(xout) from=11.5u to=12u

@@ -199,14 +199,29 @@ def function_bench(folder, vdd, vpo):
     post.emit("bursts_locked", counted)
 
 
+def series_resonance(folder, vdd, vpo):
+    """Lm left at series resonance for f0 + 6 MHz, with no correction: the offset reached."""
+    f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
+    target = f0 + 6e6
+    lm = 1 / ((2 * math.pi * target) ** 2 * RESONATOR["cm"])
+    wave = simulate(folder, "reference_series", reference_alone(lm, 2e-3, vdd, vpo), 300e-9,
+                    ["v(xin)", "v(xout)"], {"vr": "v(xin) - v(xout)"})
+    f1 = measure.frequency(wave["time"], wave["vr"], 150e-9, 300e-9)
+    post.emit("f0_mhz", f0 / 1e6)
+    post.emit("offset_mhz", (f1 - f0) / 1e6)
+
+
+BENCHES = {"tx": tx_bench, "function": function_bench, "series": series_resonance}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["tx", "function"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     bench = parser.parse_args().bench
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:
-        (tx_bench if bench == "tx" else function_bench)(folder, vdd, vpo)
+        BENCHES[bench](folder, vdd, vpo)
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         post.emit("cpu_s", used.ru_utime + used.ru_stime)

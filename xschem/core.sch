@@ -54,22 +54,19 @@ C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CTAPD model=cap_cmim w=3.2u l=3.2u
 C {lab_pin.sym} 800 -330 0 0 {name=l25 lab=rfn}
 C {lab_pin.sym} 800 -270 0 0 {name=l26 lab=tap_dummy}
 T {dummy tap keeps rfn equal to rfp} 830 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CDUM model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CDUM model=cap_cmim w=2.0u l=2.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 0 {name=l27 lab=tap_dummy}
 C {lab_pin.sym} 800 -120 0 0 {name=l28 lab=vss}
-T {prescaler input load} 830 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -150 0 0 {name=RTB model=rhigh w=0.5u l=34u m=1 b=0 body=vss spiceprefix=X}
-C {lab_pin.sym} 1000 -180 0 0 {name=l29 lab=po_tap}
+T {6.7 fF, the prescaler's input} 830 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -150 0 0 {name=RTD model=rhigh w=0.5u l=7u m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1000 -180 0 0 {name=l29 lab=tap_dummy}
 C {lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
-T {100 kohm bleed, the prescaler input is AC coupled too} 1030 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 -150 0 0 {name=RTD model=rhigh w=0.5u l=34u m=1 b=0 body=vss spiceprefix=X}
-C {lab_pin.sym} 1100 -180 0 0 {name=l31 lab=tap_dummy}
-C {lab_pin.sym} 1100 -120 0 0 {name=l32 lab=vss}
+T {20 kohm, as the prescaler's input bias} 1030 -210 0 0 0.2 0.2 {}
 C {capa.sym} 1000 -300 0 0 {name=CWP value=20f m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l33 lab=rfp}
-C {lab_pin.sym} 1000 -270 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 1000 -330 0 0 {name=l31 lab=rfp}
+C {lab_pin.sym} 1000 -270 0 0 {name=l32 lab=vss}
 T {wire estimate} 1020 -360 0 0 0.2 0.2 {}
 C {capa.sym} 1100 -300 0 0 {name=CWN value=20f m=1}
-C {lab_pin.sym} 1100 -330 0 0 {name=l35 lab=rfn}
-C {lab_pin.sym} 1100 -270 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1100 -330 0 0 {name=l33 lab=rfn}
+C {lab_pin.sym} 1100 -270 0 0 {name=l34 lab=vss}
 T {wire estimate} 1120 -360 0 0 0.2 0.2 {}
