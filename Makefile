@@ -18,7 +18,7 @@ netlists: $(NETLISTS) build/netlist/bigilt_analog.spice
 build/netlist/bigilt_analog.spice: spice/bigilt_analog.spice build/netlist/core.spice build/netlist/bias.spice build/netlist/pierce.spice build/netlist/prescaler.spice
 	cat $^ > $@
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }

@@ -3,10 +3,7 @@ bigilt bank: free-running frequency at every code, calibration state, pwr 7
 * are settled before the PO starts (design review R5). The reference is held quiet here, and the
 * prescaler is enabled after the operating point, because a running TSPC chain has none.
 
-.param code=0
-.param b6={floor(code/64)-2*floor(code/128)} b5={floor(code/32)-2*floor(code/64)}
-.param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.csparam vdd_c={vdd}
 
 xcore vdd 0 rfp rfn vb_po vb_inj xin xout fm f1 f2 f4 fi c6 c5 c4 c3 c2 c1 c0 po_tap core
 xbias vdd 0 en vbp vbn vb_po vb_inj bias
@@ -31,19 +28,19 @@ rfi fi 0 1k
 vx xs 0 0.6
 rxin xs xin 1k
 rxout xs xout 1k
-vc6 c6s 0 {vdd*b6}
+vc6 c6s 0 0
 rc6 c6s c6 1k
-vc5 c5s 0 {vdd*b5}
+vc5 c5s 0 0
 rc5 c5s c5 1k
-vc4 c4s 0 {vdd*b4}
+vc4 c4s 0 0
 rc4 c4s c4 1k
-vc3 c3s 0 {vdd*b3}
+vc3 c3s 0 0
 rc3 c3s c3 1k
-vc2 c2s 0 {vdd*b2}
+vc2 c2s 0 0
 rc2 c2s c2 1k
-vc1 c1s 0 {vdd*b1}
+vc1 c1s 0 0
 rc1 c1s c1 1k
-vc0 c0s 0 {vdd*b0}
+vc0 c0s 0 0
 rc0 c0s c0 1k
 
 * PO START KICK
@@ -57,14 +54,20 @@ set wr_vecnames
 save v(rfp) v(rfn)
 let ci = 0
 while ci < 128
-  alterparam code=$&ci
-  reset
+  let bits = ci
+  let bit = 0
+  while bit < 7
+    let level = vdd_c*(bits - 2*floor(bits/2))
+    alter vc$&bit dc = $&level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
   tran 20p 10n
   let vo = v(rfp) - v(rfn)
   set tag = $&ci
   wrdata code{$tag}.txt vo
-  rusage time
   let ci = ci + 1
 end
+rusage time
 .endc
 .end

@@ -157,7 +157,7 @@ def tx_bench(folder, vdd, vpo):
     offset = float(os.environ["SIGNOFF_OFFSET_MHZ"]) * 1e6 if "SIGNOFF_OFFSET_MHZ" in os.environ else None
     if offset is None:
         raise measure.MeasureError("SIGNOFF_OFFSET_MHZ is not set")
-    stop = 0.8e-6
+    stop = 0.6e-6
     f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
     lm, current, f1 = tune_reference(folder, vdd, vpo, f0 + offset)
     post.emit("f0_mhz", f0 / 1e6)

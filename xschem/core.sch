@@ -42,7 +42,7 @@ C {lab_pin.sym} -80 820 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} -80 840 0 0 {name=l18 lab=rfp}
 C {lab_pin.sym} -80 860 0 0 {name=l19 lab=rfn}
 C {lab_pin.sym} -80 880 0 0 {name=l20 lab=code[6:0]}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CFIX model=cap_cmim w=20.5u l=20.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CFIX model=cap_cmim w=21.5u l=21.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l21 lab=rfp}
 C {lab_pin.sym} 400 -270 0 0 {name=l22 lab=rfn}
 T {fixed tank MIM, tracks the bank's MIM corner} 430 -360 0 0 0.2 0.2 {}
