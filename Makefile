@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean r1-record r5-record
+.PHONY: all netlists test pytest signoff clean r1-record r5-record cpu-record
 
 all: netlists
 
@@ -27,7 +27,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/bigilt.toml
+	@start=$$(date +%s); status=0; signoff run signoff/bigilt.toml -j 48 || status=$$?; \
+	  echo $$(( $$(date +%s) - start )) > build/signoff_wall_s.txt; \
+	  echo "signoff run took $$(cat build/signoff_wall_s.txt) s"; exit $$status
+
+# Needs a finished `make signoff`; run outside CI and commit runs/cpu.csv.
+cpu-record:
+	$(PYTHON) runs/collect_cpu.py
 
 test: netlists pytest signoff
 

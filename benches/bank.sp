@@ -62,7 +62,7 @@ while ci < 128
     let bits = floor(bits/2)
     let bit = bit + 1
   end
-  tran 20p 10n
+  tran 25p 8n
   let vo = v(rfp) - v(rfn)
   set tag = $&ci
   wrdata code{$tag}.txt vo

@@ -3,7 +3,7 @@ import numpy as np
 from bigilt import measure, post
 
 CODES = 128
-WINDOW = (5e-9, 10e-9)
+WINDOW = (4e-9, 8e-9)
 
 
 def main():

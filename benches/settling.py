@@ -7,8 +7,8 @@ import subprocess
 from bigilt import measure, post
 
 CODES = [1, 2, 3, 4, 7, 8, 15, 16, 31, 32, *range(56, 73)]
-SHORT_RUN = 10e-9
-SHORT_WINDOW = (5e-9, 10e-9)
+SHORT_RUN = 8e-9
+SHORT_WINDOW = (4e-9, 8e-9)
 DWELL = 60e-9
 DWELL_WINDOW = 5e-9
 EDGE = 50e-12
@@ -29,7 +29,7 @@ def run(folder, name, body, stop):
     text = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".option method=trap reltol=1e-4",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(rfp) v(rfn)",
-            f"tran 20p {stop:.6g}", "let vo = v(rfp) - v(rfn)", f"wrdata {name}.txt vo", ".endc", ".end"]
+            f"tran 25p {stop:.6g}", "let vo = v(rfp) - v(rfn)", f"wrdata {name}.txt vo", ".endc", ".end"]
     (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

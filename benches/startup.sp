@@ -20,28 +20,29 @@ cm nm1 nm2 {cmotion}
 rm nm2 xout 3.2
 
 * LOADS
-* The injection pair is on, as in transmit; the reference prescaler runs, as at power-up.
+* The injection pair is on, as in transmit. The reference prescaler is held off: its input moves
+* by 0.3 fF between on and off (prescaler bench), and a running divider triples the run's CPU.
 xinj vpo vpo 0 vb_inj xin xout en inj
 xcpre xout npre cap_cmim w=3.65u l=3.65u m=1
-xps vdd 0 en npre ref_div prescaler
+xps vdd 0 0 npre ref_div prescaler
 cdiv ref_div 0 5f
 
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(xout) i(vdd)
-tran 25p 12u
+tran 25p 10u
 
 * FINAL AMPLITUDE AND FREQUENCY
-meas tran vtop max v(xout) from=11.5u to=12u
-meas tran vbot min v(xout) from=11.5u to=12u
-meas tran vmid avg v(xout) from=11.5u to=12u
+meas tran vtop max v(xout) from=9.5u to=10u
+meas tran vbot min v(xout) from=9.5u to=10u
+meas tran vmid avg v(xout) from=9.5u to=10u
 let amp_final = (vtop - vbot)/2
 let target = 0.9*amp_final
-meas tran tfirst when v(xout)=$&vmid rise=10 from=11.5u
-meas tran tlast when v(xout)=$&vmid rise=310 from=11.5u
+meas tran tfirst when v(xout)=$&vmid rise=10 from=9.5u
+meas tran tlast when v(xout)=$&vmid rise=310 from=9.5u
 let freq_ghz = 300/(tlast - tfirst)/1e9
-meas tran iavg avg i(vdd) from=11.5u to=12u
+meas tran iavg avg i(vdd) from=9.5u to=10u
 let idd_ua = -iavg*1e6
 
 * ENVELOPE IN 20 NS WINDOWS

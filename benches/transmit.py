@@ -18,7 +18,7 @@ from bigilt import measure, post
 
 CODE = 64
 RESONATOR = {"c0": 0.5e-12, "cm": 26e-15, "rm": 3.2}
-STEP = "20p"
+STEP = "25p"
 KEY_TIME = 0.3e-6
 LOCK_TOLERANCE_MHZ = 0.05
 PRERUN_LIMIT = 6

@@ -103,12 +103,12 @@ C {lab_pin.sym} 20 330 0 0 {name=p65 sig_type=std_logic lab=vb_po}
 C {lab_pin.sym} -20 300 0 0 {name=p66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 300 0 0 {name=p67 sig_type=std_logic lab=vdd}
 T {20 units, 100 uA} 40 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MN5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 420 0 0 {name=p68 sig_type=std_logic lab=vb_po}
 C {lab_pin.sym} 20 480 0 0 {name=p69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 450 0 0 {name=p70 sig_type=std_logic lab=vb_po}
 C {lab_pin.sym} 20 450 0 0 {name=p71 sig_type=std_logic lab=vss}
-T {PO replica, 25 uA/um} 40 430 0 0 0.3 0.3 {}
+T {PO replica, 50 uA/um: about 0.7 V, which the PO needs at slow_cold} 40 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP6 l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=6.8p ps=20.08u pd=3.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 270 0 0 {name=p72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 330 0 0 {name=p73 sig_type=std_logic lab=vb_inj}

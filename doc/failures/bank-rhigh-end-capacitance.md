@@ -6,4 +6,4 @@ A first cut with l = 20 um (about 54 kohm) gave an off-state Q of 5.8 at typical
 
 We kept l = 90 um and enlarged the MIM plates so that the step stays at 4.0 fF. The fixed tank capacitance has to shrink by about 0.18 pF to hold the code-0 tank at 1.18 pF. A lumped model also understates the loss of a long resistor at 1.9 GHz, so the off-state Q must be checked again on the extracted layout.
 
-Runs: scratch slice decks during sizing, then build/signoff/wip_bank.sim.bank_ac (typical), build/signoff/wip_bank_slow and build/signoff/wip_bank_fast.
+Runs: scratch slice decks during sizing, then `signoff sim benches/blocks.toml bank_ac` at typical, slow_cold and fast_hot.

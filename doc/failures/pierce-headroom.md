@@ -4,4 +4,4 @@ The first inverter (MN1 20 um, MP1 40 um, both L 0.13 um, C1 = C2 = 0.8 pF) left
 
 We widened the inverter to MN1 60 um and MP1 120 um, which lowers both gate-source voltages, and cut C1 and C2 to 0.26 pF each. The device and load capacitance adds about 0.3 pF on each side, so the total stays near the minimum of the critical gm for C0 = 0.5 pF. The small-signal margin at slow_cold rose to 3.1.
 
-Run: `signoff sim signoff/wip_ref.toml ref_osc --corner slow_cold` (build/signoff/wip_ref.sim.ref_osc), before and after the change.
+Run: `signoff sim benches/blocks.toml ref_osc --corner slow_cold`, before and after the change.

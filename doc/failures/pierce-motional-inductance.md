@@ -4,4 +4,4 @@ The startup bench first computed the motional inductance as `{1/((2*pi*fser)**2*
 
 The bench now writes the expression without `pi` and without `**`, as `{1/(4*3.14159265*3.14159265*fser*fser*cmotion)}`, with the parameters named `fser`, `cmotion` and `lmotion`.
 
-Run: `signoff sim signoff/wip_ref.toml startup --corner typical`, which failed before the change and ran after it.
+Run: `signoff sim signoff/bigilt.toml startup --corner typical`, which failed before the change and ran after it.

@@ -8,4 +8,4 @@ We replaced both inverter stages with NMOS common-source stages with rppd loads 
 
 Two smaller changes were needed to keep the input capacitance near 7 fF. R1 was shortened to about 20 kohm because the end capacitance of a 34 um rhigh alone added about 1.7 fF to `in`. C1 shrank to about 30 fF. With the new amplifier an inv_1 still left ck1 at 0.9 V peak at slow_cold and 2.4 GHz, so the clock driver is now an inv_4, which divides down to half the nominal input amplitude there.
 
-Seen in build/ps_diag/run0 (first-cut waveforms), run1 (clean-clock TSPC chain) and run2 (operating point). The fix was checked in build/signoff/wip_ps.sim.prescaler at all three corners.
+Seen in scratch decks that were not kept (first-cut waveforms, a clean-clock TSPC chain, the operating point). The fix was checked with the prescaler bench (`signoff sim signoff/bigilt.toml prescaler`) at every corner.prescaler at all three corners.
