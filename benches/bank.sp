@@ -1,7 +1,8 @@
 bigilt bank: free-running frequency at every code, calibration state, pwr 7
 * Every code starts from its own operating point, so the rhigh-biased switch nodes of the bank
-* are settled before the PO starts (design review R5). The reference is held quiet here, and the
-* prescaler is enabled after the operating point, because a running TSPC chain has none.
+* are settled before the PO starts (design review R5). The reference is held quiet here. The PO
+* prescaler is in place as the tap's load but held off: its input moves by 0.3 fF between on and
+* off (prescaler bench), under 0.1 MHz here, and a running divider costs 35% more CPU in all runs.
 
 .csparam vdd_c={vdd}
 
@@ -17,7 +18,7 @@ vdd vdd 0 {vdd}
 vpo vpo 0 {vpo}
 ven ens 0 {vdd}
 ren ens en 1k
-vps pss 0 pwl(0 0 1n 0 1.05n {vdd})
+vps pss 0 0
 rps pss ps_on 1k
 vfoot foots 0 {vdd}
 rfm foots fm 1k

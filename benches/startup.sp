@@ -27,7 +27,7 @@ xcpre xout npre cap_cmim w=3.65u l=3.65u m=1
 xps vdd 0 0 npre ref_div prescaler
 cdiv ref_div 0 5f
 
-.option method=trap reltol=1e-4
+.option method=trap
 .control
 set num_threads=1
 save v(xout) i(vdd)

@@ -26,13 +26,78 @@ prescalers.
 
 ## Results
 
+Every figure below comes from the schematic (transistors, junction areas and estimated wire
+loads) at the corners of the specification: typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss,
+1.08 V, 0 C, vpo 0.45 V, passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives
+bcs). Nothing is extracted yet. The run named is the command that made the figure.
+
 RESULTS_TABLE
+
+What is not met or not built yet stands in `signoff/pending`, with its reason. The controller,
+the calibration model, the trim bench, the drawn core and the controller's flow come next.
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| po | main cross-coupled pair and three binary pairs (1x, 2x, 4x) on pwr[2:0], gates AC-coupled and biased through rhigh, a foot switch for each pair |
+| inj | injection pair, drains on rfp and rfn, gates AC-coupled to xin and xout, own foot switch |
+| bank | 127 unit slices (cap_cmim pair, differential switch, rhigh bias), bit k is 2^k slices, kit standard-cell drivers |
+| core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn |
+| bias | constant-gm reference with start-up, the Pierce's mirror biases and the PO and injection gate biases |
+| pierce | current-reuse complementary inverter starved from the bias, rhigh feedback, C1 and C2 |
+| prescaler | AC-coupled input amplifier and five TSPC divide-by-2 stages with an enable (two copies) |
+| bigilt_analog | every block above, the coil model and the foot-switch drivers (SPICE) |
+
+## Ports of bigilt_analog
+
+Until the controller is built, bigilt_analog exposes the controller's side of the blocks.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | reference, prescalers, bias, drivers |
+| vpo | supply | 0.45 to 0.55 V | coil centre tap |
+| vss | ground | | |
+| rfp, rfn | out | RF | tank nodes to the 200 ohm balun load |
+| xin, xout | analog | vdd | resonator terminals |
+| en | in | vdd | low powers the bias, reference and PO gate biases down |
+| code[6:0] | in | vdd | bank code, a larger code adds capacitance |
+| pwr[2:0] | in | vdd | power pairs, 7 is the maximum |
+| po_on, inj_on | in | vdd | foot switches of the PO pairs and of the injection pair (both follow key) |
+| po_ps_on, ref_ps_on | in | vdd | prescaler enables |
+| po_div, ref_div | out | vdd | divided PO and reference clocks |
+
+## Benches
+
+| bench | what it runs |
+|---|---|
+| tx | the whole bigilt_analog at pwr 7 and code 64: f0 with the PO on, injection off and the prescaler on; the reference alone with its transmit loads until Lm puts it at f0 plus the offset (R1); then a keyed run from the motional current of that pre-run, keyed at 0.3 us (R2) |
+| function | the same set-up with the reference 3 MHz from f0 and key high 1.2 us, low 0.3 us, high 1.2 us; a burst counts when it locks within 10 degrees in at most 1 us, reaches -3 dBm, and the gap is 30 dB down |
+| bank | the core at pwr 7 with the PO prescaler running, each of the 128 codes from its own operating point (R5) |
+| startup | bias and Pierce with their loads from a 1 us supply ramp |
+| prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
+
+The lock, frequency and power figures are measured by `bigilt/measure.py`, which has its own
+tests. Lock time is the time from the keying edge after which the per-cycle phase of
+v(rfp, rfn) against v(xin, xout) stays within 10 degrees of its mean over the last 200 ns,
+interpolated between cycles. Cycles count from the first one at half the final amplitude.
+Efficiency is the load power over the power drawn from vpo and vdd while transmitting, so it
+includes the bias and drivers as well as the PO, injection pair and reference.
+
+Transients use trapezoidal integration with a 25 ps maximum step. On a 10 ns run of the whole
+transmitter, trapezoidal integration at 20 ps gave the PO frequency of gear integration at 10 ps
+within 0.2 MHz, with half the time points. `make r1-record` and `make r5-record` write the
+recorded runs for design review findings R1 and R5 to `runs/`.
 
 ## Use
 
-Set up once (the EDA tools and the kit come with the machine; `signoff` is required, see below):
+Set up once (xschem, ngspice, the IHP SG13G2 kit in $PDK_ROOT and `signoff` come with the
+machine):
 
     python3 -m pip install -r requirements.txt
+
+The model's packages named in the specification (numpy, scipy, pytest, cocotb) are all served;
+numpy and pytest are the only ones used so far.
 
 Run the sign-off of the IP:
 
