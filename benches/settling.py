@@ -19,7 +19,7 @@ def fixture(vdd, vpo, code_sources):
             "xbias vdd 0 en vbp vbn vb_po vb_inj bias", "xps vdd 0 ps_on po_tap po_div prescaler",
             "xcoil rfp rfn vpo coil lscale=1", "rload rfp rfn 200", "cdiv po_div 0 5f",
             f"vdd vdd 0 {vdd}", f"vpo vpo 0 {vpo}", f"ven ens 0 {vdd}", "ren ens en 1k",
-            f"vps pss 0 pwl(0 0 1n 0 1.05n {vdd})", "rps pss ps_on 1k",
+            "vps pss 0 0", "rps pss ps_on 1k",
             f"vfoot foots 0 {vdd}", *[f"rf{name} foots f{name} 1k" for name in ("m", "1", "2", "4")],
             "rfi fi 0 1k", "vx xs 0 0.6", "rxin xs xin 1k", "rxout xs xout 1k",
             *code_sources, "ikick 0 rfp pwl(0 0 0.5n 0 0.55n 200u 0.65n 200u 0.7n 0)"]
