@@ -44,16 +44,16 @@ clean:
 # Outside CI: each writes its record in runs/, failures too.
 RECORD = signoff sim benches/records.toml
 
-r1-record: netlists
+define record
 	@mkdir -p runs
-	{ echo "# $(RECORD) series_lm --corner typical, $$(date -u +%F)"; \
-	  $(RECORD) series_lm --corner typical --samples 0; \
-	  cat build/signoff/records.sim.series_lm/spec/series_lm/typical/command.log; } > runs/r1_series_resonance.txt 2>&1 || true
-	cat runs/r1_series_resonance.txt
+	{ echo "# $(RECORD) $(1) --corner typical, $$(date -u +%F)"; \
+	  $(RECORD) $(1) --corner typical --samples 0; \
+	  cat build/signoff/records.sim.$(1)/spec/$(1)/typical/command.log; } > runs/$(2) 2>&1 || true
+	cat runs/$(2)
+endef
+
+r1-record: netlists
+	$(call record,series_lm,r1_series_resonance.txt)
 
 r5-record: netlists
-	@mkdir -p runs
-	{ echo "# $(RECORD) settling --corner typical, $$(date -u +%F)"; \
-	  $(RECORD) settling --corner typical --samples 0; \
-	  cat build/signoff/records.sim.settling/spec/settling/typical/command.log; } > runs/r5_settling.txt 2>&1 || true
-	cat runs/r5_settling.txt
+	$(call record,settling,r5_settling.txt)

@@ -71,15 +71,16 @@ built yet, the row names that part, and the part stands in ``signoff/pending``.
      - With a fixed tank capacitance of devices and wiring the MIM corner squeezes the bank from
        both sides, failing at the passive crossings.
      - medium, high at crossings
-     - The fixed tank MIM (CFIX in the core) is 0.63 pF, above the 0.35 pF asked.
+     - The fixed tank MIM (CFIX in the core) is 0.69 pF, above the 0.35 pF asked.
      - bank bench at every corner. The passive crossing runs are not run yet; pending.
    * - R9
      - CI time did not add up once DRC, LVS, extraction and fault reruns were counted.
      - medium
-     - Trapezoidal integration at 20 ps, short per-code runs in the bank bench, the reference
-       pre-run on the reference alone, CPU measured for every run.
-     - ``runs/ci_time.md`` records the wall time of the whole sign-off run and the CPU of each
-       bench run.
+     - Trapezoidal integration at 25 ps, 8 ns per code in the bank bench, the reference pre-run
+       on the reference alone, prescalers held off where they are only a load, CPU measured for
+       every run.
+     - ``runs/cpu.csv`` records the wall time of the whole sign-off run and the CPU of each
+       bench run. The total is over the 30 minutes aimed at; the README says what was cut.
    * - R10
      - The lock time is 5 to 15 ns of Adler settling plus start-up, so 25% is a few ns and a
        per-cycle phase is quantised to 0.53 ns.

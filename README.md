@@ -73,7 +73,7 @@ Until the controller is built, bigilt_analog exposes the controller's side of th
 |---|---|
 | tx | the whole bigilt_analog at pwr 7 and code 64: f0 with the PO on, injection off and the prescaler on; the reference alone with its transmit loads until Lm puts it at f0 plus the offset (R1); then a keyed run from the motional current of that pre-run, keyed at 0.3 us (R2) |
 | function | the same set-up with the reference 3 MHz from f0 and key high 1.2 us, low 0.3 us, high 1.2 us; a burst counts when it locks within 10 degrees in at most 1 us, reaches -3 dBm, and the gap is 30 dB down |
-| bank | the core at pwr 7 with the PO prescaler running, each of the 128 codes from its own operating point (R5) |
+| bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, each of the 128 codes from its own operating point (R5), 8 ns each |
 | startup | bias and Pierce with their loads from a 1 us supply ramp |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
 
@@ -88,6 +88,25 @@ Transients use trapezoidal integration with a 25 ps maximum step. On a 10 ns run
 transmitter, trapezoidal integration at 20 ps gave the PO frequency of gear integration at 10 ps
 within 0.2 MHz, with half the time points. `make r1-record` and `make r5-record` write the
 recorded runs for design review findings R1 and R5 to `runs/`.
+
+## CI time
+
+The plan budgeted about 30 minutes of CI on 8 cores. A whole-transmitter transient costs about
+1 s of CPU per simulated ns here, because every one of the 127 bank slices and both prescalers
+is evaluated at every step, so the full set of runs is well over that budget. To keep it within
+CI's limit we cut the following, and ran nothing less than every bench at every corner and the
+eight mismatch samples of the bank:
+- the keyed tx run is 0.6 us (0.3 us pre-roll, 0.3 us keyed) instead of 1.8 us, because lock
+  comes within 10 ns and the final phase is taken over 200 ns;
+- each bank code runs 8 ns and is measured over its last 4 ns, instead of 15 ns;
+- the bank and startup benches hold their prescaler off, since it is only a load there and its
+  input moves by 0.3 fF between on and off;
+- the startup bench runs 10 us instead of 12 us;
+- transients use trapezoidal integration at 25 ps instead of a 10 ps maximum step.
+
+`signoff run` is called with `-j 48`, so that the three 3 us function runs start with everything
+else instead of waiting behind the shorter runs. The measured wall time and the CPU of each run
+are in `runs/cpu.csv`.
 
 ## Use
 
