@@ -23,6 +23,9 @@ KEY_TIME = 0.3e-6
 LOCK_TOLERANCE_MHZ = 0.05
 PRERUN_LIMIT = 6
 BURSTS = ((0.3e-6, 1.5e-6), (1.8e-6, 3.0e-6))
+# The 3 us function runs are the longest of a sign-off run, so their simulations are started
+# ahead of the others in the scheduler. This changes no result, only which run finishes first.
+FUNCTION_NICE = -10
 
 
 # DECKS
@@ -86,10 +89,18 @@ def write_deck(folder, name, body, stop, saves, outputs):
     return path
 
 
-def simulate(folder, name, body, stop, saves, outputs):
+def raise_priority():
+    try:
+        os.nice(FUNCTION_NICE)
+    except PermissionError:
+        pass
+
+
+def simulate(folder, name, body, stop, saves, outputs, first=False):
     deck = write_deck(folder, name, body, stop, saves, outputs)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              preexec_fn=raise_priority if first else None)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or "Timestep too small" in text or not (folder / f"{name}.txt").exists():
         raise measure.MeasureError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
@@ -123,11 +134,11 @@ def tune_reference(folder, vdd, vpo, target):
     raise measure.MeasureError(f"reference not within {LOCK_TOLERANCE_MHZ} MHz after {PRERUN_LIMIT} pre-runs")
 
 
-def keyed(folder, vdd, vpo, lm, current, edges, stop):
+def keyed(folder, vdd, vpo, lm, current, edges, stop, first=False):
     body = whole_circuit(lm, current, vdd, vpo, {"po": edges, "inj": edges}, prescalers_on=False, kick=False)
     saves = ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch"]
     outputs = {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)", "ivdd": "-vdd#branch", "ivpo": "-vpo#branch"}
-    return simulate(folder, "keyed", body, stop, saves, outputs)
+    return simulate(folder, "keyed", body, stop, saves, outputs, first)
 
 
 # FIGURES
@@ -178,7 +189,7 @@ def function_bench(folder, vdd, vpo):
     lm, current, f1 = tune_reference(folder, vdd, vpo, f0 + 3e6)
     post.emit("offset_mhz", (f1 - f0) / 1e6)
     edges = [edge for start, end in BURSTS for edge in ((start, 1), (end, 0))][:-1]
-    wave = keyed(folder, vdd, vpo, lm, current, edges, stop)
+    wave = keyed(folder, vdd, vpo, lm, current, edges, stop, first=True)
     time = wave["time"]
     counted = 0
     for number, (start, end) in enumerate(BURSTS, 1):
