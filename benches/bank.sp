@@ -69,6 +69,7 @@ while ci < 128
   wrdata code{$tag}.txt vo
   let ci = ci + 1
 end
-rusage time
+* ngspice substitutes every $ in a shell line, so the run's CPU time is read from /proc in python.
+shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -20,7 +20,6 @@ def main():
     post.emit("f_code0_mhz", frequencies[0])
     post.emit("f_code64_mhz", frequencies[64])
     post.emit("f_code127_mhz", frequencies[-1])
-    post.emit("cpu_s", post.cpu_seconds(folder))
     np.savetxt(folder / "frequencies.txt", frequencies, fmt="%.4f", header="MHz, code 0 to 127")
 
 
