@@ -52,8 +52,10 @@ built yet, the row names that part, and the part stands in ``signoff/pending``.
        sweep reads codes around a carry 1 to 7 MHz off.
      - high
      - The bank bench starts every code from its own operating point.
-     - ``make r5-record`` compares codes 56 to 72 and every carry against a long dwell; its
-       record is in ``runs/r5_settling.txt``.
+     - ``make r5-record`` compares codes 56 to 72 and every carry against a 60 ns dwell; its
+       record is in ``runs/r5_settling.txt``. The codes read 0.27 to 0.85 MHz high and the
+       steps agree within 0.14 MHz, so the 0.1 MHz asked is missed, because the PO has not
+       settled after 8 ns. It stands in ``signoff/pending``.
    * - R6
      - Count error, tank shift and reference pull made the trim budget 3.0 to 3.6 MHz against
        3 MHz.

@@ -31,7 +31,28 @@ loads) at the corners of the specification: typical (tt, 1.2 V, 27 C, vpo 0.5 V)
 1.08 V, 0 C, vpo 0.45 V, passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives
 bcs). Nothing is extracted yet. The run named is the command that made the figure.
 
-RESULTS_TABLE
+| figure | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| output power at pwr 7 (tx.pout_dbm, worse of -6 and +6 MHz) | at least -3 dBm | 3.10 | 0.66 | 4.65 |
+| efficiency (tx.efficiency_pct) | at least 22% (stretch 30% at typical) | 39.4 | 33.7 | 35.1 |
+| lock time from the keying edge (tx.lock_ns) | at most 1000 ns | 5.7 | 8.8 | 6.5 |
+| transmit power, all supplies (tx.power_mw) | at most 6 mW at typical | 5.19 | 3.47 | 8.30 |
+| offset reached for -6 / +6 MHz (tx.offset_mhz) | within 0.2 MHz | -6.04 / 5.95 | -5.98 / 6.02 | -6.01 / 5.99 |
+| reference amplitude at the key against final (tx.ref_amplitude_error_pct) | at most 2% | 0.88 | 1.40 | 0.74 |
+| largest step between codes (bank.step_max_mhz) | at most 4 MHz | 3.72 | 3.57 | 3.26 |
+| smallest step between codes (bank.step_min_mhz) | at least 0 MHz | 1.96 | 2.00 | 1.75 |
+| span, code 0 to 127 (bank.span_mhz) | at least 300 MHz | 323.2 | 343.6 | 306.1 |
+| reference start-up to 90% (startup.time_us) | at most 10 us | 2.14 | 2.98 | 2.34 |
+| keyed bursts locked at full power (function.bursts_locked) | 2 | FN_T | FN_S | FN_F |
+| prescaler division, 1.5 to 2.4 GHz (prescaler.ratio) | exactly 32 | 32.00 | 32.00 | 32.00 |
+
+In the eight fixed-seed mismatch samples at typical the bank's largest step is at most 3.53 MHz,
+its smallest step at least 1.86 MHz and its span at least 322.5 MHz. The code-64 frequency is
+1852 MHz at typical, 1784 MHz at slow_cold and 1921 MHz at fast_hot. Of the 5.19 mW at typical, the bias and
+reference take about 0.52 mW from vdd (startup.idd_ua = 429 uA).
+
+All figures are from `signoff run signoff/bigilt.toml`, run whole by `.ci/run` on a fresh clone
+of commit 490b517 (2026-12-20); the per-run CPU is in `runs/cpu.csv`.
 
 What is not met or not built yet stands in `signoff/pending`, with its reason. The controller,
 the calibration model, the trim bench, the drawn core and the controller's flow come next.
@@ -87,7 +108,10 @@ includes the bias and drivers as well as the PO, injection pair and reference.
 Transients use trapezoidal integration with a 25 ps maximum step. On a 10 ns run of the whole
 transmitter, trapezoidal integration at 20 ps gave the PO frequency of gear integration at 10 ps
 within 0.2 MHz, with half the time points. `make r1-record` and `make r5-record` write the
-recorded runs for design review findings R1 and R5 to `runs/`.
+recorded runs for design review findings R1 and R5 to `runs/`. With Lm left at series
+resonance the reference lands 30.6 MHz above f0 instead of 6 MHz, so the offset guard fails as
+it should. Against a 60 ns dwell the bank bench's 8 ns codes read 0.27 to 0.85 MHz high, with
+steps within 0.14 MHz, which misses the 0.1 MHz asked and stands in the pending list.
 
 ## CI time
 
