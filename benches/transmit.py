@@ -96,11 +96,14 @@ def raise_priority():
         pass
 
 
-def simulate(folder, name, body, stop, saves, outputs, first=False):
+PRIORITY = {"raised": False}
+
+
+def simulate(folder, name, body, stop, saves, outputs):
     deck = write_deck(folder, name, body, stop, saves, outputs)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              preexec_fn=raise_priority if first else None)
+                              preexec_fn=raise_priority if PRIORITY["raised"] else None)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or "Timestep too small" in text or not (folder / f"{name}.txt").exists():
         raise measure.MeasureError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
@@ -134,11 +137,11 @@ def tune_reference(folder, vdd, vpo, target):
     raise measure.MeasureError(f"reference not within {LOCK_TOLERANCE_MHZ} MHz after {PRERUN_LIMIT} pre-runs")
 
 
-def keyed(folder, vdd, vpo, lm, current, edges, stop, first=False):
+def keyed(folder, vdd, vpo, lm, current, edges, stop):
     body = whole_circuit(lm, current, vdd, vpo, {"po": edges, "inj": edges}, prescalers_on=False, kick=False)
     saves = ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch"]
     outputs = {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)", "ivdd": "-vdd#branch", "ivpo": "-vpo#branch"}
-    return simulate(folder, "keyed", body, stop, saves, outputs, first)
+    return simulate(folder, "keyed", body, stop, saves, outputs)
 
 
 # FIGURES
@@ -184,12 +187,13 @@ def tx_bench(folder, vdd, vpo):
 
 
 def function_bench(folder, vdd, vpo):
+    PRIORITY["raised"] = True
     stop = BURSTS[-1][1]
     f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
     lm, current, f1 = tune_reference(folder, vdd, vpo, f0 + 3e6)
     post.emit("offset_mhz", (f1 - f0) / 1e6)
     edges = [edge for start, end in BURSTS for edge in ((start, 1), (end, 0))][:-1]
-    wave = keyed(folder, vdd, vpo, lm, current, edges, stop, first=True)
+    wave = keyed(folder, vdd, vpo, lm, current, edges, stop)
     time = wave["time"]
     counted = 0
     for number, (start, end) in enumerate(BURSTS, 1):

@@ -107,7 +107,8 @@ includes the bias and drivers as well as the PO, injection pair and reference.
 
 Transients use trapezoidal integration with a 25 ps maximum step. On a 10 ns run of the whole
 transmitter, trapezoidal integration at 20 ps gave the PO frequency of gear integration at 10 ps
-within 0.2 MHz, with half the time points. `make r1-record` and `make r5-record` write the
+within 0.2 MHz, with half the time points (scratch runs with `signoff sim`, not kept); 25 ps
+was not compared. `make r1-record` and `make r5-record` write the
 recorded runs for design review findings R1 and R5 to `runs/`. With Lm left at series
 resonance the reference lands 30.6 MHz above f0 instead of 6 MHz, so the offset guard fails as
 it should. Against a 60 ns dwell the bank bench's 8 ns codes read 0.27 to 0.85 MHz high, with
@@ -129,7 +130,8 @@ eight mismatch samples of the bank:
 - transients use trapezoidal integration at 25 ps instead of a 10 ps maximum step.
 
 `signoff run` is called with `-j 48`, so that the three 3 us function runs start with everything
-else instead of waiting behind the shorter runs. The measured wall time and the CPU of each run
+else instead of waiting behind the shorter runs, and the function bench runs its simulations at
+nice -10, so that they are not the last to finish. The measured wall time and the CPU of each run
 are in `runs/cpu.csv`.
 
 ## Use
