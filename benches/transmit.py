@@ -18,7 +18,7 @@ from bigilt import measure, post
 
 CODE = 64
 RESONATOR = {"c0": 0.5e-12, "cm": 26e-15, "rm": 3.2}
-STEP = "25p"
+STEP = {"tx": "25p", "function": "30p", "series": "25p"}
 KEY_TIME = 0.3e-6
 LOCK_TOLERANCE_MHZ = 0.05
 PRERUN_LIMIT = 6
@@ -81,7 +81,7 @@ def write_deck(folder, name, body, stop, saves, outputs):
     text = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body,
             ".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale",
-            "set wr_vecnames", f"save {' '.join(saves)}", f"tran {STEP} {stop:.6g}",
+            "set wr_vecnames", f"save {' '.join(saves)}", f"tran {STEP[BENCH['name']]} {stop:.6g}",
             *[f"let {vector} = {expression}" for vector, expression in outputs.items()],
             f"wrdata {name}.txt {' '.join(outputs)}", ".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -97,6 +97,7 @@ def raise_priority():
 
 
 PRIORITY = {"raised": False}
+BENCH = {"name": "tx"}
 
 
 def simulate(folder, name, body, stop, saves, outputs):
@@ -233,6 +234,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     bench = parser.parse_args().bench
+    BENCH["name"] = bench
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:

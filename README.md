@@ -43,7 +43,7 @@ bcs). Nothing is extracted yet. The run named is the command that made the figur
 | smallest step between codes (bank.step_min_mhz) | at least 0 MHz | 1.96 | 2.00 | 1.75 |
 | span, code 0 to 127 (bank.span_mhz) | at least 300 MHz | 323.2 | 343.6 | 306.1 |
 | reference start-up to 90% (startup.time_us) | at most 10 us | 2.14 | 2.98 | 2.34 |
-| keyed bursts locked at full power (function.bursts_locked) | 2 | FN_T | FN_S | FN_F |
+| keyed bursts locked at full power (function.bursts_locked) | 2 | 2 (lock 0.94 and 0.84 ns, +3.15 dBm, gap 51.8 dB down) | 2 (lock 1.88 and 1.77 ns, +0.72 dBm, gap 50.5 dB down) | 2 (lock 0.64 and 0.97 ns, +4.66 dBm, gap 53.6 dB down) |
 | prescaler division, 1.5 to 2.4 GHz (prescaler.ratio) | exactly 32 | 32.00 | 32.00 | 32.00 |
 
 In the eight fixed-seed mismatch samples at typical the bank's largest step is at most 3.53 MHz,
@@ -51,8 +51,11 @@ its smallest step at least 1.86 MHz and its span at least 322.5 MHz. The code-64
 1852 MHz at typical, 1784 MHz at slow_cold and 1921 MHz at fast_hot. Of the 5.19 mW at typical, the bias and
 reference take about 0.52 mW from vdd (startup.idd_ua = 429 uA).
 
-All figures are from `signoff run signoff/bigilt.toml`, run whole by `.ci/run` on a fresh clone
-of commit 490b517 (2026-12-20); the per-run CPU is in `runs/cpu.csv`.
+All figures are from the spec runs of `signoff run signoff/bigilt.toml`, run whole by `.ci/run`
+on a fresh clone of commit 490b517 (2026-12-20). The benches of the later commits differ only in
+how they report CPU and in the scheduling priority of the function runs. The CPU of each run is
+in `runs/cpu.csv`; the bank runs there report ngspice's analysis time, which is wall time on the
+loaded machine, not process CPU.
 
 What is not met or not built yet stands in `signoff/pending`, with its reason. The controller,
 the calibration model, the trim bench, the drawn core and the controller's flow come next.
@@ -127,7 +130,9 @@ eight mismatch samples of the bank:
 - the bank and startup benches hold their prescaler off, since it is only a load there and its
   input moves by 0.3 fF between on and off;
 - the startup bench runs 10 us instead of 12 us;
-- transients use trapezoidal integration at 25 ps instead of a 10 ps maximum step.
+- transients use trapezoidal integration at 25 ps instead of a 10 ps maximum step, and the
+  function bench at 30 ps. The function figures below were made at 25 ps; the 30 ps setting was
+  made after that run, to keep CI within its limit, and has not been run here yet.
 
 `signoff run` is called with `-j 48`, so that the three 3 us function runs start with everything
 else instead of waiting behind the shorter runs, and the function bench runs its simulations at
