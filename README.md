@@ -54,8 +54,9 @@ reference take about 0.52 mW from vdd (startup.idd_ua = 429 uA).
 All figures are from the spec runs of `signoff run signoff/bigilt.toml`, run whole by `.ci/run`
 on a fresh clone of commit 490b517 (2026-12-20). The benches of the later commits differ only in
 how they report CPU and in the scheduling priority of the function runs. The CPU of each run is
-in `runs/cpu.csv`; the bank runs there report ngspice's analysis time, which is wall time on the
-loaded machine, not process CPU.
+in `runs/cpu.csv`. The bank runs of that commit printed ngspice's analysis time, which is wall
+time on a loaded machine, so `runs/cpu.csv` leaves them blank; `ps` showed about 19 CPU minutes
+for each. The bank bench now prints its process CPU.
 
 What is not met or not built yet stands in `signoff/pending`, with its reason. The controller,
 the calibration model, the trim bench, the drawn core and the controller's flow come next.
