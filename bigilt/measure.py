@@ -70,6 +70,18 @@ def frequency(time, value, start=None, stop=None, level=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def trapezoidal_corrected(frequency_sim, step):
+    """True frequency of an oscillation integrated by the trapezoidal rule at a fixed step.
+
+    The rule advances a lossless resonance by 2 atan(pi f h) per step instead of 2 pi f h, so the
+    simulated frequency is atan(pi f h) / (pi h). Apply this to the oscillation itself, never to a
+    divided clock.
+    """
+    if step <= 0 or not 0 < frequency_sim * step < 0.5:
+        raise MeasureError("step and frequency must be positive, with fewer than two steps a half-cycle")
+    return math.tan(math.pi * frequency_sim * step) / (math.pi * step)
+
+
 def cycle_amplitudes(time, value, crossings):
     """Peak absolute value in each interval between successive crossings."""
     time, value = _checked(time, value)

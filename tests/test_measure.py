@@ -35,6 +35,41 @@ def test_rising_crossings_ignore_falling_edges():
     assert rising == pytest.approx([(1 - 0.1 / (2 * np.pi)) / 2, 1 - 0.1 / (2 * np.pi) / 2], abs=1e-4)
 
 
+def trapezoidal_resonator(frequency, step, stop):
+    """An undamped LC resonance integrated by the trapezoidal rule, as ngspice does at a fixed step."""
+    omega = 2 * np.pi * frequency
+    count = int(stop / step)
+    state = np.array([1.0, 0.0])
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    advance = np.linalg.solve(np.eye(2) - step / 2 * system, np.eye(2) + step / 2 * system)
+    values = np.empty(count)
+    for index in range(count):
+        values[index] = state[1]
+        state = advance @ state
+    return np.arange(count) * step, values
+
+
+def test_trapezoidal_correction_restores_the_resonance():
+    for step in (10e-12, 20e-12, 25e-12):
+        time, value = trapezoidal_resonator(1.9e9, step, 30e-9)
+        simulated = measure.frequency(time, value, 2e-9, 30e-9)
+        assert simulated < 1.9e9 * (1 - (2 * np.pi * 1.9e9 * step) ** 2 / 12 * 0.9)
+        assert measure.trapezoidal_corrected(simulated, step) == pytest.approx(1.9e9, rel=2e-5)
+
+
+def test_trapezoidal_correction_of_a_known_value():
+    assert measure.trapezoidal_corrected(1852.1e6, 20e-12) == pytest.approx(
+        math.tan(math.pi * 1852.1e6 * 20e-12) / (math.pi * 20e-12), rel=1e-12)
+    assert measure.trapezoidal_corrected(1852.1e6, 20e-12) > 1852.1e6 + 8e6
+
+
+def test_trapezoidal_correction_refuses_a_coarse_step():
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_corrected(1.9e9, 300e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_corrected(1.9e9, 0.0)
+
+
 def test_frequency_needs_crossings():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(measure.MeasureError):

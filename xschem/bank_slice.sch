@@ -16,7 +16,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C2 model=cap_cmim w=2.88e-6 l=2.88
 C {lab_pin.sym} 200 -180 0 0 {name=l3 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 200 -120 0 0 {name=l4 sig_type=std_logic lab=b}
 T {12.9 fF each, 4.0 fF step per slice} -180 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.428p ad=1.428p ps=9.08u pd=9.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=b}

@@ -11,24 +11,18 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=vbias}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=xin}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=xout}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.12p ad=1.52p ps=14.12u pd=9.52u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rfp}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=si}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {8% of the PO current at 0.3 V drive} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MIN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.12p ad=1.52p ps=14.12u pd=9.52u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MIN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=rfn}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=si}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MFI l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.64p ad=3.04p ps=23.64u pd=19.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MFI l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=si}
 C {lab_pin.sym} 120 230 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 80 200 0 0 {name=l11 lab=foot}

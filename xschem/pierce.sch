@@ -11,25 +11,25 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=xout}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=vbn}
 T {CURRENT-REUSE INVERTER} 0 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2 l=1u w=240u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X as=43.52p ad=40.8p ps=42.88u pd=10.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2 l=1u w=240u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=p7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -270 0 0 {name=p8 sig_type=std_logic lab=np}
 C {lab_pin.sym} -20 -300 0 0 {name=p9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -300 0 0 {name=p10 sig_type=std_logic lab=vdd}
 T {60 units: PMOS side in triode, NMOS sets the current} 40 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X as=22.1p ad=20.4p ps=28.84u pd=8.16u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=p11 sig_type=std_logic lab=np}
 C {lab_pin.sym} 20 -120 0 0 {name=p12 sig_type=std_logic lab=xout}
 C {lab_pin.sym} -20 -150 0 0 {name=p13 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 20 -150 0 0 {name=p14 sig_type=std_logic lab=vdd}
 T {wide for headroom at slow_cold} 40 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X as=11.9p ad=10.2p ps=24.76u pd=4.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p15 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 20 30 0 0 {name=p16 sig_type=std_logic lab=nn}
 C {lab_pin.sym} -20 0 0 0 {name=p17 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 20 0 0 0 {name=p18 sig_type=std_logic lab=vss}
 T {gmn + gmp = 3x critical gm at slow_cold} 40 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN2 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X as=17.68p ad=17.68p ps=16.84u pd=16.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN2 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=p19 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 20 180 0 0 {name=p20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 150 0 0 {name=p21 sig_type=std_logic lab=vbn}

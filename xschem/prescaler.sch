@@ -33,13 +33,13 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R3 w=0.5e-6 l=11e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 -230 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l12 lab=o0}
 T {about 6k, gain near 3 at 1.9 GHz} 30 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=o0}
 C {lab_pin.sym} 20 -70 0 0 {name=l14 lab=s1}
 C {lab_pin.sym} -20 -100 0 0 {name=l15 lab=en}
 C {lab_pin.sym} 20 -100 0 0 {name=l16 lab=vss}
 T {cascode and enable, removes the Miller load on g0} 40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 20 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=g0}
@@ -49,13 +49,13 @@ C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5e-6 l=11e-6 model=rppd body=vs
 C {lab_pin.sym} 300 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l22 lab=o1}
 T {equal to the first stage, so o1 sits at the level of o0} 330 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l23 lab=o1}
 C {lab_pin.sym} 320 -70 0 0 {name=l24 lab=s2}
 C {lab_pin.sym} 280 -100 0 0 {name=l25 lab=en}
 C {lab_pin.sym} 320 -100 0 0 {name=l26 lab=vss}
 T {cascode and enable} 340 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l27 lab=s2}
 C {lab_pin.sym} 320 30 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=o0}
