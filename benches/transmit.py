@@ -1,8 +1,8 @@
-"""Keyed transmitter benches tx and function on the whole of bigilt_analog.
+"""Keyed transmitter benches on the whole of bigilt_analog: tx, function, divide and series.
 
-Each run takes three simulations: the PO's free-running frequency f0 as the calibration sees it,
-the reference alone with its transmit loads until Lm puts it at f0 plus the wanted offset, and
-the keyed run, which starts the resonator with the motional current of that pre-run.
+Python only chooses parameters and reads results. The circuit is benches/transmitter.sp (the
+whole transmitter with its package and load) or benches/reference.sp (the reference alone with
+its loads), each with benches/resonator.sp.
 """
 
 import argparse
@@ -10,176 +10,229 @@ import math
 import os
 import resource
 import subprocess
-import sys
+from pathlib import Path
 
 import numpy as np
 
 from bigilt import measure, post
 
-CODE = 64
-RESONATOR = {"c0": 0.5e-12, "cm": 26e-15, "rm": 3.2}
-STEP = {"tx": "25p", "function": "30p", "series": "25p"}
-KEY_TIME = 0.3e-6
-LOCK_TOLERANCE_MHZ = 0.05
+BENCHES_DIR = Path(__file__).resolve().parent
+STEP = 20e-12
+TARGET = 1.9e9
+CM = 26e-15
+FAR = (1.0, 2.0, 3.0, 4.0)
+
+# Free-running runs: after a start the PO's frequency falls by about 2 MHz over 80 ns as its gate
+# bias settles, so f0 at the chosen code is read late in a longer run than the search's.
+SEARCH_STOP = 20e-9
+SEARCH_WINDOW = (10e-9, 20e-9)
+FREE_STOP = 120e-9
+FREE_WINDOW = (80e-9, 120e-9)
+FREE_EARLIER = (40e-9, 80e-9)
+SEARCH_LIMIT = 6
+STEP_GUESS = 2.7e6
+
+PRERUN_STOP = 300e-9
+PRERUN_WINDOW = (150e-9, 300e-9)
 PRERUN_LIMIT = 6
-BURSTS = ((0.3e-6, 1.5e-6), (1.8e-6, 3.0e-6))
-# The 3 us function runs are the longest of a sign-off run, so their simulations are started
-# ahead of the others in the scheduler. This changes no result, only which run finishes first.
-FUNCTION_NICE = -10
+PRERUN_TOLERANCE = 0.1e6
+
+# Keyed runs: the pull of the reference when the injection gates turn on settles with the
+# resonator's 2Q/w of 168 ns, so the final phase and the pulled frequency are read from 2 time
+# constants after the key.
+PREROLL = 40e-9
+BEFORE_KEY = 25e-9
+TX_KEYED = 300e-9
+FINAL_WINDOW = 100e-9
+BURSTS = ((40e-9, 290e-9), (350e-9, 600e-9))
+BURST_FINAL_WINDOW = 100e-9
+GAP_START = 20e-9
+DIVIDE_STOP = 110e-9
+DIVIDE_WINDOW = (40e-9, 110e-9)
 
 
 # DECKS
 
-def control_sources(vdd, key_edges, prescalers_on):
-    """Controls through 1 kohm with 50 ps edges; key_edges lists (time, high) for po_on and inj_on."""
-    code = [(CODE >> bit) & 1 for bit in range(7)]
-    lines = [f"ven ens 0 {vdd}", "ren ens en 1k", f"vpwr pwrs 0 {vdd}"]
-    lines += [f"rpwr{bit} pwrs p{bit} 1k" for bit in range(3)]
-    lines += [f"vc{bit} c{bit}s 0 {vdd * code[bit]}\nrc{bit} c{bit}s c{bit} 1k" for bit in range(7)]
-    for name, edges in (("po", key_edges["po"]), ("inj", key_edges["inj"])):
-        points, level = ["0 0"], 0
-        for time, high in edges:
-            points += [f"{time:.6g} {level}", f"{time + 50e-12:.6g} {vdd * high}"]
-            level = vdd * high
-        lines += [f"v{name}on {name}s 0 pwl({' '.join(points)})", f"r{name}on {name}s {name}_on 1k"]
-    level = vdd if prescalers_on else 0
-    # Prescalers are enabled after the operating point, because a running TSPC chain has none.
-    lines += [f"vpson pss 0 pwl(0 0 1n 0 1.05n {level})", "rpson pss po_ps_on 1k", "rrpson pss ref_ps_on 1k"]
-    return lines
-
-
-def resonator(lm, motional_current):
-    # The current source holds the motional current in Lm at the operating point and lets go at t = 0.
-    return [f"c0res xin xout {RESONATOR['c0']}", f"cmres xin m1 {RESONATOR['cm']}", f"lmres m1 m2 {lm}",
-            f"rmres m2 xout {RESONATOR['rm']}", f"ires m1 m2 pwl(0 {motional_current} 10p 0)"]
-
-
-def whole_circuit(lm, motional_current, vdd, vpo, key_edges, prescalers_on, kick):
-    lines = ["xdut vdd vpo 0 rfp rfn xin xout en c6 c5 c4 c3 c2 c1 c0 p2 p1 p0",
-             "+ po_on inj_on po_ps_on ref_ps_on po_div ref_div bigilt_analog",
-             "rload rfp rfn 200", "cdivp po_div 0 5f", "cdivr ref_div 0 5f",
-             f"vdd vdd 0 {vdd}", f"vpo vpo 0 {vpo}"]
-    lines += resonator(lm, motional_current)
-    lines += control_sources(vdd, key_edges, prescalers_on)
-    if kick:
-        # A free-running tank has no noise to start from in ngspice.
-        lines.append("ikick 0 rfp pwl(0 0 2n 0 2.05n 200u 2.15n 200u 2.2n 0)")
-    return lines
-
-
-def reference_alone(lm, motional_current, vdd, vpo):
-    """Bias and Pierce with the injection gates on and the reference prescaler's input off."""
-    lines = ["xbias vdd 0 en vbp vbn vb_po vb_inj bias", "xpierce vdd 0 xin xout vbp vbn pierce",
-             "xinj vpo vpo 0 vb_inj xin xout foot inj", "xcref xout ref_tap cap_cmim w=3.65u l=3.65u m=1",
-             "xps vdd 0 0 ref_tap ref_div prescaler", "cdivr ref_div 0 5f",
-             f"vdd vdd 0 {vdd}", f"vpo vpo 0 {vpo}", f"ven ens 0 {vdd}", "ren ens en 1k",
-             f"vfoot foots 0 {vdd}", "rfoot foots foot 1k"]
-    return lines + resonator(lm, motional_current)
-
-
-def write_deck(folder, name, body, stop, saves, outputs):
-    text = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body,
-            ".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale",
-            "set wr_vecnames", f"save {' '.join(saves)}", f"tran {STEP[BENCH['name']]} {stop:.6g}",
-            *[f"let {vector} = {expression}" for vector, expression in outputs.items()],
-            f"wrdata {name}.txt {' '.join(outputs)}", ".endc", ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n")
-    return path
-
-
-def raise_priority():
-    try:
-        os.nice(FUNCTION_NICE)
-    except PermissionError:
-        pass
-
-
-PRIORITY = {"raised": False}
-BENCH = {"name": "tx"}
-
-
-def simulate(folder, name, body, stop, saves, outputs):
-    deck = write_deck(folder, name, body, stop, saves, outputs)
+def simulate(folder, name, fixture, parameters, stop, outputs):
+    """Run one deck on the fixed trapezoidal step and return the waveforms it wrote."""
+    lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             *[f".param {key}={value:.9g}" for key, value in parameters.items()],
+             f'.include "{BENCHES_DIR / fixture}"', f'.include "{BENCHES_DIR / "resonator.sp"}"',
+             ".option method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", f"save {' '.join(sorted(outputs['saves']))}",
+             f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+             *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
+             f"wrdata {name}.txt {' '.join(outputs['vectors'])}", ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              preexec_fn=raise_priority if PRIORITY["raised"] else None)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or "Timestep too small" in text or not (folder / f"{name}.txt").exists():
         raise measure.MeasureError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
     return measure.read_wrdata(folder / f"{name}.txt")
 
 
-# STEPS
-
-def free_running(folder, vdd, vpo, lm):
-    edges = {"po": [(0.5e-9, 1)], "inj": []}
-    body = whole_circuit(lm, 2e-3, vdd, vpo, edges, prescalers_on=True, kick=True)
-    wave = simulate(folder, "free_running", body, 50e-9, ["v(rfp)", "v(rfn)"], {"vo": "v(rfp) - v(rfn)"})
-    return measure.frequency(wave["time"], wave["vo"], 25e-9, 50e-9)
+def lm_for(frequency):
+    # A Pierce runs above series resonance by fs Cm / 2(C0 + CL), about 1.75% here.
+    return 1 / ((2 * math.pi * frequency / 1.0175) ** 2 * CM)
 
 
-def tune_reference(folder, vdd, vpo, target):
+def transmitter(code, lm, im, edges, inj_gain, prescalers, kick):
+    times = list(edges) + list(FAR[len(edges):])
+    return {"code": code, "lm": lm, "im": im, "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
+            "inj_gain": inj_gain, "prescalers": prescalers, "kick": kick,
+            **{f"po_t{index + 1}": time for index, time in enumerate(times)}}
+
+
+def corrected(time, value, window):
+    return measure.trapezoidal_corrected(measure.frequency(time, value, *window), STEP)
+
+
+# OPERATING CODE
+
+def free_running(folder, name, code, stop, windows):
+    """f0 with the PO on, injection and prescalers off and the reference at rest, in each window.
+
+    The injection foot is off because an injection pair that conducts couples the PO back into
+    the resonator, which then rings up near f0 and pulls the PO within 100 ns.
+    """
+    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
+    wave = simulate(folder, name, "transmitter.sp", parameters, stop,
+                    {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}})
+    return [corrected(wave["time"], wave["vo"], window) for window in windows]
+
+
+def operating_code(folder):
+    """The code whose f0 lies nearest the carrier, with the codes on both sides of it measured.
+
+    f0 falls as the code rises. Each guess steps by the slope seen so far, inside the bracket.
+    """
+    measured = {}
+    code, slope = 64, STEP_GUESS
+    for _ in range(SEARCH_LIMIT):
+        measured[code] = free_running(folder, f"search_{code}", code, SEARCH_STOP, [SEARCH_WINDOW])[0]
+        print(f"# code {code}: f0 {measured[code] / 1e6:.3f} MHz", flush=True)
+        above = max((c for c in measured if measured[c] >= TARGET), default=-1)
+        below = min((c for c in measured if measured[c] < TARGET), default=128)
+        if below - above == 1:
+            if above < 0 or below > 127:
+                raise measure.MeasureError(f"{TARGET / 1e6:.0f} MHz lies outside the bank")
+            return min((above, below), key=lambda c: abs(measured[c] - TARGET)), measured
+        if len(measured) >= 2:
+            low, high = min(measured), max(measured)
+            slope = max((measured[low] - measured[high]) / (high - low), 0.5e6)
+        guess = int(round(code + (measured[code] - TARGET) / slope))
+        code = min(max(guess, above + 1), below - 1)
+        if code in measured:
+            code = above + 1 if measured[code] < TARGET else below - 1
+    raise measure.MeasureError(f"no codes on both sides of {TARGET / 1e6:.0f} MHz after {SEARCH_LIMIT} runs")
+
+
+# REFERENCE
+
+def reference_run(folder, name, lm, im, prescalers):
+    """The reference alone, injection foot and prescaler as before the key unless told."""
+    parameters = {"lm": lm, "im": im, "inj_gain": 0, "prescalers": prescalers}
+    wave = simulate(folder, name, "reference.sp", parameters, PRERUN_STOP,
+                    {"saves": ["v(xin)", "v(xout)", "lmres#branch"],
+                     "vectors": {"vr": "v(xin) - v(xout)", "im": "lmres#branch"}})
+    f1 = corrected(wave["time"], wave["vr"], PRERUN_WINDOW)
+    late = wave["time"] >= PRERUN_STOP - 50e-9
+    return f1, float(np.max(np.abs(wave["im"][late])))
+
+
+def tune_reference(folder, target):
     """Scale Lm by (f1 / target)^2 until the reference alone sits within the tolerance of target."""
-    # A Pierce runs above series resonance by fs Cm / 2(C0 + CL), about 1% here.
-    lm = 1 / ((2 * math.pi * target / 1.01) ** 2 * RESONATOR["cm"])
-    current = 2e-3
+    lm, current = lm_for(target), 2e-3
     for attempt in range(PRERUN_LIMIT):
-        wave = simulate(folder, f"reference_{attempt}", reference_alone(lm, current, vdd, vpo), 300e-9,
-                        ["v(xin)", "v(xout)", "lmres#branch"], {"vr": "v(xin) - v(xout)", "im": "lmres#branch"})
-        f1 = measure.frequency(wave["time"], wave["vr"], 150e-9, 300e-9)
-        late = wave["time"] >= 250e-9
-        current = float(np.max(np.abs(wave["im"][late])))
+        f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0)
         print(f"# prerun {attempt}: lm {lm:.6e} f1 {f1 / 1e6:.4f} MHz target {target / 1e6:.4f} MHz", flush=True)
-        if abs(f1 - target) < LOCK_TOLERANCE_MHZ * 1e6:
-            return lm, current, f1
+        if abs(f1 - target) < PRERUN_TOLERANCE:
+            return lm, current
         lm *= (f1 / target) ** 2
-    raise measure.MeasureError(f"reference not within {LOCK_TOLERANCE_MHZ} MHz after {PRERUN_LIMIT} pre-runs")
+    raise measure.MeasureError(f"reference not within {PRERUN_TOLERANCE / 1e6} MHz after {PRERUN_LIMIT} pre-runs")
 
 
-def keyed(folder, vdd, vpo, lm, current, edges, stop):
-    body = whole_circuit(lm, current, vdd, vpo, {"po": edges, "inj": edges}, prescalers_on=False, kick=False)
-    saves = ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch"]
-    outputs = {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)", "ivdd": "-vdd#branch", "ivpo": "-vpo#branch"}
-    return simulate(folder, "keyed", body, stop, saves, outputs)
+# KEYED RUN
 
+def keyed(folder, code, lm, current, edges, stop):
+    parameters = transmitter(code, lm, current, edges, 1, 0, 0.0)
+    outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch"],
+               "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
+                           "ivdd": "-vdd#branch", "ivpo": "-vpo#branch"}}
+    return simulate(folder, "keyed", "transmitter.sp", parameters, stop, outputs)
 
-# FIGURES
 
 def reference_amplitude_error(wave, key, stop):
     crossings = measure.rising_crossings(wave["time"], wave["vr"])
     amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
     starts = crossings[:-1]
     at_key = amplitude[(starts > key - 20e-9) & (starts < key)]
-    final = amplitude[starts > stop - 200e-9]
+    final = amplitude[starts > stop - FINAL_WINDOW]
     if at_key.size == 0 or final.size == 0:
         raise measure.MeasureError("reference has no cycles at the keying edge or at the end")
     return abs(np.mean(at_key) / np.mean(final) - 1) * 100
 
 
-def burst(wave, vdd, vpo, key, stop):
-    """Lock time, load power and supply power of one burst, over its locked part."""
+def burst(wave, vdd, vpo, key, stop, final_window):
+    """Lock time, final phase, load power and supply power of one burst, over its locked part."""
     time = wave["time"]
-    lock, phase = measure.lock_time(time, wave["vo"], wave["vr"], key, stop)
+    lock, phase = measure.lock_time(time, wave["vo"], wave["vr"], key, stop, final_window=final_window)
     start = key + lock
     load = measure.mean_power(time, wave["vo"], 200.0, start, stop)
     drawn = vdd * measure.mean(time, wave["ivdd"], start, stop) + vpo * measure.mean(time, wave["ivpo"], start, stop)
     return lock, phase, load, drawn
 
 
-def tx_bench(folder, vdd, vpo):
-    offset = float(os.environ["SIGNOFF_OFFSET_MHZ"]) * 1e6 if "SIGNOFF_OFFSET_MHZ" in os.environ else None
-    if offset is None:
-        raise measure.MeasureError("SIGNOFF_OFFSET_MHZ is not set")
-    stop = 0.6e-6
-    f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
-    lm, current, f1 = tune_reference(folder, vdd, vpo, f0 + offset)
+def settled_code(folder):
+    """Operating code and its settled f0.
+
+    The search reads early, so its figures are shifted by the settling seen at the chosen code
+    before the nearest code is taken again; a move costs one more long run.
+    """
+    code, measured = operating_code(folder)
+    settled, drift = {}, {}
+    for _ in range(2):
+        earlier, settled[code] = free_running(folder, f"free_{code}", code, FREE_STOP, [FREE_EARLIER, FREE_WINDOW])
+        drift[code] = settled[code] - earlier
+        shift = settled[code] - measured[code]
+        others = [c for c in (code - 1, code + 1) if c in measured and c not in settled]
+        nearest = min(others, key=lambda c: abs(measured[c] + shift - TARGET), default=None)
+        if nearest is None or abs(measured[nearest] + shift - TARGET) >= abs(settled[code] - TARGET):
+            break
+        code = nearest
+    code = min(settled, key=lambda c: abs(settled[c] - TARGET))
+    f0 = settled[code]
+    post.emit("code", code)
     post.emit("f0_mhz", f0 / 1e6)
-    post.emit("offset_mhz", (f1 - f0) / 1e6)
-    wave = keyed(folder, vdd, vpo, lm, current, [(KEY_TIME, 1)], stop)
-    post.emit("ref_amplitude_error_pct", reference_amplitude_error(wave, KEY_TIME, stop))
-    lock, phase, load, drawn = burst(wave, vdd, vpo, KEY_TIME, stop)
+    post.emit("f0_drift_mhz", drift[code] / 1e6)
+    return code, f0
+
+
+def prepare(folder, offset):
+    code, f0 = settled_code(folder)
+    lm, current = tune_reference(folder, f0 + offset)
+    return code, f0, lm, current
+
+
+# BENCHES
+
+def tx_bench(folder, vdd, vpo):
+    if "SIGNOFF_OFFSET_MHZ" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_OFFSET_MHZ is not set")
+    offset = float(os.environ["SIGNOFF_OFFSET_MHZ"]) * 1e6
+    code, f0, lm, current = prepare(folder, offset)
+    stop = PREROLL + TX_KEYED
+    wave = keyed(folder, code, lm, current, [PREROLL], stop)
+    before = corrected(wave["time"], wave["vr"], (PREROLL - BEFORE_KEY, PREROLL))
+    after = corrected(wave["time"], wave["vr"], (stop - FINAL_WINDOW, stop))
+    post.emit("offset_mhz", (before - f0) / 1e6)
+    post.emit("pull_mhz", (after - before) / 1e6)
+    post.emit("final_window_ns", (stop - FINAL_WINDOW - PREROLL) * 1e9)
+    post.emit("ref_amplitude_error_pct", reference_amplitude_error(wave, PREROLL, stop))
+    lock, phase, load, drawn = burst(wave, vdd, vpo, PREROLL, stop, FINAL_WINDOW)
     post.emit("lock_ns", lock * 1e9)
     post.emit("lock_phase_deg", phase)
     post.emit("pout_dbm", measure.dbm(load))
@@ -188,26 +241,25 @@ def tx_bench(folder, vdd, vpo):
 
 
 def function_bench(folder, vdd, vpo):
-    PRIORITY["raised"] = True
+    code, f0, lm, current = prepare(folder, 3e6)
     stop = BURSTS[-1][1]
-    f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
-    lm, current, f1 = tune_reference(folder, vdd, vpo, f0 + 3e6)
-    post.emit("offset_mhz", (f1 - f0) / 1e6)
-    edges = [edge for start, end in BURSTS for edge in ((start, 1), (end, 0))][:-1]
-    wave = keyed(folder, vdd, vpo, lm, current, edges, stop)
+    edges = [edge for start, end in BURSTS for edge in (start, end)]
+    wave = keyed(folder, code, lm, current, edges[:-1], stop)
+    post.emit("offset_mhz", (corrected(wave["time"], wave["vr"], (BURSTS[0][0] - BEFORE_KEY, BURSTS[0][0])) - f0) / 1e6)
     time = wave["time"]
     counted = 0
     for number, (start, end) in enumerate(BURSTS, 1):
         try:
-            lock, phase, load, _ = burst(wave, vdd, vpo, start, end)
+            lock, phase, load, _ = burst(wave, vdd, vpo, start, end, BURST_FINAL_WINDOW)
         except measure.MeasureError as error:
             print(f"# burst {number}: not locked: {error}", flush=True)
             continue
         post.emit(f"burst{number}_lock_ns", lock * 1e9)
         post.emit(f"burst{number}_pout_dbm", measure.dbm(load))
         counted += lock <= 1e-6 and measure.dbm(load) >= -3
-    gap = measure.mean_power(time, wave["vo"], 200.0, BURSTS[0][1] + 0.1e-6, BURSTS[1][0])
-    burst_power = measure.mean_power(time, wave["vo"], 200.0, BURSTS[0][1] - 0.5e-6, BURSTS[0][1])
+    # The gap is read from 20 ns after the key falls, once the tank has rung down.
+    gap = measure.mean_power(time, wave["vo"], 200.0, BURSTS[0][1] + GAP_START, BURSTS[1][0])
+    burst_power = measure.mean_power(time, wave["vo"], 200.0, BURSTS[0][1] - BURST_FINAL_WINDOW, BURSTS[0][1])
     isolation = 10 * math.log10(burst_power / gap) if gap > 0 else math.inf
     post.emit("gap_isolation_db", min(isolation, 200.0))
     if isolation < 30:
@@ -215,26 +267,95 @@ def function_bench(folder, vdd, vpo):
     post.emit("bursts_locked", counted)
 
 
+def divide_bench(folder, vdd, vpo):
+    """Both prescalers in place in the calibration state: PO on, injection off, prescalers on."""
+    if "SIGNOFF_CODE" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_CODE is not set")
+    code = int(float(os.environ["SIGNOFF_CODE"]))
+    lm = lm_for(TARGET)
+    _, current = reference_run(folder, "reference", lm, 2e-3, 1)
+    parameters = transmitter(code, lm, current, [0.5e-9], 0, 1, 200e-6)
+    outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "v(po_div)", "v(ref_div)"],
+               "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
+                           "po": f"v(po_div) - {vdd / 2}", "ref": f"v(ref_div) - {vdd / 2}"}}
+    wave = simulate(folder, "divide", "transmitter.sp", parameters, DIVIDE_STOP, outputs)
+    # Both frequencies are the simulator's own, so their ratio needs no step correction.
+    for name, fast, slow in (("po", "vo", "po"), ("ref", "vr", "ref")):
+        ratio = (measure.frequency(wave["time"], wave[fast], *DIVIDE_WINDOW)
+                 / measure.frequency(wave["time"], wave[slow], *DIVIDE_WINDOW))
+        post.emit(f"{name}_ratio", ratio)
+    post.emit("f_mhz", corrected(wave["time"], wave["vo"], DIVIDE_WINDOW) / 1e6)
+
+
+# Each device as (class, drain, gate, source) nodes of the whole transmitter.
+PO = "xdut.xcore.xpo"
+INJ = "xdut.xcore.xinj"
+BANK = "xdut.xcore.xbank"
+DEVICES = [
+    *[("po_pair", drain, f"{PO}.{gate}", f"{PO}.{source}")
+      for source in ("sm", "s1", "s2", "s4") for drain, gate in (("rfp", "gp"), ("rfn", "gn"))],
+    *[("foot_switch", f"{PO}.{source}", f"xdut.{gate}", "0")
+      for source, gate in (("sm", "foot_m"), ("s1", "foot1"), ("s2", "foot2"), ("s4", "foot4"))],
+    ("foot_switch", f"{INJ}.si", "xdut.foot_inj", "0"),
+    ("injection_pair", "rfp", f"{INJ}.gp", f"{INJ}.si"),
+    ("injection_pair", "rfn", f"{INJ}.gn", f"{INJ}.si"),
+    *[("bank_switch", f"{BANK}.{slice_}.a", f"{BANK}.{gate}", f"{BANK}.{slice_}.b")
+      for slice_, gate in (("xs0", "ctl0"), ("xs6[0]", "ctl6"))],
+    *[("prescaler_input", f"xdut.{prescaler}.s1", f"xdut.{prescaler}.g0", "0") for prescaler in ("xps_po", "xps_ref")],
+    *[("prescaler_input", f"xdut.{prescaler}.o0", f"xdut.{prescaler}.en", f"xdut.{prescaler}.s1")
+      for prescaler in ("xps_po", "xps_ref")],
+]
+RATINGS_KEY = (60e-9, 160e-9)
+RATINGS_STOP = 200e-9
+
+
+def node(name):
+    return "0" if name == "0" else f"v({name})"
+
+
+def ratings_bench(folder, vdd, vpo):
+    """Largest V_GS, V_GD and V_DS of each device class over transmit and both keying edges."""
+    if "SIGNOFF_CODE" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_CODE is not set")
+    code = int(float(os.environ["SIGNOFF_CODE"]))
+    f0 = free_running(folder, "free", code, FREE_STOP, [FREE_WINDOW])[0]
+    lm, current = tune_reference(folder, f0)
+    nodes = sorted({name for device in DEVICES for name in device[1:] if name != "0"})
+    vectors = {f"n{index}": node(name) for index, name in enumerate(nodes)}
+    parameters = transmitter(code, lm, current, list(RATINGS_KEY), 1, 0, 0.0)
+    wave = simulate(folder, "ratings", "transmitter.sp", parameters, RATINGS_STOP,
+                    {"saves": [node(name) for name in nodes], "vectors": vectors})
+    voltage = {name: wave[f"n{index}"] for index, name in enumerate(nodes)}
+    voltage["0"] = np.zeros_like(wave["time"])
+    worst = {}
+    for kind, drain, gate, source in DEVICES:
+        figures = {"vgs": voltage[gate] - voltage[source], "vgd": voltage[gate] - voltage[drain],
+                   "vds": voltage[drain] - voltage[source]}
+        for name, value in figures.items():
+            key = f"{kind}_{name}_v"
+            worst[key] = max(worst.get(key, 0.0), float(np.max(np.abs(value))))
+    post.emit("code", code)
+    for key in sorted(worst):
+        post.emit(key, worst[key])
+
+
 def series_resonance(folder, vdd, vpo):
     """Lm left at series resonance for f0 + 6 MHz, with no correction: the offset reached."""
-    f0 = free_running(folder, vdd, vpo, 1 / ((2 * math.pi * 1.9e9) ** 2 * RESONATOR["cm"]))
+    code, f0 = settled_code(folder)
     target = f0 + 6e6
-    lm = 1 / ((2 * math.pi * target) ** 2 * RESONATOR["cm"])
-    wave = simulate(folder, "reference_series", reference_alone(lm, 2e-3, vdd, vpo), 300e-9,
-                    ["v(xin)", "v(xout)"], {"vr": "v(xin) - v(xout)"})
-    f1 = measure.frequency(wave["time"], wave["vr"], 150e-9, 300e-9)
+    f1, _ = reference_run(folder, "reference_series", 1 / ((2 * math.pi * target) ** 2 * CM), 2e-3, 0)
     post.emit("f0_mhz", f0 / 1e6)
     post.emit("offset_mhz", (f1 - f0) / 1e6)
 
 
-BENCHES = {"tx": tx_bench, "function": function_bench, "series": series_resonance}
+BENCHES = {"tx": tx_bench, "function": function_bench, "divide": divide_bench, "ratings": ratings_bench,
+           "series": series_resonance}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     bench = parser.parse_args().bench
-    BENCH["name"] = bench
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases by hand and reported twelve findings (R1 to R12). We keep each one here with the
-fix in the design and the test or run that covers it. Where the part that covers a finding is not
-built yet, the row names that part, and the part stands in ``signoff/pending``.
+concrete cases by hand and reported twelve findings (R1 to R12). The first landing was reviewed
+the same way (L1 to L8), and so was the revised plan (N1 to N5), and a second reading of the plan
+found four more cases, which are named here by what fails. We keep each one with the fix in the
+design and the test or run that covers it. Where the part that covers a finding is not built yet,
+the row names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +102,162 @@ built yet, the row names that part, and the part stands in ``signoff/pending``.
      - low
      - Reworded in the plan.
      - None needed.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Frequencies from separate runs were not comparable. Adaptive trapezoidal steps moved the
+       core's frequency by up to 7 MHz with the step setting, so the offset guard, the settling
+       record and the calibration shifts rested on numerical differences.
+     - high
+     - Every frequency compared across runs comes from one method: a fixed trapezoidal step of
+       20 ps (``trtol=1000``) and the dispersion correction f = tan(pi f_sim h) / (pi h)
+       (``bigilt.measure.trapezoidal_corrected``, with a test on a trapezoidal resonator). The
+       tx offset is read inside the keyed run.
+     - METHOD_RUN
+   * - L2
+     - CI took 7,118 s against a limit of 7,200 s, before the extracted core, the trim bench, the
+       model and the logic existed.
+     - high
+     - Fixed 20 ps step; keyed runs cut to what their rows need (40 ns pre-roll, 300 ns after
+       the key in tx, two 250 ns bursts in function); the bank bench's dwell cut; the startup
+       bench stops once the envelope has settled; the scheduling priority trick dropped.
+     - ``runs/cpu.csv`` from the measured CI run.
+   * - L3
+     - An off bank slice at fast_hot rode on vdd plus the tank swing, so the switch's V_GD
+       reached 1.673 V against the kit's 1.65 V rating.
+     - high
+     - RATINGS_FIX
+     - RATINGS_RUN
+   * - L4
+     - tx and function ran at code 64, so the reference sat 116 MHz below the carrier at
+       slow_cold and 21 MHz above it at fast_hot.
+     - medium
+     - tx and function find the code whose settled f0 lies nearest 1.9 GHz from short
+       free-running runs, then read f0 late in a 120 ns run at that code.
+     - tx and function print ``code`` and ``f0_mhz`` at every corner.
+   * - L5
+     - The constant-gm current followed 1/R^2 of rhigh (0.56x to 2.29x over corners), and at
+       slow_cold the Pierce's starve devices had 40 mV across them, so the inverter set its
+       current.
+     - medium
+     - BIAS_FIX
+     - The startup bench prints ``ibias_ua`` and ``ipierce_ua`` at every corner; crossing runs.
+   * - L6
+     - The keyed benches fed vpo and vdd from ideal sources, and the IP had no decoupling of its
+       own, against a 10 mA step at the key and a second-harmonic ripple at the centre tap.
+     - medium
+     - bigilt_analog carries 101 pF of MIM on vpo and 19 pF on vdd. The keyed benches feed both
+       supplies through 1 nH and 0.1 ohm (``benches/transmitter.sp``).
+     - tx, function and divide at every corner.
+   * - L7
+     - Junction areas and perimeters of multi-finger devices in bias and pierce were wrong (pd of
+       6.8 um where the kit's formula gives 87.6 um).
+     - low
+     - No schematic gives as, ad, ps or pd, so the kit's model computes them from w and ng.
+       ngspice showed pd = 87.6 um for w = 80 um, ng = 20.
+     - Every netlist read once.
+   * - L8
+     - After the key the output's phase drifts by about 9 degrees over 150 ns while the PO's
+       gate bias and amplitude settle, so the lock time sits on the edge of the 10 degree
+       window and a model compared only on it could agree by chance.
+     - medium
+     - The model will compare the phase trajectory after the key, not only the crossing time.
+     - Not built yet: ``model_lock_agreement`` comes with the model (``signoff/pending``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - vdd ramps up with en already high, so a controller reset taken from en alone leaves its
+       flops at random, ready among them, and calibration never runs.
+     - high
+     - Reset while en is low or the bias has not started, released synchronously
+       (``doc/controller.md``).
+     - Not built yet: comes with the controller and its logic bench (``signoff/pending``).
+   * - N2
+     - The reference's pre-run had the injection pair on while the keyed run read it before the
+       key with it off, so the printed offset moved by the pull.
+     - medium
+     - The pre-run is in the state before the key. The keyed run prints the offset before the
+       key (``offset_mhz``), the pull after it (``pull_mhz``) and where its final window starts
+       (``final_window_ns``).
+     - tx at every corner and offset.
+   * - N3
+     - At ready the reference prescaler powers down, a calibration-to-transmit shift that a trim
+       bench measuring only injection off and on cannot see.
+     - medium
+     - f0 and f1 are measured in the calibration and transmit states.
+     - Not built yet: comes with the trim bench (``signoff/pending``).
+   * - N4
+     - Once the core has its layout key, a fault that patches a core schematic reaches no bench.
+     - medium
+     - FAULT_FIX
+     - FAULT_RUN
+   * - N5
+     - One function run took about 85 CPU minutes, over a 45 minute CI on its own.
+     - medium
+     - The function bench keys two bursts of 250 ns after a 40 ns pre-roll.
+     - ``runs/cpu.csv``.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Early reference clock
+     - While the reference starts, the reference prescaler's self-biased input can make ref_div
+       run fast and early, so the first calibration window can open short and the search ends
+       far from the carrier.
+     - high
+     - The controller waits at least 10 us at the fastest such ref_div rate before its first
+       window (``doc/controller.md``).
+     - The startup bench prints ``ref_div_max_mhz``. The controller and its logic bench are not
+       built yet (``signoff/pending``).
+   * - Prescaler untested in place
+     - No run showed that the prescalers divide by 32 on the transmitter's own signals, so a
+       prescaler dropping edges at slow_cold would pass every row.
+     - high
+     - The divide bench runs the whole transmitter in the calibration state at codes 0 and 127.
+     - Own rows ``po_prescaler_in_place`` and ``reference_prescaler_in_place`` at every corner.
+   * - Start-up from enable
+     - Start-up was shown only from a supply ramp, but the product starts from en with vdd
+       settled, where a beta multiplier can stay at zero current.
+     - high
+     - ``startup.time_us`` is the longer of a supply ramp and an enable after the bias has
+       discharged.
+     - ``reference_startup`` at every corner.
+   * - Even two-edge count
+     - One enable synchroniser in the po_div domain makes the two-edge count always even, a
+       resolution of 1 MHz, so the worst trim error becomes 3.1 MHz.
+     - high
+     - Rising and falling edges counted by two counters, each behind its own synchroniser
+       (``doc/controller.md``).
+     - Not built yet: comes with the controller and its logic bench (``signoff/pending``).
+

@@ -8,6 +8,12 @@ xcoil rfp rfn vpo coil lscale={lscale}
 xcore vdd vss rfp rfn vb_po vb_inj xin xout foot_m foot1 foot2 foot4 foot_inj
 + code[6] code[5] code[4] code[3] code[2] code[1] code[0] po_tap core
 
+* SUPPLY DECOUPLING
+* vpo: 101 pF holds the centre tap through the keying step and the PO's second-harmonic current.
+* vdd: 19 pF for the reference, bias and foot-switch drivers.
+xdecpo vpo vss cap_cmim w=50u l=50u m=27
+xdecdd vdd vss cap_cmim w=50u l=50u m=5
+
 * REFERENCE AND BIAS
 xbias vdd vss en vbp vbn vb_po vb_inj bias
 xpierce vdd vss xin xout vbp vbn pierce
