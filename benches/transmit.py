@@ -32,6 +32,7 @@ FREE_EARLIER = (40e-9, 80e-9)
 SEARCH_LIMIT = 6
 STEP_GUESS = 2.7e6
 
+MOTIONAL_GUESS = 7e-3
 PRERUN_STOP = 300e-9
 PRERUN_WINDOW = (150e-9, 300e-9)
 PRERUN_LIMIT = 6
@@ -53,15 +54,15 @@ DIVIDE_WINDOW = (40e-9, 110e-9)
 
 # DECKS
 
-def simulate(folder, name, fixture, parameters, stop, outputs):
-    """Run one deck on the fixed trapezoidal step and return the waveforms it wrote."""
+def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
+    """Run one deck on a fixed trapezoidal step and return the waveforms it wrote."""
     lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              *[f".param {key}={value:.9g}" for key, value in parameters.items()],
              f'.include "{BENCHES_DIR / fixture}"', f'.include "{BENCHES_DIR / "resonator.sp"}"',
              ".option method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", f"save {' '.join(sorted(outputs['saves']))}",
-             f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+             f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
              *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
              f"wrdata {name}.txt {' '.join(outputs['vectors'])}", ".endc", ".end"]
     deck = folder / f"{name}.sp"
@@ -145,7 +146,7 @@ def reference_run(folder, name, lm, im, prescalers):
 
 def tune_reference(folder, target):
     """Scale Lm by (f1 / target)^2 until the reference alone sits within the tolerance of target."""
-    lm, current = lm_for(target), 2e-3
+    lm, current = lm_for(target), MOTIONAL_GUESS
     for attempt in range(PRERUN_LIMIT):
         f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0)
         print(f"# prerun {attempt}: lm {lm:.6e} f1 {f1 / 1e6:.4f} MHz target {target / 1e6:.4f} MHz", flush=True)
@@ -273,7 +274,7 @@ def divide_bench(folder, vdd, vpo):
         raise measure.MeasureError("SIGNOFF_CODE is not set")
     code = int(float(os.environ["SIGNOFF_CODE"]))
     lm = lm_for(TARGET)
-    _, current = reference_run(folder, "reference", lm, 2e-3, 1)
+    _, current = reference_run(folder, "reference", lm, MOTIONAL_GUESS, 1)
     parameters = transmitter(code, lm, current, [0.5e-9], 0, 1, 200e-6)
     outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "v(po_div)", "v(ref_div)"],
                "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
@@ -339,17 +340,28 @@ def ratings_bench(folder, vdd, vpo):
         post.emit(key, worst[key])
 
 
+def reference_method(folder, vdd, vpo):
+    """The reference alone at the benches' step and at 2 ps, both corrected, from one start."""
+    lm = lm_for(TARGET)
+    _, current = reference_run(folder, "reference", lm, MOTIONAL_GUESS, 0)
+    for name, step in (("step_20ps", STEP), ("step_2ps", 2e-12)):
+        wave = simulate(folder, name, "reference.sp", {"lm": lm, "im": current, "inj_gain": 0, "prescalers": 0},
+                        PRERUN_STOP, {"saves": ["v(xin)", "v(xout)"], "vectors": {"vr": "v(xin) - v(xout)"}}, step)
+        found = measure.frequency(wave["time"], wave["vr"], *PRERUN_WINDOW)
+        post.emit(f"f1_{name}_mhz", measure.trapezoidal_corrected(found, step) / 1e6)
+
+
 def series_resonance(folder, vdd, vpo):
     """Lm left at series resonance for f0 + 6 MHz, with no correction: the offset reached."""
     code, f0 = settled_code(folder)
     target = f0 + 6e6
-    f1, _ = reference_run(folder, "reference_series", 1 / ((2 * math.pi * target) ** 2 * CM), 2e-3, 0)
+    f1, _ = reference_run(folder, "reference_series", 1 / ((2 * math.pi * target) ** 2 * CM), MOTIONAL_GUESS, 0)
     post.emit("f0_mhz", f0 / 1e6)
     post.emit("offset_mhz", (f1 - f0) / 1e6)
 
 
 BENCHES = {"tx": tx_bench, "function": function_bench, "divide": divide_bench, "ratings": ratings_bench,
-           "series": series_resonance}
+           "reference_method": reference_method, "series": series_resonance}
 
 
 def main():
