@@ -12,10 +12,10 @@ c0 xin xout 0.5p
 itest xin xout dc 0 ac 1
 xcin xin gin cap_cmim w=5.7u l=5.7u m=1
 xrin gin vb_inj 0 rhigh w=0.5u l=6.8u m=1 b=0
-xmin vpo gin 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=1.7p ad=1.7p ps=6.36u pd=1.36u
+xmin vpo gin 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xcout xout gout cap_cmim w=5.7u l=5.7u m=1
 xrout gout vb_inj 0 rhigh w=0.5u l=6.8u m=1 b=0
-xmout vpo gout 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=1.7p ad=1.7p ps=6.36u pd=1.36u
+xmout vpo gout 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xcpre xout npre cap_cmim w=3.6u l=3.6u m=1
 cpre npre 0 10f
 rpre npre 0 1meg
