@@ -40,11 +40,11 @@ C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=29u model=rppd body=vss spicep
 C {lab_pin.sym} 0 -30 0 0 {name=p24 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 0 30 0 0 {name=p25 sig_type=std_logic lab=vss}
 T {rppd, 15 kohm, 5.9 uA unit current; spread 0.71x to 1.5x over corners against 0.56x to 2.3x with rhigh} 30 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=p26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 -270 0 0 {name=p27 sig_type=std_logic lab=vbp}
 T {vbp decoupling} 630 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=p28 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 600 -120 0 0 {name=p29 sig_type=std_logic lab=vss}
 T {vbn decoupling} 630 -160 0 0 0.3 0.3 {}
@@ -55,12 +55,12 @@ C {lab_pin.sym} 920 -270 0 0 {name=p31 sig_type=std_logic lab=nst}
 C {lab_pin.sym} 880 -300 0 0 {name=p32 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 -300 0 0 {name=p33 sig_type=std_logic lab=vdd}
 T {weak pull-up, long channel} 940 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MS2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 0 {name=p34 sig_type=std_logic lab=nst}
 C {lab_pin.sym} 920 -120 0 0 {name=p35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 -150 0 0 {name=p36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 -150 0 0 {name=p37 sig_type=std_logic lab=vss}
-T {clears nst once vbn is up} 940 -170 0 0 0.3 0.3 {}
+T {weak, so the kick lasts until vbn is near its final value} 940 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 0 {name=p38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -120 0 0 {name=p39 sig_type=std_logic lab=vbn}
