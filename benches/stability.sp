@@ -1,6 +1,5 @@
 bias and prescaler input loop gains at the operating point
-* Each loop is opened at a gate: a 1 GH inductor closes it at DC, so the operating point is the closed loop's,
-* and the test signal enters the gate through 1 F (the inductor-capacitor break of Rosenstark).
+* Loops are opened at a gate by a 1 GH inductor, which closes them at DC, with the test signal behind 1 F.
 .param fser = 1.874e9
 .param cmotion = 26f
 .param lmotion = {1/(4*3.14159265*3.14159265*fser*fser*cmotion)}

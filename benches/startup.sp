@@ -1,17 +1,27 @@
-reference start-up from a supply ramp
+reference start-up from a supply ramp and from an enable edge
 * The Pierce runs about 26 MHz above series resonance with its loads, so fser sits below 1.9 GHz.
 .param fser = 1.874e9
 .param cmotion = 26f
 .param lmotion = {1/(4*3.14159265*3.14159265*fser*fser*cmotion)}
 
-* SUPPLY RAMP AND ENABLE
-vdd vdd 0 pwl(0 0 1u {vdd})
-ren vdd en 10k
+* ramp = 1: vdd ramps over 1 us with en tied to it.
+* ramp = 0: vdd settled and the bias running, en low from toff to ton.
+.param ramp = 1
+.param toff = 1
+.param ton = 2
+
+* SUPPLY AND ENABLE
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+vbias_meas vdd vdd_bias 0
+vpierce_meas vdd vdd_pierce 0
+ven_supply en_supply 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+ven_pulse en_source en_supply pwl(0 0 {toff} 0 {toff+100p} {-vdd*(1-ramp)} {ton} {-vdd*(1-ramp)} {ton+100p} 0)
+ren en_source en 10k
 vpo vpo 0 {vpo}
 
 * REFERENCE
-xbias vdd 0 en vbp vbn vb_po vb_inj bias
-xref vdd 0 xin xout vbp vbn pierce
+xbias vdd_bias 0 en vbp vbn vb_po vb_inj bias
+xref vdd_pierce 0 xin xout vbp vbn pierce
 
 * RESONATOR
 c0 xin xout 0.5p
@@ -20,58 +30,204 @@ cm nm1 nm2 {cmotion}
 rm nm2 xout 3.2
 
 * LOADS
-* The injection pair is on, as in transmit. The reference prescaler is held off: its input moves
-* by 0.3 fF between on and off (prescaler bench), and a running divider triples the run's CPU.
+* The injection pair is on, as in transmit. The reference prescaler runs from en, as it does
+* from power-up until calibration ends.
 xinj vpo vpo 0 vb_inj xin xout en inj
-xcpre xout npre cap_cmim w=3.65u l=3.65u m=1
-xps vdd 0 0 npre ref_div prescaler
+xcref xout ref_tap cap_cmim w=3.65u l=3.65u m=1
+xps vdd 0 en ref_tap ref_div prescaler
 cdiv ref_div 0 5f
 
-.option method=trap
+* A fixed 50 ps trapezoidal step: trap keeps the resonator's energy, and about 10 points a cycle are
+* enough for the envelope. The frequency reads about 3% low at this step and is not a figure here.
+.option method=trap trtol=1000
 .control
 set num_threads=1
-save v(xout) i(vdd)
-tran 25p 10u
+save v(vdd) v(en) v(xout) v(ref_div) v(vbn) v(vbp) i(vdd) i(vbias_meas) i(vpierce_meas)
 
-* FINAL AMPLITUDE AND FREQUENCY
-meas tran vtop max v(xout) from=9.5u to=10u
-meas tran vbot min v(xout) from=9.5u to=10u
-meas tran vmid avg v(xout) from=9.5u to=10u
-let amp_final = (vtop - vbot)/2
-let target = 0.9*amp_final
-meas tran tfirst when v(xout)=$&vmid rise=10 from=9.5u
-meas tran tlast when v(xout)=$&vmid rise=310 from=9.5u
-let freq_ghz = 300/(tlast - tfirst)/1e9
-meas tran iavg avg i(vdd) from=9.5u to=10u
-let idd_ua = -iavg*1e6
+* Each run is paused every 25 ns and stops once the amplitude of the last chunk is within 0.5%
+* of the one before, so the final amplitude is a settled one without a fixed long run.
+* Results are kept in variables, because every analysis starts a plot of its own.
+set worst_div_mhz = 0
 
-* ENVELOPE IN 20 NS WINDOWS
-let window = 20n
-let count = 0
-let tcross = -1
-let aprev = 0
-while count < 600
-  let t0 = count*window
-  let t1 = t0 + window
-  let hi = 0
-  let lo = 0
-  meas tran hi max v(xout) from=$&t0 to=$&t1
-  meas tran lo min v(xout) from=$&t0 to=$&t1
-  let a = (hi - lo)/2
-  if a >= target
-    let tcross = t0 - window/2 + window*(target - aprev)/(a - aprev)
-    break
+* CASE 1 SUPPLY RAMP, CASE 2 ENABLE EDGE
+let case = 1
+while case <= 2
+  if case eq 2
+    alterparam ramp = 0
+    alterparam toff = 10n
+    alterparam ton = 40n
+    reset
   end
-  let aprev = a
-  let count = count + 1
-end
-let time_us = tcross*1e6
-let amp_v = amp_final
+  let chunk_length = 25n
+  let window = 20n
+  delete all
+  stop when time > 25n
+  tran 50p 8u 0 50p
 
-echo "time_us = $&time_us"
-echo "amp_v = $&amp_v"
-echo "freq_ghz = $&freq_ghz"
-echo "idd_ua = $&idd_ua"
+  * RUN UNTIL SETTLED, AT MOST 8 US
+  let chunk = 1
+  let settled = 0
+  let aprev1 = 0
+  while chunk < 320
+    let tend = chunk*chunk_length
+    let tbegin = tend - 20n
+    meas tran hi max v(xout) from=$&tbegin to=$&tend
+    meas tran lo min v(xout) from=$&tbegin to=$&tend
+    let a = (hi - lo)/2
+    if a > 0.05
+      if abs(a - aprev1) < 0.005*a
+        let settled = 1
+        break
+      end
+    end
+    let aprev1 = a
+    let chunk = chunk + 1
+    let tpause = chunk*chunk_length
+    delete all
+    stop when time > $&tpause
+    resume
+  end
+  let tfinal = tend - 2*chunk_length
+  let tstop = tend
+  let iunit = @n.xbias.x1.xmn1.nsg13_lv_nmos[ids]
+
+  meas tran vsupply avg v(vdd) from=$&tfinal to=$&tstop
+  let half = vsupply/2
+  let tstart = 0
+  if case eq 2
+    meas tran tstart when v(en)=$&half rise=1 from=20n
+    meas tran vbn_at_on find v(vbn) at=$&tstart
+    meas tran vbp_at_on find v(vbp) at=$&tstart
+  end
+
+  * FINAL AMPLITUDE AND CURRENTS
+  meas tran vtop max v(xout) from=$&tfinal to=$&tstop
+  meas tran vbot min v(xout) from=$&tfinal to=$&tstop
+  meas tran ivdd avg i(vdd) from=$&tfinal to=$&tstop
+  meas tran ibias_all avg i(vbias_meas) from=$&tfinal to=$&tstop
+  meas tran ipierce avg i(vpierce_meas) from=$&tfinal to=$&tstop
+  let amp_final = (vtop - vbot)/2
+  let target = 0.9*amp_final
+
+  * COARSE CROSSING, THEN THE ENVELOPE IN 20 NS WINDOWS BEFORE IT
+  * The first peak above vbot + 1.9 amp_final is at most a cycle after the envelope's 90% point.
+  let level = vbot + 1.9*amp_final
+  let tcoarse = tstart
+  meas tran tcoarse when v(xout)=$&level rise=1 from=$&tstart
+  let count = 0
+  let tcross = -1
+  let aprev = 0
+  let t0 = tcoarse - 20*window
+  if t0 < tstart
+    let t0 = tstart
+  end
+  while count < 60
+    let t1 = t0 + window
+    meas tran hi max v(xout) from=$&t0 to=$&t1
+    meas tran lo min v(xout) from=$&t0 to=$&t1
+    let a = (hi - lo)/2
+    if a >= target
+      if count eq 0
+        let tcross = t0
+      else
+        let tcross = t0 - window/2 + window*(target - aprev)/(a - aprev)
+      end
+      break
+    end
+    let aprev = a
+    let t0 = t1
+    let count = count + 1
+  end
+  let start_us = (tcross - tstart)*1e6
+
+  * FASTEST REF_DIV RATE BEFORE THE 90% POINT
+  * An edge is a fall below 30% of the settled vdd followed by a rise above 70%, so that a slow
+  * output near mid-rail during the ramp counts no edges. Four periods at a time, at most 2000 edges.
+  let low = 0.3*vsupply
+  let high = 0.7*vsupply
+  let edges = vector(2000)
+  let n = 0
+  let tedge = tstart
+  while n < 2000
+    let tlow = -1
+    meas tran tlow when v(ref_div)=$&low fall=1 from=$&tedge
+    if tlow <= tedge
+      break
+    end
+    let tnext = -1
+    meas tran tnext when v(ref_div)=$&high rise=1 from=$&tlow
+    if tnext <= tlow
+      break
+    end
+    if tnext > tcross
+      break
+    end
+    let edges[n] = tnext
+    let tedge = tnext
+    let n = n + 1
+  end
+  let worst = $worst_div_mhz
+  let k = 0
+  while k < n - 4
+    let rate_mhz = 4/(edges[k+4] - edges[k])/1e6
+    if rate_mhz > worst
+      let worst = rate_mhz
+    end
+    let k = k + 1
+  end
+  set worst_div_mhz = "$&worst"
+  let run_us = tstop*1e6
+
+  if case eq 1
+    set ramp_us = "$&start_us"
+    set ramp_amp_v = "$&amp_final"
+    set ramp_settled = "$&settled"
+    set ramp_run_us = "$&run_us"
+  else
+    let idd_ua = -ivdd*1e6
+    let ibias_ua = iunit*1e6
+    let ibias_block_ua = ibias_all*1e6
+    let ipierce_ua = ipierce*1e6
+    let vbn_off_mv = vbn_at_on*1e3
+    let vbp_off_mv = (vsupply - vbp_at_on)*1e3
+    set enable_us = "$&start_us"
+    set amp_v = "$&amp_final"
+    set enable_settled = "$&settled"
+    set enable_run_us = "$&run_us"
+    set idd_ua = "$&idd_ua"
+    set ibias_ua = "$&ibias_ua"
+    set ibias_block_ua = "$&ibias_block_ua"
+    set ipierce_ua = "$&ipierce_ua"
+    set vbn_off_mv = "$&vbn_off_mv"
+    set vbp_off_mv = "$&vbp_off_mv"
+  end
+  let case = case + 1
+end
+
+let time_us = $ramp_us
+if $enable_us > time_us
+  let time_us = $enable_us
+end
+
+* A run that never settled prints no time_us, so the row fails.
+if $ramp_settled * $enable_settled > 0
+  echo "time_us = $&time_us"
+end
+echo "ramp_us = $ramp_us"
+echo "enable_us = $enable_us"
+echo "amp_v = $amp_v"
+echo "ramp_amp_v = $ramp_amp_v"
+echo "ramp_settled = $ramp_settled"
+echo "enable_settled = $enable_settled"
+echo "ramp_run_us = $ramp_run_us"
+echo "enable_run_us = $enable_run_us"
+echo "ibias_ua = $ibias_ua"
+echo "ibias_block_ua = $ibias_block_ua"
+echo "ipierce_ua = $ipierce_ua"
+echo "idd_ua = $idd_ua"
+echo "vbn_off_mv = $vbn_off_mv"
+echo "vbp_off_mv = $vbp_off_mv"
+echo "ref_div_max_mhz = $worst_div_mhz"
 * ngspice substitutes every $ in a shell line, so the run's CPU time is read from /proc in python.
 shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
