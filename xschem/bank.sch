@@ -19,7 +19,7 @@ T {wire estimates, rf bus over the array} -720 -40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 0 0 0 {name=xbuf0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} -360 0 0 0 {name=l30 sig_type=std_logic lab=ctl0}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 60 0 0 {name=xinv0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 60 0 0 {name=xinv0 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 60 0 0 {name=l31 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} -360 60 0 0 {name=l32 sig_type=std_logic lab=ctlb0}
 T {1 slices} -440 -40 0 0 0.2 0.2 {}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 80 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 200 0 0 {name=xbuf1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 200 0 0 {name=l42 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} -360 200 0 0 {name=l43 sig_type=std_logic lab=ctl1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 260 0 0 {name=xinv1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 260 0 0 {name=xinv1 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 260 0 0 {name=l44 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} -360 260 0 0 {name=l45 sig_type=std_logic lab=ctlb1}
 T {2 slices} -440 160 0 0 0.2 0.2 {}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 280 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 400 0 0 {name=xbuf2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 400 0 0 {name=l55 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} -360 400 0 0 {name=l56 sig_type=std_logic lab=ctl2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 460 0 0 {name=xinv2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 460 0 0 {name=xinv2 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 460 0 0 {name=l57 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} -360 460 0 0 {name=l58 sig_type=std_logic lab=ctlb2}
 T {4 slices} -440 360 0 0 0.2 0.2 {}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 480 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -400 600 0 0 {name=xbuf3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 600 0 0 {name=l68 sig_type=std_logic lab=code[3]}
 C {lab_pin.sym} -360 600 0 0 {name=l69 sig_type=std_logic lab=ctl3}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 660 0 0 {name=xinv3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 660 0 0 {name=xinv3 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 660 0 0 {name=l70 sig_type=std_logic lab=code[3]}
 C {lab_pin.sym} -360 660 0 0 {name=l71 sig_type=std_logic lab=ctlb3}
 T {8 slices} -440 560 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 680 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -400 800 0 0 {name=xbuf4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 800 0 0 {name=l81 sig_type=std_logic lab=code[4]}
 C {lab_pin.sym} -360 800 0 0 {name=l82 sig_type=std_logic lab=ctl4}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 860 0 0 {name=xinv4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 860 0 0 {name=xinv4 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 860 0 0 {name=l83 sig_type=std_logic lab=code[4]}
 C {lab_pin.sym} -360 860 0 0 {name=l84 sig_type=std_logic lab=ctlb4}
 T {16 slices} -440 760 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 880 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} -400 1000 0 0 {name=xbuf5 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 1000 0 0 {name=l94 sig_type=std_logic lab=code[5]}
 C {lab_pin.sym} -360 1000 0 0 {name=l95 sig_type=std_logic lab=ctl5}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} -400 1060 0 0 {name=xinv5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -400 1060 0 0 {name=xinv5 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 1060 0 0 {name=l96 sig_type=std_logic lab=code[5]}
 C {lab_pin.sym} -360 1060 0 0 {name=l97 sig_type=std_logic lab=ctlb5}
 T {32 slices} -440 960 0 0 0.2 0.2 {}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 20 1080 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_8.sym} -400 1200 0 0 {name=xbuf6 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 1200 0 0 {name=l107 sig_type=std_logic lab=code[6]}
 C {lab_pin.sym} -360 1200 0 0 {name=l108 sig_type=std_logic lab=ctl6}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} -400 1260 0 0 {name=xinv6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_8.sym} -400 1260 0 0 {name=xinv6 VDD=vbank VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 1260 0 0 {name=l109 sig_type=std_logic lab=code[6]}
 C {lab_pin.sym} -360 1260 0 0 {name=l110 sig_type=std_logic lab=ctlb6}
 T {64 slices} -440 1160 0 0 0.2 0.2 {}
@@ -156,3 +156,18 @@ C {lab_pin.sym} 20 1220 0 0 {name=l116 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 20 1240 0 0 {name=l117 sig_type=std_logic lab=ctl6}
 C {lab_pin.sym} 20 1260 0 0 {name=l118 sig_type=std_logic lab=ctlb6}
 C {lab_pin.sym} 20 1280 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {OFF-STATE BIAS} -900 60 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 160 0 0 {name=MB l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -800 130 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -840 160 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -800 190 0 0 {name=l122 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} -800 160 2 0 {name=l123 sig_type=std_logic lab=vss}
+T {follower from vdd, vbank about 0.79 V at typical; it sources the charge of the turning-off slices} -900 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -820 320 0 0 {name=RB w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -820 290 0 0 {name=l124 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} -820 350 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {about 60 kohm, 13 uA at typical; the generator draws 16 uW} -900 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -820 460 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -820 430 0 0 {name=l126 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} -820 490 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {1.4 pF, holds vbank while 63 slices charge} -900 510 0 0 0.2 0.2 {}
