@@ -31,9 +31,10 @@ Rn sn rfn 1
 xbank vdd 0 rfp rfn c6 c5 c4 c3 c2 c1 c0 bank
 
 * SETTLING OF ONE SLICE
-* ctl and ctlb swap at 2 ns, turning the slice off, so a rises through its rhigh.
+* ctl and ctlb swap at 2 ns, turning the slice off, so a rises through its rhigh. ctlb rises to
+* about the bank's off-state bias (0.79 V at typical).
 Vctl sctl 0 pulse({vdd} 0 2n 50p 50p 1 2)
-Vctlb sctlb 0 pulse(0 {vdd} 2n 50p 50p 1 2)
+Vctlb sctlb 0 pulse(0 {0.66*vdd} 2n 50p 50p 1 2)
 Rctl sctl ctl 50
 Rctlb sctlb ctlb 50
 xslice rfp rfn ctl ctlb 0 bank_slice

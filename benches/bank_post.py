@@ -1,18 +1,25 @@
 import numpy as np
 
-from bigilt import measure, post
+from bigilt import fixed_step, measure, post
 
 CODES = 128
-WINDOW = (4e-9, 8e-9)
+START = 1.0e-9  # the kick's swing has settled by then
+
+
+def code_frequency(path):
+    """Oscillation frequency of one code's run, corrected for its fixed trapezoidal step."""
+    wave = measure.read_wrdata(path)
+    time = wave["time"]
+
+    # The last interval may be short, because ngspice ends the run exactly at its stop time.
+    stop = time[-2]
+    step = fixed_step.step(time, START, stop)
+    return measure.trapezoidal_corrected(fixed_step.frequency(time, wave["vo"], START, stop), step)
 
 
 def main():
     folder = post.run_dir()
-    frequencies = []
-    for code in range(CODES):
-        wave = measure.read_wrdata(folder / f"code{code}.txt")
-        frequencies.append(measure.frequency(wave["time"], wave["vo"], *WINDOW))
-    frequencies = np.array(frequencies) / 1e6
+    frequencies = np.array([code_frequency(folder / f"code{code}.txt") for code in range(CODES)]) / 1e6
     steps = frequencies[:-1] - frequencies[1:]
     post.emit("step_max_mhz", steps.max())
     post.emit("step_min_mhz", steps.min())
