@@ -162,7 +162,7 @@ C {lab_pin.sym} -800 130 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -840 160 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -800 190 0 0 {name=l122 sig_type=std_logic lab=vbank}
 C {lab_pin.sym} -800 160 2 0 {name=l123 sig_type=std_logic lab=vss}
-T {follower from vdd, vbank about 0.79 V at typical; it sources the charge of the turning-off slices} -900 220 0 0 0.2 0.2 {}
+T {diode-connected follower from vdd sets the off-state bias, vbank 0.65, 0.79 and 0.92 V at slow_cold, typical and fast_hot; lower would starve the ctlb inverters' PMOS at slow_cold} -900 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -820 320 0 0 {name=RB w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -820 290 0 0 {name=l124 sig_type=std_logic lab=vbank}
 C {lab_pin.sym} -820 350 0 0 {name=l125 sig_type=std_logic lab=vss}
@@ -170,4 +170,4 @@ T {about 60 kohm, 13 uA at typical; the generator draws 16 uW} -900 370 0 0 0.2 
 C {sg13g2_pr/cap_cmim.sym} -820 460 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -820 430 0 0 {name=l126 sig_type=std_logic lab=vbank}
 C {lab_pin.sym} -820 490 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {1.4 pF, holds vbank while 63 slices charge} -900 510 0 0 0.2 0.2 {}
+T {1.4 pF holds vbank while up to 63 slices turn off at once} -900 510 0 0 0.2 0.2 {}
