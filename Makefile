@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean r1-record r5-record cpu-record
+.PHONY: all netlists test pytest signoff clean r1-record r5-record l1-record l3-record crossings-bank cpu-record
 
 all: netlists
 
@@ -55,5 +55,41 @@ endef
 r1-record: netlists
 	$(call record,series_lm,r1_series_resonance.txt)
 
+# One corner after another, because each run of these benches starts two ngspice processes.
+define record_corners
+	@mkdir -p runs
+	{ for corner in $(3); do \
+	    echo "# $(RECORD) $(1) --corner $$corner, $$(date -u +%F)"; \
+	    $(RECORD) $(1) --corner $$corner --samples 0 --out build/signoff/records.$(1).$$corner; \
+	    cat build/signoff/records.$(1).$$corner/spec/$(1)/$$corner/command.log; \
+	  done; } > runs/$(2) 2>&1 || true
+	cat runs/$(2)
+endef
+
 r5-record: netlists
 	$(call record,settling,r5_settling.txt)
+
+l1-record: netlists
+	$(call record_corners,frequency_method,l1_frequency_method.txt,typical slow_cold fast_hot)
+
+l3-record: netlists
+	@mkdir -p runs
+	{ echo "# $(RECORD) switch_stress --corner fast_hot, $$(date -u +%F)"; \
+	  $(RECORD) switch_stress --corner fast_hot --samples 0; \
+	  grep '^v' build/signoff/records.sim.switch_stress/spec/switch_stress/fast_hot/run.log; } > runs/l3_switch_stress.txt 2>&1 || true
+	cat runs/l3_switch_stress.txt
+
+# The bank bench at each crossing of the specification's ranges, two corners at a time
+# (CROSSING_JOBS=1 leaves a core free for another run)
+CROSSING_JOBS ?= 2
+CROSSINGS = cross_ss_high_supply cross_ff_low_supply cross_ss_bcs cross_ff_wcs \
+	cross_ss_coil_low cross_ss_coil_high cross_ff_coil_low cross_ff_coil_high
+
+crossings-bank: netlists
+	@mkdir -p runs build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_JOBS) -I CORNER sh -c \
+	  'signoff sim benches/crossings.toml bank --corner CORNER --samples 0 --out build/signoff/crossings.CORNER > build/crossings/CORNER.txt 2>&1 || true'
+	{ echo "# signoff sim benches/crossings.toml bank --corner NAME --samples 0, $$(date -u +%F)"; \
+	  for corner in $(CROSSINGS); do cat build/crossings/$$corner.txt; \
+	    grep -h '^post:' build/signoff/crossings.$$corner/spec/bank/$$corner/*.log 2>/dev/null; done; } > runs/crossings_bank.txt
+	cat runs/crossings_bank.txt

@@ -1,90 +1,162 @@
-"""Bank codes from their own operating point against a long dwell in one sweep (design review R5)."""
+"""Records of the bank bench's frequency method: its codes against a long dwell (design review R5),
+and its step against a 2 ps run (design review L1)."""
 
 import os
+import re
 import resource
 import subprocess
+import sys
+from pathlib import Path
 
-from bigilt import measure, post
+from benches.bank_post import code_frequency
+from bigilt import fixed_step, measure, post
 
-CODES = [1, 2, 3, 4, 7, 8, 15, 16, 31, 32, *range(56, 73)]
-SHORT_RUN = 8e-9
-SHORT_WINDOW = (4e-9, 8e-9)
+BANK = Path("benches/bank.sp")
+FIXTURE = Path("benches/core_fixture.sp")
+
+# R5: every carry and the codes around the middle carry, in runs of adjacent codes
+GROUPS = [(1, 4), (7, 8), (15, 16), (31, 32), (56, 72)]
 DWELL = 60e-9
 DWELL_WINDOW = 5e-9
 EDGE = 50e-12
+STEP_LIMIT = 0.1  # MHz
+
+# L1: the bank bench's codes against the same runs at a 2 ps step
+METHOD_CODES = [0, 64, 127]
+REFERENCE_STEP = 2e-12
+METHOD_LIMIT = 0.1  # MHz
 
 
-def fixture(vdd, vpo, code_sources):
-    return ["xcore vdd 0 rfp rfn vb_po vb_inj xin xout fm f1 f2 f4 fi c6 c5 c4 c3 c2 c1 c0 po_tap core",
-            "xbias vdd 0 en vbp vbn vb_po vb_inj bias", "xps vdd 0 ps_on po_tap po_div prescaler",
-            "xcoil rfp rfn vpo coil lscale=1", "rload rfp rfn 200", "cdiv po_div 0 5f",
-            f"vdd vdd 0 {vdd}", f"vpo vpo 0 {vpo}", f"ven ens 0 {vdd}", "ren ens en 1k",
-            "vps pss 0 0", "rps pss ps_on 1k",
-            f"vfoot foots 0 {vdd}", *[f"rf{name} foots f{name} 1k" for name in ("m", "1", "2", "4")],
-            "rfi fi 0 1k", "vx xs 0 0.6", "rxin xs xin 1k", "rxout xs xout 1k",
-            *code_sources, "ikick 0 rfp pwl(0 0 0.5n 0 0.55n 200u 0.65n 200u 0.7n 0)"]
+# DECKS
+
+def bank_lines():
+    return BANK.read_text().split("\n")
 
 
-def run(folder, name, body, stop):
-    text = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".option method=trap reltol=1e-4",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(rfp) v(rfn)",
-            f"tran 25p {stop:.6g}", "let vo = v(rfp) - v(rfn)", f"wrdata {name}.txt vo", ".endc", ".end"]
+def csparam(name):
+    for line in bank_lines():
+        if match := re.match(rf"\.csparam\s+{name}\s*=\s*(\S+)", line):
+            return float(match[1])
+    raise measure.MeasureError(f"{BANK} has no .csparam {name}")
+
+
+def head(title):
+    # The corner's own lscale, in the header, follows the default and wins.
+    return [f"bigilt {title}", ".param lscale=1", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def bank_deck(first, last, step):
+    """The bank bench itself, for codes first to last at the given step."""
+    values = {"first_c": first, "last_c": last, "step_c": step}
+    text = head(f"bank codes {first} to {last}")
+    for line in bank_lines()[1:]:
+        if line.startswith(".param lscale"):
+            continue
+        if line.startswith(".include"):
+            line = f'.include "{FIXTURE.resolve()}"'
+        elif match := re.match(r"\.csparam\s+(\w+)\s*=", line):
+            if match[1] in values:
+                line = f".csparam {match[1]}={values[match[1]]:.6g}"
+        text.append(line)
+    return text
+
+
+def dwell_deck(codes, vdd, step):
+    """The bank bench's fixture and options, with the codes applied one after another while it runs."""
+    options = [line for line in bank_lines() if line.startswith(".option")]
+    text = head("bank codes on a long dwell") + [f'.include "{FIXTURE.resolve()}"']
+    for bit in range(7):
+        points, level = ["0 0"], 0.0
+        for index, code in enumerate(codes):
+            new = vdd * ((code >> bit) & 1)
+            points += [f"{index * DWELL:.6g} {level}", f"{index * DWELL + EDGE:.6g} {new}"]
+            level = new
+        text.append(f"vc{bit} c{bit}s 0 pwl({' '.join(points)})")
+    text += [*options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(rfp) v(rfn)", f"tran {step:.6g} {len(codes) * DWELL:.6g} 0 {step:.6g}",
+             "let vo = v(rfp) - v(rfn)", "wrdata dwell.txt vo", ".endc", ".end"]
+    return text
+
+
+def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not (folder / f"{name}.txt").exists():
-        raise measure.MeasureError(f"ngspice run {name} failed")
-    return measure.read_wrdata(folder / f"{name}.txt")
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice run {name} failed, see {name}.log")
 
 
-def fixed_code(vdd, code):
-    return [f"vc{bit} c{bit}s 0 {vdd * ((code >> bit) & 1)}\nrc{bit} c{bit}s c{bit} 1k" for bit in range(7)]
+# R5 RECORD
+
+def settling(folder):
+    step = csparam("step_c")
+    codes = [code for first, last in GROUPS for code in range(first, last + 1)]
+    vdd = post.corner_value("VDD")
+    # One ngspice process at a time, so that a record can run beside another bench
+    for first, last in GROUPS:
+        (folder / f"group{first}").mkdir(exist_ok=True)
+        simulate(folder / f"group{first}", "bank", bank_deck(first, last, step))
+    simulate(folder, "dwell", dwell_deck(codes, vdd, step))
+
+    short = {}
+    for first, last in GROUPS:
+        for code in range(first, last + 1):
+            short[code] = code_frequency(folder / f"group{first}" / f"code{code}.txt") / 1e6
+    wave = measure.read_wrdata(folder / "dwell.txt")
+    dwell = {}
+    for index, code in enumerate(codes):
+        start, stop = (index + 1) * DWELL - DWELL_WINDOW, (index + 1) * DWELL - 2 * step
+        found = fixed_step.frequency(wave["time"], wave["vo"], start, stop)
+        dwell[code] = measure.trapezoidal_corrected(found, fixed_step.step(wave["time"], start, stop)) / 1e6
+
+    print(f"# step {step * 1e12:.0f} ps; codes from their own operating point against {DWELL * 1e9:.0f} ns each "
+          f"in one run, read over the last {DWELL_WINDOW * 1e9:.0f} ns")
+    print("# code  own operating point (MHz)  long dwell (MHz)  difference (MHz)")
+    for code in codes:
+        print(f"# {code:4d}  {short[code]:12.3f}  {dwell[code]:12.3f}  {short[code] - dwell[code]:+8.3f}")
+    print("# step  own operating point (MHz)  long dwell (MHz)  difference (MHz)")
+    worst_step = 0.0
+    for code in codes:
+        if code + 1 in short:
+            mine, theirs = short[code] - short[code + 1], dwell[code] - dwell[code + 1]
+            worst_step = max(worst_step, abs(mine - theirs))
+            print(f"# {code:3d}-{code + 1:<3d} {mine:10.3f}  {theirs:10.3f}  {mine - theirs:+8.3f}")
+    print(f"# steps {'agree' if worst_step <= STEP_LIMIT else 'DO NOT agree'} within {STEP_LIMIT} MHz")
+    post.emit("worst_difference_mhz", max(abs(short[code] - dwell[code]) for code in codes))
+    post.emit("worst_step_difference_mhz", worst_step)
 
 
-def swept_codes(vdd):
-    lines = []
-    for bit in range(7):
-        points, level = ["0 0"], 0.0
-        for step, code in enumerate(CODES):
-            new = vdd * ((code >> bit) & 1)
-            points += [f"{step * DWELL:.6g} {level}", f"{step * DWELL + EDGE:.6g} {new}"]
-            level = new
-        lines.append(f"vc{bit} c{bit}s 0 pwl({' '.join(points)})\nrc{bit} c{bit}s c{bit} 1k")
-    return lines
+# L1 RECORD
+
+def method(folder):
+    step = csparam("step_c")
+    for code in METHOD_CODES:
+        for name, size in (("bench", step), ("reference", REFERENCE_STEP)):
+            place = folder / f"{name}{code}"
+            place.mkdir(exist_ok=True)
+            simulate(place, "bank", bank_deck(code, code, size))
+
+    print(f"# code  bench at {step * 1e12:.0f} ps (MHz)  reference at {REFERENCE_STEP * 1e12:.0f} ps (MHz)  difference (MHz)")
+    worst = 0.0
+    for code in METHOD_CODES:
+        bench = code_frequency(folder / f"bench{code}" / f"code{code}.txt") / 1e6
+        reference = code_frequency(folder / f"reference{code}" / f"code{code}.txt") / 1e6
+        worst = max(worst, abs(bench - reference))
+        print(f"# {code:4d}  {bench:12.3f}  {reference:12.3f}  {bench - reference:+8.3f}")
+    print(f"# {'agree' if worst <= METHOD_LIMIT else 'DO NOT agree'} within {METHOD_LIMIT} MHz")
+    post.emit("worst_difference_mhz", worst)
 
 
 def main():
     folder = post.run_dir()
-    vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
-    short = {}
-    for code in CODES:
-        wave = run(folder, f"code{code}", fixture(vdd, vpo, fixed_code(vdd, code)), SHORT_RUN)
-        short[code] = measure.frequency(wave["time"], wave["vo"], *SHORT_WINDOW) / 1e6
-    wave = run(folder, "dwell", fixture(vdd, vpo, swept_codes(vdd)), len(CODES) * DWELL)
-    worst = 0.0
-    print("# code  own operating point (MHz)  long dwell (MHz)  difference (MHz)")
-    for step, code in enumerate(CODES):
-        end = (step + 1) * DWELL
-        dwell = measure.frequency(wave["time"], wave["vo"], end - DWELL_WINDOW, end) / 1e6
-        print(f"# {code:4d}  {short[code]:12.3f}  {dwell:12.3f}  {short[code] - dwell:+8.3f}", flush=True)
-        worst = max(worst, abs(short[code] - dwell))
-    steps = [(a, b) for a, b in zip(CODES, CODES[1:]) if b == a + 1]
-    step_worst = max(abs((short[a] - short[b]) - (dwell_at(wave, CODES.index(a)) - dwell_at(wave, CODES.index(b))))
-                     for a, b in steps)
-    post.emit("worst_difference_mhz", worst)
-    post.emit("worst_step_difference_mhz", step_worst)
+    {"settling": settling, "method": method}[sys.argv[1]](folder)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     post.emit("cpu_s", used.ru_utime + used.ru_stime)
-
-
-def dwell_at(wave, step):
-    end = (step + 1) * DWELL
-    return measure.frequency(wave["time"], wave["vo"], end - DWELL_WINDOW, end) / 1e6
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError) as error:
+    except (measure.MeasureError, KeyError, IndexError) as error:
         post.fail(str(error))
