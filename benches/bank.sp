@@ -10,7 +10,7 @@ bigilt bank: free-running frequency at every code, calibration state, pwr 7
 
 .csparam vdd_c={vdd}
 .csparam step_c=14e-12
-.csparam dwell_c=2.3e-9
+.csparam dwell_c=2.1e-9
 .csparam first_c=0
 .csparam last_c=127
 
@@ -23,7 +23,7 @@ vc2 c2s 0 0
 vc1 c1s 0 0
 vc0 c0s 0 0
 
-.option method=trap trtol=1000 reltol=1e-4
+.option method=trap trtol=1000 reltol=1e-4 itl1=400
 .control
 set num_threads=1
 set wr_singlescale

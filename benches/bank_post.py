@@ -3,7 +3,7 @@ import numpy as np
 from bigilt import fixed_step, measure, post
 
 CODES = 128
-START = 1.0e-9  # the kick's swing has settled by then
+START = 0.8e-9  # the kick's swing has settled by then
 
 
 def code_frequency(path):
