@@ -1,6 +1,7 @@
 bank_ac: differential capacitance and Q of the capacitor bank at 1.9 GHz
 
 .param fmeas=1.9e9
+.csparam vdd_c={vdd}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 
 * SUPPLY
@@ -55,6 +56,7 @@ let codes[4] = 64
 let codes[5] = 127
 let cap_ff = vector(6)
 let quality = vector(6)
+let power_uw = vector(6)
 
 let index = 0
 repeat 6
@@ -81,9 +83,13 @@ repeat 6
   set cstring = $&cval
   set qstring = $&qval
   echo "code $&const.code: c = $cstring fF, q = $qstring"
+  op
+  let pvalue = -i(vvdd)*vdd_c*1e6
+  set pstring = $&pvalue
   setplot const
   let cap_ff[index] = $cstring
   let quality[index] = $qstring
+  let power_uw[index] = $pstring
   destroy all
   let index = index + 1
 end
@@ -110,6 +116,8 @@ echo "step_63_64_ff = $&step_63_64_ff"
 echo "q_min = $&q_min"
 echo "q_off = $&q_off"
 echo "q_on = $&q_on"
+let supply_uw = vecmax(power_uw)
+echo "supply_uw = $&supply_uw"
 
 * SLICE SETTLING, ON TO OFF
 tran 20p 60n 0 100p
