@@ -18,6 +18,9 @@ from bigilt import measure, post
 
 BENCHES_DIR = Path(__file__).resolve().parent
 STEP = 20e-12
+# The reference, nearly linear, reads within 0.01 MHz of a 2 ps run at 20 ps once corrected; the
+# PO's residual grows with the bank's switches on (0.16 MHz at code 127), so it runs at 14 ps.
+FREE_STEP = 14e-12
 TARGET = 1.9e9
 CM = 26e-15
 FAR = (1.0, 2.0, 3.0, 4.0)
@@ -87,8 +90,8 @@ def transmitter(code, lm, im, edges, inj_gain, prescalers, kick):
             **{f"po_t{index + 1}": time for index, time in enumerate(times)}}
 
 
-def corrected(time, value, window):
-    return measure.trapezoidal_corrected(measure.frequency(time, value, *window), STEP)
+def corrected(time, value, window, step=STEP):
+    return measure.trapezoidal_corrected(measure.frequency(time, value, *window), step)
 
 
 # OPERATING CODE
@@ -101,8 +104,8 @@ def free_running(folder, name, code, stop, windows):
     """
     parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
     wave = simulate(folder, name, "transmitter.sp", parameters, stop,
-                    {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}})
-    return [corrected(wave["time"], wave["vo"], window) for window in windows]
+                    {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, FREE_STEP)
+    return [corrected(wave["time"], wave["vo"], window, FREE_STEP) for window in windows]
 
 
 def operating_code(folder):
@@ -302,8 +305,8 @@ DEVICES = [
     ("injection_pair", "rfn", f"{INJ}.gn", f"{INJ}.si"),
     *[("bank_switch", f"{BANK}.{slice_}.a", f"{BANK}.{gate}", f"{BANK}.{slice_}.b")
       for slice_, gate in (("xs0", "ctl0"), ("xs6[0]", "ctl6"))],
-    *[("prescaler_input", f"xdut.{prescaler}.s1", f"xdut.{prescaler}.g0", "0") for prescaler in ("xps_po", "xps_ref")],
-    *[("prescaler_input", f"xdut.{prescaler}.o0", f"xdut.{prescaler}.en", f"xdut.{prescaler}.s1")
+    *[("prescaler_input", f"xdut.{prescaler}.x1.s1", f"xdut.{prescaler}.x1.g0", "0") for prescaler in ("xps_po", "xps_ref")],
+    *[("prescaler_input", f"xdut.{prescaler}.x1.o0", f"xdut.{prescaler}.x1.en", f"xdut.{prescaler}.x1.s1")
       for prescaler in ("xps_po", "xps_ref")],
 ]
 RATINGS_KEY = (60e-9, 160e-9)
@@ -344,11 +347,13 @@ def reference_method(folder, vdd, vpo):
     """The reference alone at the benches' step and at 2 ps, both corrected, from one start."""
     lm = lm_for(TARGET)
     _, current = reference_run(folder, "reference", lm, MOTIONAL_GUESS, 0)
+    found = {}
     for name, step in (("step_20ps", STEP), ("step_2ps", 2e-12)):
         wave = simulate(folder, name, "reference.sp", {"lm": lm, "im": current, "inj_gain": 0, "prescalers": 0},
                         PRERUN_STOP, {"saves": ["v(xin)", "v(xout)"], "vectors": {"vr": "v(xin) - v(xout)"}}, step)
-        found = measure.frequency(wave["time"], wave["vr"], *PRERUN_WINDOW)
-        post.emit(f"f1_{name}_mhz", measure.trapezoidal_corrected(found, step) / 1e6)
+        found[name] = measure.trapezoidal_corrected(measure.frequency(wave["time"], wave["vr"], *PRERUN_WINDOW), step)
+        post.emit(f"f1_{name}_mhz", found[name] / 1e6)
+    post.emit("difference_mhz", (found["step_20ps"] - found["step_2ps"]) / 1e6)
 
 
 def series_resonance(folder, vdd, vpo):
