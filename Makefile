@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean r1-record r5-record cpu-record
+.PHONY: all netlists test pytest signoff clean r1-record r5-record cpu-record layout layout-plot
 
 all: netlists
 
@@ -22,6 +22,28 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# DRAWN CORE
+# Magic loads a stale .mag of the same name instead of drawing anew, so the folder is emptied first.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds build/netlist/core_lvs.spice
+
+build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/resistor_marks.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_marks.py build/layout/core_magic.gds $@
+
+# LVS compares the core without the schematics' wire estimates (capa instances, named C...),
+# which the layout replaces by its extracted wiring.
+build/netlist/core_lvs.spice: build/netlist/core.spice
+	grep -v '^C' $< > $@
+
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png 900 900
 
 pytest:
 	$(PYTHON) -m pytest -q tests
