@@ -30,7 +30,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/core.gds build/netlist/core_lvs.spice
 
-build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/resistor_marks.py
+build/layout/core.gds: $(wildcard layout/*.tcl) layout/resistor_marks.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1

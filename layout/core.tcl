@@ -1,4 +1,12 @@
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] bank.tcl]
+source [file join [file dirname [info script]] drivers.tcl]
+
+# BANK CELLS
+# One slice (C1 to rfp and C2 to rfn over node a and b, the switch and two rhigh of three
+# series segments each), and a dummy pair whose plates are shorted to the ground taps.
+slice_cell
+dummy_cell
 
 load core
 box 0 0 0 0
@@ -19,6 +27,7 @@ set bias_y [expr {$po_y + 42.0}]
 set tank_y [expr {$po_y - 34.0}]
 set grid_x 40.0
 set bank_top [expr {$tank_y - 16.0}]
+
 
 # POWER OSCILLATOR AND INJECTION PAIR
 foreach side {-1 1} tag {A B} {
@@ -223,10 +232,21 @@ foreach y [list [expr {$po_y + 5.6}] [expr {$foot_y - 8.6}] [expr {$tank_y - 13.
 foreach side {-1 1} {
     set x1 [expr {min($side * ($grid_x - 3.0), $side * $grid_x)}]
     set x2 [expr {max($side * ($grid_x - 3.0), $side * $grid_x)}]
-    rect metal4 $x1 $bank_top $x2 [expr {$cd_y}]
+    rect metal4 $x1 [expr {$bank_top - 0.6}] $x2 [expr {$cd_y}]
 }
 rect metal5 -$grid_x [expr {$cd_y - 1.0}] -14.0 [expr {$cd_y + 1.0}]
 rect via4 -$grid_x [expr {$cd_y - 1.0}] [expr {3.0 - $grid_x}] [expr {$cd_y + 1.0}]
+
+# BANK ARRAY
+bank_array $bank_top
+bank_risers $bank_top
+set ground_strap [bank_ground $bank_top [list [list [expr {-$grid_x}] [expr {3.0 - $grid_x}]] [list [expr {$grid_x - 3.0}] $grid_x]]]
+set spine_bottom [bank_spines $bank_top [list [list -$spine_out -$spine_in] [list $spine_in $spine_out]]]
+rect metal7 -$spine_out $spine_bottom -$spine_in $bank_top
+rect metal7 $spine_in $spine_bottom $spine_out $bank_top
+
+# DRIVERS (drivers.tcl)
+bank_drivers [expr {[row_base $bank_top 1] + 4.0}] $ground_strap
 
 # PORT LABELS
 pin rfp metal7 -11.0 $coupling_y

@@ -1,0 +1,250 @@
+# Bank slice, dummy pair and the 4 x 32 array in common centroid
+
+# SLICE GEOMETRY
+# Local x from 0 to 9.6 um, local y from the bit lines (0) up to the rfp rail.
+set slice_width 9.6
+set slice_height 46.78
+set cap_y 41.5
+set switch_y 37.2
+set resistor_y 16.68
+set tap_low 33.2
+set tap_high 33.8
+set rail_rfp {44.38 46.78}
+set rail_rfn {36.22 38.62}
+set segment_length 30
+set left_segments {3.35 2.05 0.75}
+set right_segments {6.25 7.55 8.85}
+set row_pitch 58.8
+set columns 32
+set rows 4
+
+proc head_y {center length end} {
+    return [expr {$center + $end * ($length / 2.0 + 0.28)}]
+}
+
+proc slice_cell {} {
+    global cap_y switch_y resistor_y segment_length left_segments right_segments
+    load slice
+    box 0 0 0 0
+
+    # capacitors, top plates up to the rfp rail (C1) and down to the rfn rail (C2)
+    mim C1 2.4 $cap_y 2.88
+    mim C2 7.2 $cap_y 2.88
+    rect metal6 1.16 $cap_y 3.64 [expr {$cap_y + 2.88}]
+    rect metal6 5.96 [expr {$cap_y - 2.88}] 8.44 $cap_y
+
+    # switch between node a (left column) and node b (right column)
+    nmos M1 4.8 $switch_y 4.2 1
+    rect via1 4.415 [expr {$switch_y + 0.3}] 4.675 [expr {$switch_y + 1.8}]
+    rect metal2 3.05 [expr {$switch_y + 0.2}] 4.76 [expr {$switch_y + 1.9}]
+    rect via1 4.925 [expr {$switch_y - 1.8}] 5.185 [expr {$switch_y - 0.3}]
+    rect metal2 4.84 [expr {$switch_y - 1.9}] 6.55 [expr {$switch_y - 0.2}]
+    rect metal1 4.5 [expr {$switch_y + 2.24}] 5.1 [expr {$switch_y + 2.6}]
+
+    # bottom plates down to the switch straps
+    rect metal5 3.05 [expr {$switch_y + 0.4}] 3.65 $cap_y
+    vias 2 5 3.05 [expr {$switch_y + 0.4}] 3.65 [expr {$switch_y + 1.7}]
+    rect metal5 5.95 [expr {$switch_y - 1.7}] 6.55 $cap_y
+    vias 2 5 5.95 [expr {$switch_y - 1.7}] 6.55 [expr {$switch_y - 0.4}]
+
+    # gate (ctl) down on Metal2 at x = 4.8
+    set gate [expr {$switch_y - 2.4}]
+    rect metal1 4.5 [expr {$switch_y - 3.0}] 5.1 [expr {$gate + 0.16}]
+    rect via1 4.55 [expr {$switch_y - 2.95}] 5.05 [expr {$switch_y - 2.5}]
+    rect metal2 4.5 [expr {$switch_y - 3.05}] 5.1 [expr {$switch_y - 2.4}]
+    rect metal2 4.65 0.0 4.95 [expr {$switch_y - 2.5}]
+
+    # resistor segments: a -> 3.35 top, 3.35 bottom -> 2.05 bottom, 2.05 top -> 0.75 top, 0.75 bottom = ctlb
+    set index 0
+    foreach x [concat $left_segments $right_segments] {
+        rhigh R$index $x $resistor_y $segment_length
+        incr index
+    }
+    set top [head_y $resistor_y $segment_length 1]
+    set bottom [head_y $resistor_y $segment_length -1]
+    foreach {first second level} {3.35 2.05 bottom 2.05 0.75 top 6.25 7.55 bottom 7.55 8.85 top} {
+        set y [set $level]
+        rect metal1 [expr {$first - 0.23}] [expr {$y - 0.145}] [expr {$second + 0.23}] [expr {$y + 0.145}]
+    }
+    foreach x {3.35 6.25} {
+        rect metal1 [expr {$x - 0.3}] [expr {$top - 0.145}] [expr {$x + 0.3}] [expr {$top + 0.7}]
+        rect via1 [expr {$x - 0.25}] [expr {$top + 0.2}] [expr {$x + 0.25}] [expr {$top + 0.65}]
+    }
+    rect metal2 3.0 [expr {$top + 0.1}] 3.7 [expr {$switch_y + 1.8}]
+    rect metal2 5.9 [expr {$top + 0.1}] 6.6 [expr {$switch_y - 0.3}]
+
+    # ctlb: both resistor ends to a Metal1 line, down on Metal2 at x = 5.6
+    foreach x {0.75 8.85} {
+        rect metal1 [expr {$x - 0.23}] 0.2 [expr {$x + 0.23}] [expr {$bottom + 0.145}]
+    }
+    rect metal1 0.5 0.2 9.1 0.6
+    rect via1 5.45 0.2 5.75 0.6
+    rect metal2 5.45 0.0 5.75 0.7
+    save slice
+}
+
+proc dummy_cell {} {
+    global cap_y tap_low tap_high
+    load slice_dummy
+    box 0 0 0 0
+    foreach name {C1 C2} x {2.4 7.2} {
+        mim $name $x $cap_y 2.88
+        rect metal6 [expr {$x - 1.24}] [expr {$cap_y - 4.0}] [expr {$x + 1.24}] $cap_y
+        rect metal5 [expr {$x - 1.0}] [expr {$cap_y - 4.8}] [expr {$x + 1.0}] $cap_y
+        vias 5 6 [expr {$x - 1.0}] [expr {$cap_y - 4.8}] [expr {$x + 1.0}] [expr {$cap_y - 2.8}]
+        rect metal5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] [expr {$cap_y - 4.8}]
+        vias 1 5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] $tap_high
+    }
+    save slice_dummy
+}
+
+# Bit of every array position: point-symmetric pairs about the array centre, bits interleaved
+# along the first half in a ruler sequence (bit 6 every second pair, bit 5 every fourth, ...).
+# The last pair holds bit 0 and the spare, which carries dummies.
+proc bank_bits {} {
+    global columns rows
+    set half [expr {$rows * $columns / 2}]
+    set bits [dict create]
+    for {set j 0} {$j < $half} {incr j} {
+        set n [expr {$j + 1}]
+        set zeros 0
+        while {$n % 2 == 0} { set n [expr {$n / 2}]; incr zeros }
+        set bit [expr {6 - $zeros}]
+        set row [expr {$j / $columns}]
+        set column [expr {$j % $columns}]
+        set mirror_row [expr {$rows - 1 - $row}]
+        set mirror_column [expr {$columns - 1 - $column}]
+        if {$bit == 0} {
+            dict set bits $row,$column 0
+            dict set bits $mirror_row,$mirror_column spare
+        } else {
+            dict set bits $row,$column $bit
+            dict set bits $mirror_row,$mirror_column $bit
+        }
+    }
+    return $bits
+}
+
+proc column_x {column} {
+    global columns slice_width
+    return [expr {($column - $columns / 2.0) * $slice_width}]
+}
+
+proc row_base {top row} {
+    global slice_height row_pitch
+    return [expr {$top - 1.5 - $slice_height - $row * $row_pitch}]
+}
+
+# Bit line i of a row: ctl of bit k is line 2k, ctlb line 2k + 1
+proc line_y {base index} {
+    return [expr {$base - 0.6 - 0.8 * $index}]
+}
+
+proc bank_array {top} {
+    global columns rows slice_width tap_low tap_high rail_rfp rail_rfn
+    set bits [bank_bits]
+    set left [column_x -1]
+    set right [expr {[column_x $columns] + $slice_width}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [row_base $top $row]
+        set first 0
+        set last [expr {$columns - 1}]
+        for {set column -1} {$column <= $columns} {incr column} {
+            set x [column_x $column]
+            if {$column < 0 || $column == $columns} {
+                set bit spare
+            } else {
+                set bit [dict get $bits $row,$column]
+            }
+            box 0 0 0 0
+            if {$bit eq "spare"} {
+                getcell slice_dummy child 0 0 parent ${x}um ${base}um
+                if {$column == 0} { set first 1 }
+                if {$column == $columns - 1} { set last [expr {$columns - 2}] }
+                continue
+            }
+            getcell slice child 0 0 parent ${x}um ${base}um
+
+            # drops to this bit's ctl and ctlb lines
+            set ctl [line_y $base [expr {2 * $bit}]]
+            set ctlb [line_y $base [expr {2 * $bit + 1}]]
+            rect metal2 [expr {$x + 4.65}] [expr {$ctl - 0.2}] [expr {$x + 4.95}] $base
+            rect via2 [expr {$x + 4.6}] [expr {$ctl - 0.2}] [expr {$x + 5.0}] [expr {$ctl + 0.2}]
+            rect metal2 [expr {$x + 5.45}] [expr {$ctlb - 0.2}] [expr {$x + 5.75}] $base
+            rect via2 [expr {$x + 5.4}] [expr {$ctlb - 0.2}] [expr {$x + 5.8}] [expr {$ctlb + 0.2}]
+        }
+
+        # rails, tap strip and bit lines of the row
+        set x1 [expr {[column_x $first] + 0.9}]
+        set x2 [expr {[column_x $last] + 8.7}]
+        rect metal6 $x1 [expr {$base + [lindex $rail_rfp 0]}] $x2 [expr {$base + [lindex $rail_rfp 1]}]
+        rect metal6 $x1 [expr {$base + [lindex $rail_rfn 0]}] $x2 [expr {$base + [lindex $rail_rfn 1]}]
+        ptap $left [expr {$base + $tap_low}] $right [expr {$base + $tap_high}]
+        for {set index 0} {$index < 14} {incr index} {
+            set y [line_y $base $index]
+            rect metal3 [expr {$left - 19.5}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        }
+    }
+}
+
+# Bit line i of every row is joined by a Metal4 riser at the array's left edge, where the drivers sit
+proc riser_x {index} {
+    return [expr {[column_x -1] - 5.0 - $index}]
+}
+
+proc bank_risers {top} {
+    global rows
+    set high [expr {[line_y [row_base $top 0] 0] + 0.2}]
+    set low [expr {[line_y [row_base $top [expr {$rows - 1}]] 13] - 0.2}]
+    for {set index 0} {$index < 14} {incr index} {
+        set x [riser_x $index]
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [line_y [row_base $top $row] $index]
+            rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# Ground of the array: every row's tap strip reaches a Metal4 strap at each end, and a tap strip
+# along the top of the array joins both straps to the PO's ground straps.
+proc bank_ground {top po_straps} {
+    global rows columns slice_width tap_low tap_high
+    set left [column_x -1]
+    set right [expr {[column_x $columns] + $slice_width}]
+    set straps [list [list [expr {$left - 4.2}] [expr {$left - 1.2}]] \
+                     [list [expr {$right + 0.6}] [expr {$right + 3.6}]]]
+    set low [expr {[row_base $top [expr {$rows - 1}]] + $tap_low}]
+    ptap [expr {$left - 4.2}] [expr {$top - 0.6}] [expr {$right + 3.6}] $top
+    foreach strap [concat $straps $po_straps] {
+        lassign $strap x1 x2
+        vias 1 4 $x1 [expr {$top - 0.6}] $x2 $top
+    }
+    foreach strap $straps {
+        lassign $strap x1 x2
+        rect metal4 $x1 $low $x2 $top
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {[row_base $top $row] + $tap_low}]
+        set y2 [expr {[row_base $top $row] + $tap_high}]
+        rect metal1 [expr {$left - 4.2}] $y [expr {$right + 3.6}] $y2
+        foreach strap $straps {
+            lassign $strap x1 x2
+            vias 1 4 $x1 $y $x2 $y2
+        }
+    }
+    return [lindex $straps 0]
+}
+
+# TopVia2 from each spine to its rail in every row
+proc bank_spines {top spines} {
+    global rows rail_rfp rail_rfn
+    foreach spine $spines rail [list $rail_rfp $rail_rfn] {
+        lassign $spine x1 x2
+        for {set row 0} {$row < $rows} {incr row} {
+            set base [row_base $top $row]
+            rect via6 [expr {$x1 + 0.5}] [expr {$base + [lindex $rail 0]}] [expr {$x2 - 0.5}] [expr {$base + [lindex $rail 1]}]
+        }
+    }
+    return [expr {[row_base $top [expr {$rows - 1}]] + [lindex $rail_rfn 0]}]
+}

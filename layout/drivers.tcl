@@ -1,0 +1,81 @@
+# BANK DRIVERS
+# Kit standard cells at the array's left edge, one row per bit: the inverter (ctlb) and then the
+# buffer (ctl), both fed from code[k]. Outputs run east on Metal3 to the bit-line risers.
+# Redraw this part alone when the drivers or their supply change.
+
+set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+# cell, width, input via box, output via box (cell coordinates); outputs of inverters sit high
+# and those of buffers low, so the inverter's output can pass over the buffer.
+set driver_cells {
+    0 {{sg13g2_inv_1 1.44 {0.34 1.56 0.6 1.81} {0.855 2.5 1.085 3.0}} {sg13g2_buf_1 1.92 {0.35 1.97 0.61 2.22} {1.33 0.6 1.59 1.1}}}
+    1 {{sg13g2_inv_1 1.44 {0.34 1.56 0.6 1.81} {0.855 2.5 1.085 3.0}} {sg13g2_buf_1 1.92 {0.35 1.97 0.61 2.22} {1.33 0.6 1.59 1.1}}}
+    2 {{sg13g2_inv_1 1.44 {0.34 1.56 0.6 1.81} {0.855 2.5 1.085 3.0}} {sg13g2_buf_1 1.92 {0.35 1.97 0.61 2.22} {1.33 0.6 1.59 1.1}}}
+    3 {{sg13g2_inv_2 1.92 {0.32 1.56 0.58 1.81} {0.795 2.5 1.055 3.0}} {sg13g2_buf_2 2.4 {1.82 1.55 2.08 1.81} {0.975 0.65 1.235 1.15}}}
+    4 {{sg13g2_inv_2 1.92 {0.32 1.56 0.58 1.81} {0.795 2.5 1.055 3.0}} {sg13g2_buf_2 2.4 {1.82 1.55 2.08 1.81} {0.975 0.65 1.235 1.15}}}
+    5 {{sg13g2_inv_4 2.88 {0.6 1.58 0.86 1.84} {1.795 2.5 2.055 3.0}} {sg13g2_buf_4 3.84 {2.8 1.55 3.06 1.81} {0.745 0.65 1.005 1.15}}}
+    6 {{sg13g2_inv_8 4.8 {0.9 1.57 1.16 1.83} {1.735 2.5 1.995 3.0}} {sg13g2_buf_8 6.24 {0.8 1.55 1.06 1.81} {5.26 0.65 5.52 1.15}}}
+}
+
+proc offset_box {box x y} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc bank_drivers {base ground_strap} {
+    global stdcell_gds driver_cells
+    gds readonly true
+    gds read $stdcell_gds
+    load core
+
+    set x0 -200.0
+    set vss_x {-202.5 -201.5}
+    set vdd_x {-205.0 -204.0}
+    set pitch 5.0
+    dict for {bit pair} $driver_cells {
+        set y [expr {$base + $bit * $pitch}]
+        set x $x0
+        set inputs {}
+        foreach cell $pair line [list [expr {2 * $bit + 1}] [expr {2 * $bit}]] {
+            lassign $cell name width input output
+            box 0 0 0 0
+            getcell $name child 0 0 parent ${x}um ${y}um
+            lappend inputs [offset_box $input $x $y]
+
+            # output up to Metal3 and east to its riser
+            lassign [offset_box $output $x $y] x1 y1 x2 y2
+            vias 1 3 $x1 $y1 $x2 $y2
+            rect metal2 [expr {$x1 - 0.07}] [expr {$y1 - 0.1}] [expr {$x2 + 0.07}] [expr {$y2 + 0.1}]
+            set riser [riser_x $line]
+            rect metal3 $x1 $y1 [expr {$riser + 0.2}] $y2
+            rect via3 [expr {$riser - 0.2}] $y1 [expr {$riser + 0.2}] $y2
+            set x [expr {$x + $width}]
+        }
+
+        # code[k] joins both inputs on Metal2
+        lassign [lindex $inputs 0] ax1 ay1 ax2 ay2
+        lassign [lindex $inputs 1] bx1 by1 bx2 by2
+        rect via1 $ax1 $ay1 $ax2 $ay2
+        rect via1 $bx1 $by1 $bx2 $by2
+        rect metal2 [expr {$ax1 - 0.05}] [expr {$ay1 - 0.05}] [expr {$bx2 + 0.05}] [expr {$ay1 + 0.25}]
+        rect metal2 [expr {$bx1 - 0.05}] [expr {min($ay1, $by1) - 0.05}] [expr {$bx2 + 0.05}] [expr {max($ay2, $by2) + 0.05}]
+        rect metal2 [expr {$ax1 - 0.05}] [expr {$ay1 - 0.05}] [expr {$ax2 + 0.05}] [expr {$ay2 + 0.05}]
+        rect metal2 [expr {$bx1 - 0.05}] [expr {$by1 - 0.05}] [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}]
+        pin code\[$bit\] metal2 [expr {($ax1 + $ax2) / 2.0}] [expr {($ay1 + $ay2) / 2.0}]
+
+        # rails out to the supply straps
+        rect metal1 [lindex $vss_x 0] [expr {$y - 0.22}] $x0 [expr {$y + 0.22}]
+        rect via1 [lindex $vss_x 0] [expr {$y - 0.15}] [lindex $vss_x 1] [expr {$y + 0.15}]
+        rect metal1 [lindex $vdd_x 0] [expr {$y + 3.56}] $x0 [expr {$y + 4.0}]
+        rect via1 [lindex $vdd_x 0] [expr {$y + 3.63}] [lindex $vdd_x 1] [expr {$y + 3.93}]
+    }
+    set top [expr {$base + 6 * $pitch + 4.0}]
+    rect metal2 [lindex $vss_x 0] [expr {$base - 0.3}] [lindex $vss_x 1] $top
+    rect metal2 [lindex $vdd_x 0] [expr {$base - 0.3}] [lindex $vdd_x 1] $top
+    pin vdd metal2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] [expr {$base + 10.0}]
+
+    # driver ground to the array's left ground strap along the first row's rail
+    lassign $ground_strap gx1 gx2
+    rect metal1 $x0 [expr {$base - 0.22}] $gx2 [expr {$base + 0.22}]
+    vias 1 4 $gx1 [expr {$base - 0.22}] $gx2 [expr {$base + 0.22}]
+}
