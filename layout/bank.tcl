@@ -1,20 +1,24 @@
 # Bank slice, dummy pair and the 4 x 32 array in common centroid
 
 # SLICE GEOMETRY
-# Local x from 0 to 9.6 um, local y from the bit lines (0) up to the rfp rail.
+# Local x from 0 to 9.6 um, local y from the bit lines (0) up to the top of C1. C1 (rfp) sits
+# 10.5 um above C2 (rfn), so the two rows of top plates, joined into TopMetal1 bars along the
+# row, face each other across 8 um instead of across one slice: a first draft with the caps
+# side by side and separate rails coupled rfp to rfn by 120 fF.
 set slice_width 9.6
-set slice_height 46.78
-set cap_y 41.5
+set slice_height 54.1
+set cap_low 41.5
+set cap_high 52.0
 set switch_y 37.2
 set resistor_y 16.68
 set tap_low 33.2
 set tap_high 33.8
-set rail_rfp {44.38 46.78}
-set rail_rfn {36.22 38.62}
+set rail_rfp [list [expr {$cap_high - 1.24}] [expr {$cap_high + 1.24}]]
+set rail_rfn [list [expr {$cap_low - 1.24}] [expr {$cap_low + 1.24}]]
 set segment_length 30
 set left_segments {3.35 2.05 0.75}
 set right_segments {6.25 7.55 8.85}
-set row_pitch 58.8
+set row_pitch 66.0
 set columns 32
 set rows 4
 
@@ -23,15 +27,13 @@ proc head_y {center length end} {
 }
 
 proc slice_cell {} {
-    global cap_y switch_y resistor_y segment_length left_segments right_segments
+    global cap_low cap_high switch_y resistor_y segment_length left_segments right_segments
     load slice
     box 0 0 0 0
 
-    # capacitors, top plates up to the rfp rail (C1) and down to the rfn rail (C2)
-    mim C1 2.4 $cap_y 2.88
-    mim C2 7.2 $cap_y 2.88
-    rect metal6 1.16 $cap_y 3.64 [expr {$cap_y + 2.88}]
-    rect metal6 5.96 [expr {$cap_y - 2.88}] 8.44 $cap_y
+    # capacitors, their top plates joined by the row's bars
+    mim C1 2.4 $cap_high 2.88
+    mim C2 7.2 $cap_low 2.88
 
     # switch between node a (left column) and node b (right column)
     nmos M1 4.8 $switch_y 4.2 1
@@ -42,9 +44,9 @@ proc slice_cell {} {
     rect metal1 4.5 [expr {$switch_y + 2.24}] 5.1 [expr {$switch_y + 2.6}]
 
     # bottom plates down to the switch straps
-    rect metal5 3.05 [expr {$switch_y + 0.4}] 3.65 $cap_y
+    rect metal5 3.05 [expr {$switch_y + 0.4}] 3.65 $cap_high
     vias 2 5 3.05 [expr {$switch_y + 0.4}] 3.65 [expr {$switch_y + 1.7}]
-    rect metal5 5.95 [expr {$switch_y - 1.7}] 6.55 $cap_y
+    rect metal5 5.95 [expr {$switch_y - 1.7}] 6.55 $cap_low
     vias 2 5 5.95 [expr {$switch_y - 1.7}] 6.55 [expr {$switch_y - 0.4}]
 
     # gate (ctl) down on Metal2 at x = 4.8
@@ -84,15 +86,15 @@ proc slice_cell {} {
 }
 
 proc dummy_cell {} {
-    global cap_y tap_low tap_high
+    global cap_low cap_high tap_low tap_high
     load slice_dummy
     box 0 0 0 0
-    foreach name {C1 C2} x {2.4 7.2} {
-        mim $name $x $cap_y 2.88
-        rect metal6 [expr {$x - 1.24}] [expr {$cap_y - 4.0}] [expr {$x + 1.24}] $cap_y
-        rect metal5 [expr {$x - 1.0}] [expr {$cap_y - 4.8}] [expr {$x + 1.0}] $cap_y
-        vias 5 6 [expr {$x - 1.0}] [expr {$cap_y - 4.8}] [expr {$x + 1.0}] [expr {$cap_y - 2.8}]
-        rect metal5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] [expr {$cap_y - 4.8}]
+    foreach name {C1 C2} x {2.4 7.2} y [list $cap_high $cap_low] {
+        mim $name $x $y 2.88
+        rect metal6 [expr {$x - 1.24}] [expr {$y - 4.0}] [expr {$x + 1.24}] $y
+        rect metal5 [expr {$x - 1.0}] [expr {$y - 4.8}] [expr {$x + 1.0}] $y
+        vias 5 6 [expr {$x - 1.0}] [expr {$y - 4.8}] [expr {$x + 1.0}] [expr {$y - 2.8}]
+        rect metal5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] [expr {$y - 4.8}]
         vias 1 5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] $tap_high
     }
     save slice_dummy
@@ -174,11 +176,11 @@ proc bank_array {top} {
             rect via2 [expr {$x + 5.4}] [expr {$ctlb - 0.2}] [expr {$x + 5.8}] [expr {$ctlb + 0.2}]
         }
 
-        # rails, tap strip and bit lines of the row
-        set x1 [expr {[column_x $first] + 0.9}]
-        set x2 [expr {[column_x $last] + 8.7}]
-        rect metal6 $x1 [expr {$base + [lindex $rail_rfp 0]}] $x2 [expr {$base + [lindex $rail_rfp 1]}]
-        rect metal6 $x1 [expr {$base + [lindex $rail_rfn 0]}] $x2 [expr {$base + [lindex $rail_rfn 1]}]
+        # top-plate bars, tap strip and bit lines of the row
+        rect metal6 [expr {[column_x $first] + 1.16}] [expr {$base + [lindex $rail_rfp 0]}] \
+            [expr {[column_x $last] + 3.64}] [expr {$base + [lindex $rail_rfp 1]}]
+        rect metal6 [expr {[column_x $first] + 5.96}] [expr {$base + [lindex $rail_rfn 0]}] \
+            [expr {[column_x $last] + 8.44}] [expr {$base + [lindex $rail_rfn 1]}]
         ptap $left [expr {$base + $tap_low}] $right [expr {$base + $tap_high}]
         for {set index 0} {$index < 14} {incr index} {
             set y [line_y $base $index]
@@ -236,14 +238,14 @@ proc bank_ground {top po_straps} {
     return [lindex $straps 0]
 }
 
-# TopVia2 from each spine to its rail in every row
+# TopVia2 from each spine to its bar in every row, between the MIMs under the bar
 proc bank_spines {top spines} {
     global rows rail_rfp rail_rfn
     foreach spine $spines rail [list $rail_rfp $rail_rfn] {
         lassign $spine x1 x2
         for {set row 0} {$row < $rows} {incr row} {
             set base [row_base $top $row]
-            rect via6 [expr {$x1 + 0.5}] [expr {$base + [lindex $rail 0]}] [expr {$x2 - 0.5}] [expr {$base + [lindex $rail 1]}]
+            rect via6 [expr {$x1 + 1.0}] [expr {$base + [lindex $rail 0] + 0.14}] [expr {$x2 - 1.0}] [expr {$base + [lindex $rail 1] - 0.14}]
         }
     }
     return [expr {[row_base $top [expr {$rows - 1}]] + [lindex $rail_rfn 0]}]
