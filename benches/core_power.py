@@ -12,8 +12,8 @@ from bigilt.post import corner_value, emit, fail, run_dir
 
 TARGET_HZ = 1.9e9
 STEP = 20e-12
-STOP = 30e-9
-WINDOW = (15e-9, 30e-9)
+STOP = 16e-9
+WINDOW = (6e-9, 16e-9)
 LOAD_OHM = 200.0
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -12,6 +12,7 @@ def main(gds, png, width=900, height=900):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, int(width), int(height))
