@@ -20,6 +20,7 @@ set pair_order {4 m 2 4 1 4 2 m 4}
 set line_y [dict create m -3.0 1 -4.2 2 -5.4 4 -6.6 i -7.8]
 set foot_y [expr {$po_y - 12.0}]
 set foot_gate_y [dict create m -3.0 1 -4.0 2 -5.0 4 -6.0 i -7.0]
+set cfix_side 21.5
 set spine_in 6.0
 set spine_out 16.0
 set coupling_y [expr {$po_y + 20.6}]
@@ -186,8 +187,8 @@ foreach side {-1 1} name {CIP CIN} {
 }
 
 # TANK ROW: CFIX on the axis, the prescaler tap CTAP on rfp, its dummy CTAPD with CDUM and RTD on rfn
-mim CFIX 0.0 $tank_y 21.5
-rect metal5 11.0 [expr {$tank_y - 4.0}] 15.6 [expr {$tank_y + 4.0}]
+mim CFIX 0.0 $tank_y $cfix_side
+rect metal5 [expr {$cfix_side / 2.0 + 0.3}] [expr {$tank_y - 4.0}] 15.6 [expr {$tank_y + 4.0}]
 vias 5 7 12.7 [expr {$tank_y - 4.0}] 15.6 [expr {$tank_y + 4.0}]
 mim CTAP -20.0 $tank_y 3.2
 rect metal6 -21.4 [expr {$tank_y - 1.0}] -10.0 [expr {$tank_y + 1.0}]

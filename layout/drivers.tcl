@@ -1,7 +1,9 @@
 # BANK DRIVERS
 # Kit standard cells at the array's left edge, one row per bit: the inverter (ctlb) and then the
 # buffer (ctl), both fed from code[k]. Outputs run east on Metal3 to the bit-line risers.
-# Redraw this part alone when the drivers or their supply change.
+# Redraw this part alone when the drivers or their supply change. The inverters and buffers sit
+# in separate columns with their own supply straps, joined to vdd by one link above the rows,
+# so the inverters can take another supply by replacing that link.
 
 set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
@@ -29,14 +31,15 @@ proc bank_drivers {base ground_strap} {
     load core
 
     set x0 -200.0
+    set buffer_x -194.0
     set vss_x {-202.5 -201.5}
     set vdd_x {-205.0 -204.0}
+    set buffer_vdd_x {-187.2 -186.2}
     set pitch 5.0
     dict for {bit pair} $driver_cells {
         set y [expr {$base + $bit * $pitch}]
-        set x $x0
         set inputs {}
-        foreach cell $pair line [list [expr {2 * $bit + 1}] [expr {2 * $bit}]] {
+        foreach cell $pair line [list [expr {2 * $bit + 1}] [expr {2 * $bit}]] x [list $x0 $buffer_x] {
             lassign $cell name width input output
             box 0 0 0 0
             getcell $name child 0 0 parent ${x}um ${y}um
@@ -49,8 +52,9 @@ proc bank_drivers {base ground_strap} {
             set riser [riser_x $line]
             rect metal3 $x1 $y1 [expr {$riser + 0.2}] $y2
             rect via3 [expr {$riser - 0.2}] $y1 [expr {$riser + 0.2}] $y2
-            set x [expr {$x + $width}]
         }
+        set inverter_width [lindex [lindex $pair 0] 1]
+        set buffer_width [lindex [lindex $pair 1] 1]
 
         # code[k] joins both inputs on Metal2
         lassign [lindex $inputs 0] ax1 ay1 ax2 ay2
@@ -66,13 +70,20 @@ proc bank_drivers {base ground_strap} {
         # rails out to the supply straps
         rect metal1 [lindex $vss_x 0] [expr {$y - 0.22}] $x0 [expr {$y + 0.22}]
         rect via1 [lindex $vss_x 0] [expr {$y - 0.15}] [lindex $vss_x 1] [expr {$y + 0.15}]
+        rect metal1 [expr {$x0 + $inverter_width}] [expr {$y - 0.22}] $buffer_x [expr {$y + 0.22}]
         rect metal1 [lindex $vdd_x 0] [expr {$y + 3.56}] $x0 [expr {$y + 4.0}]
         rect via1 [lindex $vdd_x 0] [expr {$y + 3.63}] [lindex $vdd_x 1] [expr {$y + 3.93}]
+        rect metal1 [expr {$buffer_x + $buffer_width}] [expr {$y + 3.56}] [lindex $buffer_vdd_x 1] [expr {$y + 4.0}]
+        rect via1 [lindex $buffer_vdd_x 0] [expr {$y + 3.63}] [lindex $buffer_vdd_x 1] [expr {$y + 3.93}]
     }
     set top [expr {$base + 6 * $pitch + 4.0}]
-    rect metal2 [lindex $vss_x 0] [expr {$base - 0.3}] [lindex $vss_x 1] $top
-    rect metal2 [lindex $vdd_x 0] [expr {$base - 0.3}] [lindex $vdd_x 1] $top
-    pin vdd metal2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] [expr {$base + 10.0}]
+    rect metal2 [lindex $vss_x 0] [expr {$base - 0.3}] [lindex $vss_x 1] [expr {$base + 6 * $pitch + 0.5}]
+    rect metal2 [lindex $vdd_x 0] [expr {$base - 0.3}] [lindex $vdd_x 1] [expr {$top + 1.0}]
+    rect metal2 [lindex $buffer_vdd_x 0] [expr {$base - 0.3}] [lindex $buffer_vdd_x 1] [expr {$top + 1.0}]
+    pin vdd metal2 [expr {([lindex $buffer_vdd_x 0] + [lindex $buffer_vdd_x 1]) / 2.0}] [expr {$base + 10.0}]
+
+    # inverter supply link to vdd
+    rect metal2 [lindex $vdd_x 0] [expr {$top + 0.4}] [lindex $buffer_vdd_x 1] [expr {$top + 1.0}]
 
     # driver ground to the array's left ground strap along the first row's rail
     lassign $ground_strap gx1 gx2
