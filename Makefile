@@ -48,8 +48,9 @@ layout-plot: build/layout/core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@start=$$(date +%s); status=0; signoff run signoff/bigilt.toml -j 48 || status=$$?; \
+	  signoff run signoff/core.toml -j 8 || status=$$?; \
 	  echo $$(( $$(date +%s) - start )) > build/signoff_wall_s.txt; \
 	  echo "signoff run took $$(cat build/signoff_wall_s.txt) s"; exit $$status
 
