@@ -242,9 +242,11 @@ rect via4 -$grid_x [expr {$cd_y - 1.0}] [expr {3.0 - $grid_x}] [expr {$cd_y + 1.
 bank_array $bank_top
 bank_risers $bank_top
 set ground_strap [bank_ground $bank_top [list [list [expr {-$grid_x}] [expr {3.0 - $grid_x}]] [list [expr {$grid_x - 3.0}] $grid_x]]]
-set spine_bottom [bank_spines $bank_top [list [list -$spine_out -$spine_in] [list $spine_in $spine_out]]]
-rect metal7 -$spine_out $spine_bottom -$spine_in $bank_top
-rect metal7 $spine_in $spine_bottom $spine_out $bank_top
+# Over the array the spines narrow to 5 um, because their fringe adds to the tank.
+set bank_spine [expr {$spine_in + 5.0}]
+set spine_bottom [bank_spines $bank_top [list [list -$bank_spine -$spine_in] [list $spine_in $bank_spine]]]
+rect metal7 -$bank_spine $spine_bottom -$spine_in $bank_top
+rect metal7 $spine_in $spine_bottom $bank_spine $bank_top
 
 # DRIVERS (drivers.tcl)
 bank_drivers [expr {[row_base $bank_top 1] + 4.0}] $ground_strap
