@@ -1,24 +1,23 @@
 # Bank slice, dummy pair and the 4 x 32 array in common centroid
 
 # SLICE GEOMETRY
-# Local x from 0 to 9.6 um, local y from the bit lines (0) up to the top of C1. C1 (rfp) sits
-# 10.5 um above C2 (rfn), so the two rows of top plates, joined into TopMetal1 bars along the
-# row, face each other across 8 um instead of across one slice: a first draft with the caps
-# side by side and separate rails coupled rfp to rfn by 120 fF.
-set slice_width 9.6
-set slice_height 54.1
-set cap_low 41.5
-set cap_high 52.0
-set switch_y 37.2
-set resistor_y 16.68
-set tap_low 33.2
-set tap_high 33.8
+# Local x from 0 to 5.2 um, local y from the bit lines (0) up to the top of C1. Each slice is
+# one column: C1 (rfp), the switch, C2 (rfn), then its two rhigh of two 45 um segments each.
+# The top plates of a row are joined into TopMetal1 bars. Their edges carry most of the
+# wiring capacitance on the tank, so the slice is kept narrow: a first draft with the caps side
+# by side and separate rails coupled rfp to rfn by 120 fF.
+set slice_width 5.2
+set slice_height 60.7
+set switch_y 54.1
+set cap_high [expr {$switch_y + 4.54}]
+set cap_low [expr {$switch_y - 4.54}]
+set tap_low [expr {$switch_y - 4.1}]
+set tap_high [expr {$switch_y - 3.5}]
+set segment_length 45
+set resistor_y 23.78
+set row_pitch 72.8
 set rail_rfp [list [expr {$cap_high - 1.24}] [expr {$cap_high + 1.24}]]
 set rail_rfn [list [expr {$cap_low - 1.24}] [expr {$cap_low + 1.24}]]
-set segment_length 30
-set left_segments {3.35 2.05 0.75}
-set right_segments {6.25 7.55 8.85}
-set row_pitch 66.0
 set columns 32
 set rows 4
 
@@ -27,76 +26,72 @@ proc head_y {center length end} {
 }
 
 proc slice_cell {} {
-    global cap_low cap_high switch_y resistor_y segment_length left_segments right_segments
+    global cap_low cap_high switch_y resistor_y segment_length
     load slice
     box 0 0 0 0
 
     # capacitors, their top plates joined by the row's bars
-    mim C1 2.4 $cap_high 2.88
-    mim C2 7.2 $cap_low 2.88
+    mim C1 2.6 $cap_high 2.88
+    mim C2 2.6 $cap_low 2.88
 
-    # switch between node a (left column) and node b (right column)
-    nmos M1 4.8 $switch_y 4.2 1
-    rect via1 4.415 [expr {$switch_y + 0.3}] 4.675 [expr {$switch_y + 1.8}]
-    rect metal2 3.05 [expr {$switch_y + 0.2}] 4.76 [expr {$switch_y + 1.9}]
-    rect via1 4.925 [expr {$switch_y - 1.8}] 5.185 [expr {$switch_y - 0.3}]
-    rect metal2 4.84 [expr {$switch_y - 1.9}] 6.55 [expr {$switch_y - 0.2}]
-    rect metal1 4.5 [expr {$switch_y + 2.24}] 5.1 [expr {$switch_y + 2.6}]
+    # switch between node a (left column, from C1 above) and node b (right column, from C2 below)
+    nmos M1 2.6 $switch_y 4.2 1
+    rect via1 2.215 [expr {$switch_y + 0.3}] 2.475 [expr {$switch_y + 1.8}]
+    rect metal2 0.4 [expr {$switch_y + 0.2}] 2.56 [expr {$switch_y + 1.9}]
+    rect via1 2.725 [expr {$switch_y - 1.8}] 2.985 [expr {$switch_y - 0.3}]
+    rect metal2 2.64 [expr {$switch_y - 1.9}] 4.8 [expr {$switch_y - 0.2}]
+    rect metal1 2.3 [expr {$switch_y + 2.24}] 2.9 [expr {$switch_y + 2.6}]
+    rect metal5 0.6 [expr {$switch_y + 0.3}] 1.4 $cap_high
+    vias 2 5 0.6 [expr {$switch_y + 0.3}] 1.4 [expr {$switch_y + 1.8}]
+    rect metal5 3.8 $cap_low 4.6 [expr {$switch_y - 0.3}]
+    vias 2 5 3.8 [expr {$switch_y - 1.8}] 4.6 [expr {$switch_y - 0.3}]
 
-    # bottom plates down to the switch straps
-    rect metal5 3.05 [expr {$switch_y + 0.4}] 3.65 $cap_high
-    vias 2 5 3.05 [expr {$switch_y + 0.4}] 3.65 [expr {$switch_y + 1.7}]
-    rect metal5 5.95 [expr {$switch_y - 1.7}] 6.55 $cap_low
-    vias 2 5 5.95 [expr {$switch_y - 1.7}] 6.55 [expr {$switch_y - 0.4}]
-
-    # gate (ctl) down on Metal2 at x = 4.8
+    # gate (ctl) down on Metal2 at x = 2.6
     set gate [expr {$switch_y - 2.4}]
-    rect metal1 4.5 [expr {$switch_y - 3.0}] 5.1 [expr {$gate + 0.16}]
-    rect via1 4.55 [expr {$switch_y - 2.95}] 5.05 [expr {$switch_y - 2.5}]
-    rect metal2 4.5 [expr {$switch_y - 3.05}] 5.1 [expr {$switch_y - 2.4}]
-    rect metal2 4.65 0.0 4.95 [expr {$switch_y - 2.5}]
+    rect metal1 2.3 [expr {$switch_y - 3.0}] 2.9 [expr {$gate + 0.16}]
+    rect via1 2.35 [expr {$switch_y - 2.95}] 2.85 [expr {$switch_y - 2.5}]
+    rect metal2 2.3 [expr {$switch_y - 3.05}] 2.9 [expr {$switch_y - 2.4}]
+    rect metal2 2.45 0.0 2.75 [expr {$switch_y - 2.5}]
 
-    # resistor segments: a -> 3.35 top, 3.35 bottom -> 2.05 bottom, 2.05 top -> 0.75 top, 0.75 bottom = ctlb
+    # resistors: a -> 0.65 top, 0.65 bottom -> 1.95 bottom, 1.95 top = ctlb = 3.25 top,
+    # 3.25 bottom -> 4.55 bottom, 4.55 top -> b
     set index 0
-    foreach x [concat $left_segments $right_segments] {
+    foreach x {0.65 1.95 3.25 4.55} {
         rhigh R$index $x $resistor_y $segment_length
         incr index
     }
     set top [head_y $resistor_y $segment_length 1]
     set bottom [head_y $resistor_y $segment_length -1]
-    foreach {first second level} {3.35 2.05 bottom 2.05 0.75 top 6.25 7.55 bottom 7.55 8.85 top} {
-        set y [set $level]
-        rect metal1 [expr {$first - 0.23}] [expr {$y - 0.145}] [expr {$second + 0.23}] [expr {$y + 0.145}]
+    foreach {first second} {0.65 1.95 3.25 4.55} {
+        rect metal1 [expr {$first - 0.23}] [expr {$bottom - 0.145}] [expr {$second + 0.23}] [expr {$bottom + 0.145}]
     }
-    foreach x {3.35 6.25} {
+    rect metal1 1.72 [expr {$top - 0.145}] 3.48 [expr {$top + 0.145}]
+
+    # a and b down on Metal2 beside the switch and under C2 to the resistor heads
+    foreach x {0.65 4.55} {
         rect metal1 [expr {$x - 0.3}] [expr {$top - 0.145}] [expr {$x + 0.3}] [expr {$top + 0.7}]
         rect via1 [expr {$x - 0.25}] [expr {$top + 0.2}] [expr {$x + 0.25}] [expr {$top + 0.65}]
     }
-    rect metal2 3.0 [expr {$top + 0.1}] 3.7 [expr {$switch_y + 1.8}]
-    rect metal2 5.9 [expr {$top + 0.1}] 6.6 [expr {$switch_y - 0.3}]
+    rect metal2 0.35 [expr {$top + 0.1}] 0.95 [expr {$switch_y + 1.9}]
+    rect metal2 4.25 [expr {$top + 0.1}] 4.85 [expr {$switch_y - 0.2}]
 
-    # ctlb: both resistor ends to a Metal1 line, down on Metal2 at x = 5.6
-    foreach x {0.75 8.85} {
-        rect metal1 [expr {$x - 0.23}] 0.2 [expr {$x + 0.23}] [expr {$bottom + 0.145}]
-    }
-    rect metal1 0.5 0.2 9.1 0.6
-    rect via1 5.45 0.2 5.75 0.6
-    rect metal2 5.45 0.0 5.75 0.7
+    # ctlb down on Metal2 at x = 1.95
+    rect via1 1.8 [expr {$top - 0.145}] 2.1 [expr {$top + 0.145}]
+    rect metal2 1.8 0.0 2.1 [expr {$top + 0.2}]
     save slice
 }
 
+# Dummy pair: both plates of both MIMs joined and tied to the row's tap strip
 proc dummy_cell {} {
     global cap_low cap_high tap_low tap_high
     load slice_dummy
     box 0 0 0 0
-    foreach name {C1 C2} x {2.4 7.2} y [list $cap_high $cap_low] {
-        mim $name $x $y 2.88
-        rect metal6 [expr {$x - 1.24}] [expr {$y - 4.0}] [expr {$x + 1.24}] $y
-        rect metal5 [expr {$x - 1.0}] [expr {$y - 4.8}] [expr {$x + 1.0}] $y
-        vias 5 6 [expr {$x - 1.0}] [expr {$y - 4.8}] [expr {$x + 1.0}] [expr {$y - 2.8}]
-        rect metal5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] [expr {$y - 4.8}]
-        vias 1 5 [expr {$x - 0.4}] $tap_low [expr {$x + 0.4}] $tap_high
-    }
+    mim C1 2.6 $cap_high 2.88
+    mim C2 2.6 $cap_low 2.88
+    rect metal6 1.36 [expr {$cap_low + 1.0}] 3.84 [expr {$cap_high - 1.0}]
+    rect metal5 1.6 [expr {$cap_low + 1.5}] 3.6 [expr {$cap_high - 1.5}]
+    vias 5 6 1.6 [expr {$cap_low + 3.54}] 3.6 [expr {$cap_high - 3.54}]
+    vias 1 5 0.6 $tap_low 1.1 $tap_high
     save slice_dummy
 }
 
@@ -170,17 +165,17 @@ proc bank_array {top} {
             # drops to this bit's ctl and ctlb lines
             set ctl [line_y $base [expr {2 * $bit}]]
             set ctlb [line_y $base [expr {2 * $bit + 1}]]
-            rect metal2 [expr {$x + 4.65}] [expr {$ctl - 0.2}] [expr {$x + 4.95}] $base
-            rect via2 [expr {$x + 4.6}] [expr {$ctl - 0.2}] [expr {$x + 5.0}] [expr {$ctl + 0.2}]
-            rect metal2 [expr {$x + 5.45}] [expr {$ctlb - 0.2}] [expr {$x + 5.75}] $base
-            rect via2 [expr {$x + 5.4}] [expr {$ctlb - 0.2}] [expr {$x + 5.8}] [expr {$ctlb + 0.2}]
+            rect metal2 [expr {$x + 2.45}] [expr {$ctl - 0.2}] [expr {$x + 2.75}] $base
+            rect via2 [expr {$x + 2.4}] [expr {$ctl - 0.2}] [expr {$x + 2.8}] [expr {$ctl + 0.2}]
+            rect metal2 [expr {$x + 1.8}] [expr {$ctlb - 0.2}] [expr {$x + 2.1}] $base
+            rect via2 [expr {$x + 1.75}] [expr {$ctlb - 0.2}] [expr {$x + 2.15}] [expr {$ctlb + 0.2}]
         }
 
         # top-plate bars, tap strip and bit lines of the row
-        rect metal6 [expr {[column_x $first] + 1.16}] [expr {$base + [lindex $rail_rfp 0]}] \
-            [expr {[column_x $last] + 3.64}] [expr {$base + [lindex $rail_rfp 1]}]
-        rect metal6 [expr {[column_x $first] + 5.96}] [expr {$base + [lindex $rail_rfn 0]}] \
-            [expr {[column_x $last] + 8.44}] [expr {$base + [lindex $rail_rfn 1]}]
+        rect metal6 [expr {[column_x $first] + 1.36}] [expr {$base + [lindex $rail_rfp 0]}] \
+            [expr {[column_x $last] + 3.84}] [expr {$base + [lindex $rail_rfp 1]}]
+        rect metal6 [expr {[column_x $first] + 1.36}] [expr {$base + [lindex $rail_rfn 0]}] \
+            [expr {[column_x $last] + 3.84}] [expr {$base + [lindex $rail_rfn 1]}]
         ptap $left [expr {$base + $tap_low}] $right [expr {$base + $tap_high}]
         for {set index 0} {$index < 14} {incr index} {
             set y [line_y $base $index]

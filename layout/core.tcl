@@ -22,7 +22,7 @@ set foot_y [expr {$po_y - 12.0}]
 set foot_gate_y [dict create m -3.0 1 -4.0 2 -5.0 4 -6.0 i -7.0]
 set cfix_side 21.5
 set spine_in 6.0
-set spine_out 16.0
+set spine_out 11.0
 set coupling_y [expr {$po_y + 20.6}]
 set bias_y [expr {$po_y + 42.0}]
 set tank_y [expr {$po_y - 34.0}]
@@ -209,16 +209,20 @@ vias 1 5 28.0 [expr {$tank_y - 13.5}] 30.0 [expr {$tank_y - 12.9}]
 ptap -36.0 [expr {$tank_y - 13.5}] 36.0 [expr {$tank_y - 12.9}]
 
 # RF SPINES
-# rfp and rfn run on TopMetal2 from the bank to the coupling capacitors, joined by TopVia2 to
-# the PO bars, CFIX and the coupling capacitors' top plates.
+# rfp and rfn run on 5 um of TopMetal2 from the bank to the coupling capacitors, joined by
+# TopVia2 to the PO bars, CFIX and the coupling capacitors' top plates. Their fringe adds to the
+# tank, so they are no wider; rfn widens only over CFIX's bottom-plate landing.
 foreach side {-1 1} {
     set x1 [expr {min($side * $spine_in, $side * $spine_out)}]
     set x2 [expr {max($side * $spine_in, $side * $spine_out)}]
     rect metal7 $x1 $bank_top $x2 [expr {$coupling_y + 12.0}]
     rect via6 [expr {$x1 + 0.5}] [expr {$po_y - 1.3}] [expr {$x2 - 0.5}] [expr {$po_y + 2.1}]
-    rect via6 [expr {$x1 + 0.5}] [expr {$coupling_y - 11.0}] [expr {$x2 - 1.5}] [expr {$coupling_y + 11.0}]
+    set x1 [expr {min($side * 8.2, $side * ($spine_out - 0.5))}]
+    set x2 [expr {max($side * 8.2, $side * ($spine_out - 0.5))}]
+    rect via6 $x1 [expr {$coupling_y - 11.0}] $x2 [expr {$coupling_y + 11.0}]
 }
 rect via6 -10.0 [expr {$tank_y - 9.0}] -6.6 [expr {$tank_y + 9.0}]
+rect metal7 $spine_in [expr {$tank_y - 4.5}] 16.0 [expr {$tank_y + 4.5}]
 
 # GROUND GRID
 # Every tap strip reaches the Metal4 straps at both edges; CD's bottom plate lands on the left one.
@@ -242,18 +246,16 @@ rect via4 -$grid_x [expr {$cd_y - 1.0}] [expr {3.0 - $grid_x}] [expr {$cd_y + 1.
 bank_array $bank_top
 bank_risers $bank_top
 set ground_strap [bank_ground $bank_top [list [list [expr {-$grid_x}] [expr {3.0 - $grid_x}]] [list [expr {$grid_x - 3.0}] $grid_x]]]
-# Over the array the spines narrow to 5 um, because their fringe adds to the tank.
-set bank_spine [expr {$spine_in + 5.0}]
-set spine_bottom [bank_spines $bank_top [list [list -$bank_spine -$spine_in] [list $spine_in $bank_spine]]]
-rect metal7 -$bank_spine $spine_bottom -$spine_in $bank_top
-rect metal7 $spine_in $spine_bottom $bank_spine $bank_top
+set spine_bottom [bank_spines $bank_top [list [list -$spine_out -$spine_in] [list $spine_in $spine_out]]]
+rect metal7 -$spine_out $spine_bottom -$spine_in $bank_top
+rect metal7 $spine_in $spine_bottom $spine_out $bank_top
 
 # DRIVERS (drivers.tcl)
 bank_drivers [expr {[row_base $bank_top 1] + 4.0}] $ground_strap
 
 # PORT LABELS
-pin rfp metal7 -11.0 $coupling_y
-pin rfn metal7 11.0 $coupling_y
+pin rfp metal7 -8.5 $coupling_y
+pin rfn metal7 8.5 $coupling_y
 pin vss metal4 [expr {1.5 - $grid_x}] $po_y
 pin vb_po metal1 0.0 [expr {$bias_y + 3.74}]
 pin vb_inj metal2 0.0 [expr {$bias_y + 4.5}]

@@ -30,11 +30,11 @@ proc bank_drivers {base ground_strap} {
     gds read $stdcell_gds
     load core
 
-    set x0 -200.0
-    set buffer_x -194.0
-    set vss_x {-202.5 -201.5}
-    set vdd_x {-205.0 -204.0}
-    set buffer_vdd_x {-187.2 -186.2}
+    set x0 [expr {[riser_x 13] - 18.8}]
+    set buffer_x [expr {$x0 + 6.0}]
+    set vss_x [list [expr {$x0 - 2.5}] [expr {$x0 - 1.5}]]
+    set vdd_x [list [expr {$x0 - 5.0}] [expr {$x0 - 4.0}]]
+    set buffer_vdd_x [list [expr {$x0 + 12.8}] [expr {$x0 + 13.8}]]
     set pitch 5.0
     dict for {bit pair} $driver_cells {
         set y [expr {$base + $bit * $pitch}]
