@@ -4,6 +4,6 @@ With the layout extracted, the core's free-running frequency at code 0 is 1899.1
 
 The same bench on the schematic netlist without its wire estimates read 2016.1 MHz at code 0 and 1658.6 MHz at code 127 at slow_cold, against 1899.1 and 1602.7 MHz extracted. With the 5 nH coil that is about 160 fF of differential tank capacitance added by the layout at code 0 and 130 fF at code 127, where the wire estimates held about 25 fF. Most of it is the fringe of the bank's TopMetal1 bars (Magic's extraction gives 37 aF per um of edge) and their overlap with the bottom plates, then the PO's drain wiring and the spines.
 
-The fixed tank MIM must give up about 130 fF so that code 0 sits near 1.96 GHz at slow_cold again. CFIX at about 19.5 um square instead of 21.5 um square does that and keeps more than the 0.35 pF of fixed cap_cmim asked for the bank's corner tracking. This belongs to the core's schematic, which is not changed here.
+The fixed tank MIM must give up about 130 fF so that code 0 sits near 1.99 GHz at slow_cold again, close to the schematic. CFIX at about 19.5 um square instead of 21.5 um square does that and keeps more than the 0.35 pF of fixed cap_cmim asked for the bank's corner tracking. This belongs to the core's schematic, which is not changed here.
 
 Runs: `signoff run signoff/core.toml` (code 0 at 1899.08 MHz and 0.14 dBm at slow_cold), and `signoff sim signoff/core.toml core_power --corner slow_cold --schematic` for the schematic.
