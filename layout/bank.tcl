@@ -233,7 +233,7 @@ proc bank_ground {top po_straps} {
     return [lindex $straps 0]
 }
 
-# TopVia2 from each spine to its bar in every row, between the MIMs under the bar
+# TopVia2 from each spine to its bar in every row
 proc bank_spines {top spines} {
     global rows rail_rfp rail_rfn
     foreach spine $spines rail [list $rail_rfp $rail_rfn] {

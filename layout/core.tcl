@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] bank.tcl]
 source [file join [file dirname [info script]] drivers.tcl]
 
 # BANK CELLS
-# One slice (C1 to rfp and C2 to rfn over node a and b, the switch and two rhigh of three
+# One slice (C1 to rfp and C2 to rfn over nodes a and b, the switch and two rhigh of two
 # series segments each), and a dummy pair whose plates are shorted to the ground taps.
 slice_cell
 dummy_cell
