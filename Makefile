@@ -49,9 +49,12 @@ layout-plot: build/layout/core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, so the drawn core's checks take no wall time of their own.
 signoff: netlists layout
-	@start=$$(date +%s); status=0; signoff run signoff/bigilt.toml -j 48 || status=$$?; \
-	  signoff run signoff/core.toml -j 8 || status=$$?; \
+	@start=$$(date +%s); \
+	  signoff run signoff/core.toml -j 4 > build/signoff_core.log 2>&1 & core=$$!; \
+	  status=0; signoff run signoff/bigilt.toml -j 12 || status=$$?; \
+	  wait $$core || status=$$?; cat build/signoff_core.log; \
 	  echo $$(( $$(date +%s) - start )) > build/signoff_wall_s.txt; \
 	  echo "signoff run took $$(cat build/signoff_wall_s.txt) s"; exit $$status
 
