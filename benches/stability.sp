@@ -70,5 +70,7 @@ let prescaler_crossover_mhz = prescaler_crossover_hz/1e6
 echo "prescaler_loop_dc_db = $&prescaler_loop_dc_db"
 echo "prescaler_crossover_mhz = $&prescaler_crossover_mhz"
 echo "prescaler_phase_margin_deg = $&prescaler_phase_margin_deg"
+* ngspice substitutes every $ in a shell line, so the run's CPU time is read from /proc in python.
+shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -143,6 +143,8 @@ while case <= 2
   * FASTEST REF_DIV RATE BEFORE THE 90% POINT
   * An edge is a fall below 30% of the settled vdd followed by a rise above 70%, so that a slow
   * output near mid-rail during the ramp counts no edges. Four periods at a time, at most 2000 edges.
+  * The 50 ps step does not resolve a self-oscillating TSPC stage, which then reads far too fast
+  * (fast_hot, first 1.1 us of the ramp: 2222 MHz against 362 MHz at 25 ps), so size nothing on it alone.
   let low = 0.3*vsupply
   let high = 0.7*vsupply
   let edges = vector(2000)
