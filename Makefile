@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record l1-record l3-record crossings-bank cpu-record \
-	layout layout-plot
+	layout layout-plot crossings-blocks crossings-tx
 
 all: netlists
 
@@ -120,3 +120,24 @@ crossings-bank: netlists
 	  for corner in $(CROSSINGS); do cat build/crossings/$$corner.txt; \
 	    grep -h '^post:' build/signoff/crossings.$$corner/spec/bank/$$corner/*.log 2>/dev/null; done; } > runs/crossings_bank.txt
 	cat runs/crossings_bank.txt
+
+# The other blocks' shortest benches at every crossing, and tx at the two supply crossings.
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),startup:$(corner): stability:$(corner): prescaler:$(corner):)
+CROSSING_TX = $(foreach corner,cross_ss_high_supply cross_ff_low_supply,tx:$(corner):offset_mhz=-6 tx:$(corner):offset_mhz=6)
+
+define crossing_runs
+	@mkdir -p runs build/crossings
+	printf '%s\n' $(2) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
+	    --out build/signoff/crossings.$$1.$$2$${3:+.$$3} > build/crossings/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
+	{ echo "# signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 [--at ...], $$(date -u +%F)"; \
+	  for run in $(2); do set -- $$(echo $$run | tr : " "); cat build/crossings/$$1.$$2$${3:+.$$3}.txt; done; } > runs/$(1)
+	cat runs/$(1)
+endef
+
+crossings-blocks: netlists
+	$(call crossing_runs,crossings_blocks.txt,$(CROSSING_RUNS))
+
+crossings-tx: netlists
+	$(call crossing_runs,crossings_tx.txt,$(CROSSING_TX))
+
