@@ -38,6 +38,8 @@ STEP_GUESS = 2.7e6
 MOTIONAL_GUESS = 7e-3
 PRERUN_STOP = 300e-9
 PRERUN_WINDOW = (150e-9, 300e-9)
+PRERUN_SHORT = 150e-9
+PRERUN_SHORT_WINDOW = (50e-9, 150e-9)
 PRERUN_LIMIT = 6
 PRERUN_TOLERANCE = 0.1e6
 
@@ -136,14 +138,14 @@ def operating_code(folder):
 
 # REFERENCE
 
-def reference_run(folder, name, lm, im, prescalers):
+def reference_run(folder, name, lm, im, prescalers, stop=PRERUN_STOP, window=PRERUN_WINDOW):
     """The reference alone, injection foot and prescaler as before the key unless told."""
     parameters = {"lm": lm, "im": im, "inj_gain": 0, "prescalers": prescalers}
-    wave = simulate(folder, name, "reference.sp", parameters, PRERUN_STOP,
+    wave = simulate(folder, name, "reference.sp", parameters, stop,
                     {"saves": ["v(xin)", "v(xout)", "lmres#branch"],
                      "vectors": {"vr": "v(xin) - v(xout)", "im": "lmres#branch"}})
-    f1 = corrected(wave["time"], wave["vr"], PRERUN_WINDOW)
-    late = wave["time"] >= PRERUN_STOP - 50e-9
+    f1 = corrected(wave["time"], wave["vr"], window)
+    late = wave["time"] >= stop - 50e-9
     return f1, float(np.max(np.abs(wave["im"][late])))
 
 
@@ -151,7 +153,9 @@ def tune_reference(folder, target):
     """Scale Lm by (f1 / target)^2 until the reference alone sits within the tolerance of target."""
     lm, current = lm_for(target), MOTIONAL_GUESS
     for attempt in range(PRERUN_LIMIT):
-        f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0)
+        # Only the first run starts from a guessed motional current, so only it needs the long settling.
+        stop, window = (PRERUN_STOP, PRERUN_WINDOW) if attempt == 0 else (PRERUN_SHORT, PRERUN_SHORT_WINDOW)
+        f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0, stop, window)
         print(f"# prerun {attempt}: lm {lm:.6e} f1 {f1 / 1e6:.4f} MHz target {target / 1e6:.4f} MHz", flush=True)
         if abs(f1 - target) < PRERUN_TOLERANCE:
             return lm, current
@@ -303,11 +307,11 @@ DEVICES = [
     ("foot_switch", f"{INJ}.si", "xdut.foot_inj", "0"),
     ("injection_pair", "rfp", f"{INJ}.gp", f"{INJ}.si"),
     ("injection_pair", "rfn", f"{INJ}.gn", f"{INJ}.si"),
-    *[("bank_switch", f"{BANK}.{slice_}.a", f"{BANK}.{gate}", f"{BANK}.{slice_}.b")
-      for slice_, gate in (("xs0", "ctl0"), ("xs6[0]", "ctl6"))],
-    *[("prescaler_input", f"xdut.{prescaler}.x1.s1", f"xdut.{prescaler}.x1.g0", "0") for prescaler in ("xps_po", "xps_ref")],
-    *[("prescaler_input", f"xdut.{prescaler}.x1.o0", f"xdut.{prescaler}.x1.en", f"xdut.{prescaler}.x1.s1")
-      for prescaler in ("xps_po", "xps_ref")],
+    # Every slice sees the same tank swing and bias, and ngspice cannot name the bused ones.
+    ("bank_switch", f"{BANK}.xs0.a", f"{BANK}.ctl0", f"{BANK}.xs0.b"),
+    *[("prescaler_input", f"xdut.{prescaler}.x1.s1", f"xdut.{prescaler}.g0", "0") for prescaler in ("xps_po", "xps_ref")],
+    *[("prescaler_input", f"xdut.{prescaler}.x1.o0", enable, f"xdut.{prescaler}.x1.s1")
+      for prescaler, enable in (("xps_po", "po_ps_on"), ("xps_ref", "ref_ps_on"))],
 ]
 RATINGS_KEY = (60e-9, 160e-9)
 RATINGS_STOP = 200e-9
