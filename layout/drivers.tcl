@@ -1,9 +1,9 @@
 # BANK DRIVERS
 # Kit standard cells at the array's left edge, one row per bit: the inverter (ctlb) and then the
 # buffer (ctl), both fed from code[k]. Outputs run east on Metal3 to the bit-line risers.
-# Redraw this part alone when the drivers or their supply change. The inverters and buffers sit
-# in separate columns with their own supply straps, joined to vdd by one link above the rows,
-# so the inverters can take another supply by replacing that link.
+# The buffers run from vdd and the inverters from vbank, each column on its own supply strap.
+# The columns keep 1.9 um of p-well between their n-wells, which sit on different nets (NW.b1).
+# The off-state bias generator that makes vbank sits above the rows.
 
 set stdcell_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
@@ -31,10 +31,10 @@ proc bank_drivers {base ground_strap} {
     load core
 
     set x0 [expr {[riser_x 13] - 18.8}]
-    set buffer_x [expr {$x0 + 6.0}]
+    set buffer_x [expr {$x0 + 7.2}]
     set vss_x [list [expr {$x0 - 2.5}] [expr {$x0 - 1.5}]]
-    set vdd_x [list [expr {$x0 - 5.0}] [expr {$x0 - 4.0}]]
-    set buffer_vdd_x [list [expr {$x0 + 12.8}] [expr {$x0 + 13.8}]]
+    set vbank_x [list [expr {$x0 - 5.0}] [expr {$x0 - 4.0}]]
+    set vdd_x [list [expr {$x0 + 14.2}] [expr {$x0 + 15.2}]]
     set pitch 5.0
     dict for {bit pair} $driver_cells {
         set y [expr {$base + $bit * $pitch}]
@@ -71,22 +71,79 @@ proc bank_drivers {base ground_strap} {
         rect metal1 [lindex $vss_x 0] [expr {$y - 0.22}] $x0 [expr {$y + 0.22}]
         rect via1 [lindex $vss_x 0] [expr {$y - 0.15}] [lindex $vss_x 1] [expr {$y + 0.15}]
         rect metal1 [expr {$x0 + $inverter_width}] [expr {$y - 0.22}] $buffer_x [expr {$y + 0.22}]
-        rect metal1 [lindex $vdd_x 0] [expr {$y + 3.56}] $x0 [expr {$y + 4.0}]
+        rect metal1 [lindex $vbank_x 0] [expr {$y + 3.56}] $x0 [expr {$y + 4.0}]
+        rect via1 [lindex $vbank_x 0] [expr {$y + 3.63}] [lindex $vbank_x 1] [expr {$y + 3.93}]
+        rect metal1 [expr {$buffer_x + $buffer_width}] [expr {$y + 3.56}] [lindex $vdd_x 1] [expr {$y + 4.0}]
         rect via1 [lindex $vdd_x 0] [expr {$y + 3.63}] [lindex $vdd_x 1] [expr {$y + 3.93}]
-        rect metal1 [expr {$buffer_x + $buffer_width}] [expr {$y + 3.56}] [lindex $buffer_vdd_x 1] [expr {$y + 4.0}]
-        rect via1 [lindex $buffer_vdd_x 0] [expr {$y + 3.63}] [lindex $buffer_vdd_x 1] [expr {$y + 3.93}]
     }
     set top [expr {$base + 6 * $pitch + 4.0}]
-    rect metal2 [lindex $vss_x 0] [expr {$base - 0.3}] [lindex $vss_x 1] [expr {$base + 6 * $pitch + 0.5}]
+    rect metal2 [lindex $vss_x 0] [expr {$base - 0.3}] [lindex $vss_x 1] [expr {$top + 2.1}]
+    rect metal2 [lindex $vbank_x 0] [expr {$base - 0.3}] [lindex $vbank_x 1] [expr {$top + 1.0}]
     rect metal2 [lindex $vdd_x 0] [expr {$base - 0.3}] [lindex $vdd_x 1] [expr {$top + 1.0}]
-    rect metal2 [lindex $buffer_vdd_x 0] [expr {$base - 0.3}] [lindex $buffer_vdd_x 1] [expr {$top + 1.0}]
-    pin vdd metal2 [expr {([lindex $buffer_vdd_x 0] + [lindex $buffer_vdd_x 1]) / 2.0}] [expr {$base + 10.0}]
+    pin vdd metal2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] [expr {$base + 10.0}]
 
-    # inverter supply link to vdd
-    rect metal2 [lindex $vdd_x 0] [expr {$top + 0.4}] [lindex $buffer_vdd_x 1] [expr {$top + 1.0}]
+    bank_bias $x0 $top
 
     # driver ground to the array's left ground strap along the first row's rail
     lassign $ground_strap gx1 gx2
     rect metal1 $x0 [expr {$base - 0.22}] $gx2 [expr {$base + 0.22}]
     vias 1 4 $gx1 [expr {$base - 0.22}] $gx2 [expr {$base + 0.22}]
+}
+
+# OFF-STATE BIAS
+# vbank comes from the diode-connected follower MB (vdd to vbank), loaded by RB and held by CB,
+# all to vss. MB and RB sit just above the driver rows with their own tap strip, CB above them
+# clear of the row 0 bit lines. The supply straps of the drivers climb into the generator:
+# vdd (east) to MB's drains and gates, vbank (west) to MB's sources, RB's top and CB's top
+# plate, and vss (between them) to the tap strip, which carries RB's foot and, on Metal3 and
+# Metal5, CB's bottom plate.
+proc bank_bias {x0 top} {
+    set vbank_x [list [expr {$x0 - 5.0}] [expr {$x0 - 4.0}]]
+    set vss_x [list [expr {$x0 - 2.5}] [expr {$x0 - 1.5}]]
+    set vdd_x [list [expr {$x0 + 14.2}] [expr {$x0 + 15.2}]]
+
+    # tap strip
+    ptap [lindex $vss_x 0] [expr {$top + 1.5}] [expr {$x0 + 12.5}] [expr {$top + 2.1}]
+    rect via1 [lindex $vss_x 0] [expr {$top + 1.65}] [lindex $vss_x 1] [expr {$top + 1.95}]
+
+    # follower MB, l = 1 um
+    set mx [expr {$x0 + 8.5}]
+    set my [expr {$top + 5.5}]
+    device sg13_lv_nmos MB $mx $my w 2 l 1 nf 4 guard 0 conn_gates 1 \
+        viagate 0 viasrc 0 viadrn 0 topc 1 botc 1
+    foreach column {0 1 2 3 4} {
+        set cx [expr {$mx + ($column - 2) * 1.38}]
+        if {$column % 2 == 0} {
+            rect metal1 [expr {$cx - 0.13}] [expr {$my + 0.8}] [expr {$cx + 0.13}] [expr {$my + 1.3}]
+        } else {
+            rect via1 [expr {$cx - 0.13}] [expr {$my - 0.75}] [expr {$cx + 0.13}] [expr {$my - 0.2}]
+        }
+    }
+    rect metal1 [expr {$mx - 2.76}] [expr {$my + 1.14}] [lindex $vdd_x 1] [expr {$my + 1.7}]
+    rect via1 [lindex $vdd_x 0] [expr {$my + 1.27}] [lindex $vdd_x 1] [expr {$my + 1.57}]
+    rect metal2 [lindex $vdd_x 0] [expr {$top + 0.5}] [lindex $vdd_x 1] [expr {$my + 1.7}]
+    rect metal2 [lindex $vbank_x 0] [expr {$my - 0.8}] [expr {$mx + 1.51}] [expr {$my - 0.15}]
+
+    # load RB, its foot dropped onto the tap strip
+    set rx [expr {$x0 + 1.5}]
+    set ry [expr {$top + 15.28}]
+    rhigh RB $rx $ry 20
+    set foot [expr {$ry - 10.28}]
+    set head [expr {$ry + 10.28}]
+    rect metal1 [expr {$rx - 0.23}] [expr {$top + 1.5}] [expr {$rx + 0.23}] [expr {$foot + 0.08}]
+    rect metal1 [lindex $vbank_x 0] [expr {$head - 0.145}] [expr {$rx + 0.23}] [expr {$head + 0.145}]
+    rect metal1 [lindex $vbank_x 0] [expr {$head - 0.22}] [lindex $vbank_x 1] [expr {$head + 0.22}]
+    rect via1 [lindex $vbank_x 0] [expr {$head - 0.15}] [lindex $vbank_x 1] [expr {$head + 0.15}]
+
+    # reservoir CB, 30 um; its Metal5 and TopMetal1 reach down to via stacks just below it
+    set cy [expr {$top + 50.6}]
+    set low [expr {$cy - 15.6}]
+    mim CB [expr {$x0 + 10.6}] $cy 30
+    rect metal2 [lindex $vbank_x 0] [expr {$top + 0.5}] [lindex $vbank_x 1] [expr {$low - 2.2}]
+    vias 2 6 [expr {$x0 - 4.7}] [expr {$low - 3.6}] [expr {$x0 - 3.3}] [expr {$low - 2.2}]
+    rect metal6 [expr {$x0 - 5.0}] [expr {$low - 3.9}] [expr {$x0 - 2.0}] [expr {$low + 0.8}]
+    vias 2 3 [lindex $vss_x 0] [expr {$top + 1.5}] [lindex $vss_x 1] [expr {$top + 2.1}]
+    rect metal3 [lindex $vss_x 0] [expr {$top + 1.5}] [lindex $vss_x 1] [expr {$low - 0.6}]
+    vias 3 5 [lindex $vss_x 0] [expr {$low - 1.6}] [lindex $vss_x 1] [expr {$low - 0.6}]
+    rect metal5 [lindex $vss_x 0] [expr {$low - 1.6}] [lindex $vss_x 1] [expr {$low + 0.6}]
 }
