@@ -91,12 +91,8 @@ proc bank_drivers {base ground_strap} {
 }
 
 # OFF-STATE BIAS
-# vbank comes from the diode-connected follower MB (vdd to vbank), loaded by RB and held by CB,
-# all to vss. MB and RB sit just above the driver rows with their own tap strip, CB above them
-# clear of the row 0 bit lines. The supply straps of the drivers climb into the generator:
-# vdd (east) to MB's drains and gates, vbank (west) to MB's sources, RB's top and CB's top
-# plate, and vss (between them) to the tap strip, which carries RB's foot and, on Metal3 and
-# Metal5, CB's bottom plate.
+# MB (diode-connected, vdd to vbank), RB and CB make vbank above the driver rows, on the
+# drivers' straps carried up. CB sits clear of the row 0 bit lines.
 proc bank_bias {x0 top} {
     set vbank_x [list [expr {$x0 - 5.0}] [expr {$x0 - 4.0}]]
     set vss_x [list [expr {$x0 - 2.5}] [expr {$x0 - 1.5}]]
@@ -135,7 +131,9 @@ proc bank_bias {x0 top} {
     rect metal1 [lindex $vbank_x 0] [expr {$head - 0.22}] [lindex $vbank_x 1] [expr {$head + 0.22}]
     rect via1 [lindex $vbank_x 0] [expr {$head - 0.15}] [lindex $vbank_x 1] [expr {$head + 0.15}]
 
-    # reservoir CB, 30 um; its Metal5 and TopMetal1 reach down to via stacks just below it
+    # reservoir CB, its plates down to via stacks below it
+    # The TopMetal1 strap stops at the top plate's lower edge: an overlap at the corner leaves
+    # a neck and a tab under the 1.64 um TM1.a width.
     set cy [expr {$top + 50.6}]
     set low [expr {$cy - 15.6}]
     mim CB [expr {$x0 + 10.6}] $cy 30
