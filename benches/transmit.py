@@ -61,6 +61,8 @@ DIVIDE_WINDOW = (40e-9, 110e-9)
 
 def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
     """Run one deck on a fixed trapezoidal step and return the waveforms it wrote."""
+    # A stop on a whole number of steps can leave a last step of 1e-23 s, which ngspice rejects.
+    stop = (round(stop / step) + 0.5) * step
     lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              *[f".param {key}={value:.9g}" for key, value in parameters.items()],
