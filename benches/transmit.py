@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bigilt import measure, post
+from bigilt import fixed_step, measure, post
 
 BENCHES_DIR = Path(__file__).resolve().parent
 STEP = 20e-12
@@ -27,13 +27,13 @@ FAR = (1.0, 2.0, 3.0, 4.0)
 
 # Free-running runs: after a start the PO's frequency falls by about 2 MHz over 80 ns as its gate
 # bias settles, so f0 at the chosen code is read late in a longer run than the search's.
-SEARCH_STOP = 20e-9
-SEARCH_WINDOW = (10e-9, 20e-9)
-FREE_STOP = 120e-9
-FREE_WINDOW = (80e-9, 120e-9)
-FREE_EARLIER = (40e-9, 80e-9)
+SEARCH_STOP = 12e-9
+SEARCH_WINDOW = (6e-9, 12e-9)
+FREE_STOP = 100e-9
+FREE_WINDOW = (70e-9, 100e-9)
+FREE_EARLIER = (40e-9, 70e-9)
 SEARCH_LIMIT = 6
-STEP_GUESS = 2.7e6
+STEP_GUESS = 2.5e6
 
 MOTIONAL_GUESS = 7e-3
 PRERUN_STOP = 300e-9
@@ -50,7 +50,7 @@ PREROLL = 40e-9
 BEFORE_KEY = 25e-9
 TX_KEYED = 300e-9
 FINAL_WINDOW = 100e-9
-BURSTS = ((40e-9, 290e-9), (350e-9, 600e-9))
+BURSTS = ((40e-9, 240e-9), (300e-9, 500e-9))
 BURST_FINAL_WINDOW = 100e-9
 GAP_START = 20e-9
 DIVIDE_STOP = 110e-9
@@ -95,7 +95,7 @@ def transmitter(code, lm, im, edges, inj_gain, prescalers, kick):
 
 
 def corrected(time, value, window, step=STEP):
-    return measure.trapezoidal_corrected(measure.frequency(time, value, *window), step)
+    return measure.trapezoidal_corrected(fixed_step.frequency(time, value, *window), step)
 
 
 # OPERATING CODE
@@ -357,7 +357,7 @@ def reference_method(folder, vdd, vpo):
     for name, step in (("step_20ps", STEP), ("step_2ps", 2e-12)):
         wave = simulate(folder, name, "reference.sp", {"lm": lm, "im": current, "inj_gain": 0, "prescalers": 0},
                         PRERUN_STOP, {"saves": ["v(xin)", "v(xout)"], "vectors": {"vr": "v(xin) - v(xout)"}}, step)
-        found[name] = measure.trapezoidal_corrected(measure.frequency(wave["time"], wave["vr"], *PRERUN_WINDOW), step)
+        found[name] = corrected(wave["time"], wave["vr"], PRERUN_WINDOW, step)
         post.emit(f"f1_{name}_mhz", found[name] / 1e6)
     post.emit("difference_mhz", (found["step_20ps"] - found["step_2ps"]) / 1e6)
 
