@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record l1-record l3-record crossings-bank cpu-record \
-	layout layout-plot crossings-blocks crossings-tx
+	layout layout-plot crossings-blocks crossings-tx l1-reference-record ratings-record
 
 all: netlists
 
@@ -140,4 +140,21 @@ crossings-blocks: netlists
 
 crossings-tx: netlists
 	$(call crossing_runs,crossings_tx.txt,$(CROSSING_TX))
+
+# The reference alone at the keyed benches' step against 2 ps, and the largest device voltages of
+# the whole transmitter over transmit and both keying edges at fast_hot, codes 0 and 127.
+l1-reference-record: netlists
+	$(call record_corners,reference_method,l1_reference_method.txt,typical slow_cold fast_hot)
+
+RATINGS_RUNS = ratings:fast_hot:code=0 ratings:fast_hot:code=127
+
+ratings-record: netlists
+	@mkdir -p runs build/records
+	printf '%s\n' $(RATINGS_RUNS) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  $(RECORD) $$1 --corner $$2 --samples 0 --at $$3 --out build/signoff/records.$$1.$$3 \
+	    > build/records/$$1.$$3.txt 2>&1 || true'
+	{ echo "# $(RECORD) ratings --corner fast_hot --samples 0 --at code=0 (and code=127), $$(date -u +%F)"; \
+	  for run in $(RATINGS_RUNS); do set -- $$(echo $$run | tr : " "); cat build/records/$$1.$$3.txt; \
+	    grep -v '^#' build/signoff/records.$$1.$$3/spec/$$1/*/command.log; done; } > runs/l3_ratings.txt
+	cat runs/l3_ratings.txt
 
