@@ -61,14 +61,15 @@ DIVIDE_WINDOW = (40e-9, 110e-9)
 
 def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
     """Run one deck on a fixed trapezoidal step and return the waveforms it wrote."""
-    # A stop on a whole number of steps can leave a last step of 1e-23 s, which ngspice rejects.
+    # A stop on a whole number of steps can leave a last step of 1e-23 s, which ngspice rejects,
+    # and steps that short beside an edge print as equal times unless numdgt is raised.
     stop = (round(stop / step) + 0.5) * step
     lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              *[f".param {key}={value:.9g}" for key, value in parameters.items()],
              f'.include "{BENCHES_DIR / fixture}"', f'.include "{BENCHES_DIR / "resonator.sp"}"',
              ".option method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", f"save {' '.join(sorted(outputs['saves']))}",
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {' '.join(sorted(outputs['saves']))}",
              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
              *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
              f"wrdata {name}.txt {' '.join(outputs['vectors'])}", ".endc", ".end"]

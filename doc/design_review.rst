@@ -122,22 +122,26 @@ Review of the first landing
      - high
      - Every frequency compared across runs comes from one method: a fixed trapezoidal step of
        20 ps (``trtol=1000``) and the dispersion correction f = tan(pi f_sim h) / (pi h)
-       (``bigilt.measure.trapezoidal_corrected``, with a test on a trapezoidal resonator). The
-       tx offset is read inside the keyed run.
+       (``bigilt.measure.trapezoidal_corrected``, with a test on a trapezoidal resonator), with
+       crossings placed on a cubic. The PO runs at 14 ps where its frequency is compared, because
+       its residual grows with the switches on. The tx offset is read inside the keyed run.
      - METHOD_RUN
    * - L2
      - CI took 7,118 s against a limit of 7,200 s, before the extracted core, the trim bench, the
        model and the logic existed.
      - high
      - Fixed 20 ps step; keyed runs cut to what their rows need (40 ns pre-roll, 300 ns after
-       the key in tx, two 250 ns bursts in function); the bank bench's dwell cut; the startup
-       bench stops once the envelope has settled; the scheduling priority trick dropped.
+       the key in tx, two 200 ns bursts in function); the bank bench's dwell cut to 2.1 ns a
+       code; the startup bench stops once the envelope has settled; the scheduling priority
+       trick dropped.
      - ``runs/cpu.csv`` from the measured CI run.
    * - L3
      - An off bank slice at fast_hot rode on vdd plus the tank swing, so the switch's V_GD
        reached 1.673 V against the kit's 1.65 V rating.
      - high
-     - RATINGS_FIX
+     - The off slices' switch nodes are pulled through their rhigh to vbank instead of vdd. vbank
+       is the source of a diode-connected NMOS on vdd (0.65, 0.79 and 0.92 V at slow_cold,
+       typical and fast_hot), which also supplies the ctlb inverters.
      - RATINGS_RUN
    * - L4
      - tx and function ran at code 64, so the reference sat 116 MHz below the carrier at
@@ -151,7 +155,10 @@ Review of the first landing
        slow_cold the Pierce's starve devices had 40 mV across them, so the inverter set its
        current.
      - medium
-     - BIAS_FIX
+     - The constant-gm resistor is rppd, so the unit current spans 4.17 to 8.80 uA over the
+       corners (5.86 uA at typical). The Pierce's gates are AC-coupled to xin and held a fixed
+       drop from xout, which leaves both starve devices saturated at slow_cold (187 and 180 mV
+       across them against 161 and 142 mV needed).
      - The startup bench prints ``ibias_ua`` and ``ipierce_ua`` at every corner; crossing runs.
    * - L6
      - The keyed benches fed vpo and vdd from ideal sources, and the IP had no decoupling of its
@@ -211,12 +218,17 @@ Review of the revised plan
    * - N4
      - Once the core has its layout key, a fault that patches a core schematic reaches no bench.
      - medium
-     - FAULT_FIX
-     - FAULT_RUN
+     - Faults aimed at the drawn core patch its layout script. The layout fault (the spare array
+       position given to bit 0 as well) patches ``layout/bank.tcl``. The landed bank fault still
+       patches the bank's schematic, because the transmitter's benches still simulate the
+       schematic core (``signoff/pending``, ``layout``); it moves to the layout script with the
+       layout key.
+     - The layout fault fails ``lvs`` in ``signoff/core.toml``; the bank fault fails
+       ``bank_step_min`` in ``signoff/bigilt.toml``.
    * - N5
      - One function run took about 85 CPU minutes, over a 45 minute CI on its own.
      - medium
-     - The function bench keys two bursts of 250 ns after a 40 ns pre-roll.
+     - The function bench keys two bursts of 200 ns, 60 ns apart, after a 40 ns pre-roll.
      - ``runs/cpu.csv``.
 
 Cases from a second reading of the plan
