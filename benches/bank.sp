@@ -13,6 +13,7 @@ bigilt bank: free-running frequency at every code, calibration state, pwr 7
 .csparam dwell_c=2.1e-9
 .csparam first_c=0
 .csparam last_c=127
+.csparam check_c=1
 
 * CODE BITS
 vc6 c6s 0 0
@@ -44,6 +45,27 @@ while ci <= last_c
   set tag = $&ci
   wrdata code{$tag}.txt vo
   let ci = ci + 1
+end
+
+* HALF-STEP CHECK
+* What the dispersion correction leaves scales with the step squared and reached 0.5 MHz at
+* fast_hot, from the PO's harmonics. Codes 0 and 127 run once more at half the step, and
+* bank_post.py takes the remainder out of every code, interpolated between them.
+if check_c > 0
+  foreach code 0 127
+    let bits = $code
+    let bit = 0
+    while bit < 7
+      let level = vdd_c*(bits - 2*floor(bits/2))
+      alter vc$&bit dc = $&level
+      let bits = floor(bits/2)
+      let bit = bit + 1
+    end
+    let half = step_c/2
+    tran $&half $&dwell_c 0 $&half
+    let vo = v(rfp) - v(rfn)
+    wrdata half{$code}.txt vo
+  end
 end
 * ngspice substitutes every $ in a shell line, so the run's CPU time is read from /proc in python.
 shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"

@@ -17,9 +17,24 @@ def code_frequency(path):
     return measure.trapezoidal_corrected(fixed_step.frequency(time, wave["vo"], START, stop), step)
 
 
+def remainder(folder, codes):
+    """What the dispersion correction leaves at each code, from codes 0 and 127 at half the step.
+
+    The remainder scales with the step squared, so the half-step run holds a quarter of it, and
+    it is interpolated linearly in the code between the two ends of the bank.
+    """
+    ends = []
+    for code in (0, CODES - 1):
+        full = code_frequency(folder / f"code{code}.txt")
+        half = code_frequency(folder / f"half{code}.txt")
+        ends.append(4 / 3 * (half - full))
+    return np.interp(codes, [0, CODES - 1], ends)
+
+
 def main():
     folder = post.run_dir()
-    frequencies = np.array([code_frequency(folder / f"code{code}.txt") for code in range(CODES)]) / 1e6
+    frequencies = np.array([code_frequency(folder / f"code{code}.txt") for code in range(CODES)])
+    frequencies = (frequencies + remainder(folder, np.arange(CODES))) / 1e6
     steps = frequencies[:-1] - frequencies[1:]
     post.emit("step_max_mhz", steps.max())
     post.emit("step_min_mhz", steps.min())

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.bank_post import code_frequency
+from benches.bank_post import code_frequency, remainder
 from bigilt import fixed_step, measure, post
 
 BANK = Path("benches/bank.sp")
@@ -46,9 +46,9 @@ def head(title):
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
-def bank_deck(first, last, step):
-    """The bank bench itself, for codes first to last at the given step."""
-    values = {"first_c": first, "last_c": last, "step_c": step}
+def bank_deck(first, last, step, check=0):
+    """The bank bench itself, for codes first to last at the given step, with or without its half-step check."""
+    values = {"first_c": first, "last_c": last, "step_c": step, "check_c": check}
     text = head(f"bank codes {first} to {last}")
     for line in bank_lines()[1:]:
         if line.startswith(".param lscale"):
@@ -111,7 +111,8 @@ def settling(folder):
         dwell[code] = measure.trapezoidal_corrected(found, fixed_step.step(wave["time"], start, stop)) / 1e6
 
     print(f"# step {step * 1e12:.0f} ps; codes from their own operating point against {DWELL * 1e9:.0f} ns each "
-          f"in one run, read over the last {DWELL_WINDOW * 1e9:.0f} ns")
+          f"in one run, read over the last {DWELL_WINDOW * 1e9:.0f} ns; neither has the half-step remainder, "
+          "which moves a step by under 0.01 MHz")
     print("# code  own operating point (MHz)  long dwell (MHz)  difference (MHz)")
     for code in codes:
         print(f"# {code:4d}  {short[code]:12.3f}  {dwell[code]:12.3f}  {short[code] - dwell[code]:+8.3f}")
@@ -131,16 +132,19 @@ def settling(folder):
 
 def method(folder):
     step = csparam("step_c")
-    for code in METHOD_CODES:
-        for name, size in (("bench", step), ("reference", REFERENCE_STEP)):
-            place = folder / f"{name}{code}"
-            place.mkdir(exist_ok=True)
-            simulate(place, "bank", bank_deck(code, code, size))
+    # The bench's codes and its half-step check go to one folder, as in a bank run.
+    (folder / "bench").mkdir(exist_ok=True)
+    for index, code in enumerate(METHOD_CODES):
+        simulate(folder / "bench", f"bank{code}", bank_deck(code, code, step, check=int(index == 0)))
+        place = folder / f"reference{code}"
+        place.mkdir(exist_ok=True)
+        simulate(place, "bank", bank_deck(code, code, REFERENCE_STEP))
+    remainders = remainder(folder / "bench", METHOD_CODES)
 
     print(f"# code  bench at {step * 1e12:.0f} ps (MHz)  reference at {REFERENCE_STEP * 1e12:.0f} ps (MHz)  difference (MHz)")
     worst = 0.0
-    for code in METHOD_CODES:
-        bench = code_frequency(folder / f"bench{code}" / f"code{code}.txt") / 1e6
+    for code, extra in zip(METHOD_CODES, remainders):
+        bench = (code_frequency(folder / "bench" / f"code{code}.txt") + extra) / 1e6
         reference = code_frequency(folder / f"reference{code}" / f"code{code}.txt") / 1e6
         worst = max(worst, abs(bench - reference))
         print(f"# {code:4d}  {bench:12.3f}  {reference:12.3f}  {bench - reference:+8.3f}")
