@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean r1-record r5-record l1-record l3-record crossings-bank cpu-record
+.PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank cpu-record
 
 all: netlists
 
@@ -69,6 +69,9 @@ endef
 r5-record: netlists
 	$(call record,settling,r5_settling.txt)
 
+r5-carry-record: netlists
+	$(call record,carry,r5_carry.txt)
+
 l1-record: netlists
 	$(call record_corners,frequency_method,l1_frequency_method.txt,typical slow_cold fast_hot)
 
@@ -76,7 +79,7 @@ l3-record: netlists
 	@mkdir -p runs
 	{ echo "# $(RECORD) switch_stress --corner fast_hot, $$(date -u +%F)"; \
 	  $(RECORD) switch_stress --corner fast_hot --samples 0; \
-	  grep '^v' build/signoff/records.sim.switch_stress/spec/switch_stress/fast_hot/run.log; } > runs/l3_switch_stress.txt 2>&1 || true
+	  grep -E '^v[a-z_]+code[0-9]+ =' build/signoff/records.sim.switch_stress/spec/switch_stress/fast_hot/run.log; } > runs/l3_switch_stress.txt 2>&1 || true
 	cat runs/l3_switch_stress.txt
 
 # The bank bench at each crossing of the specification's ranges, two corners at a time

@@ -21,6 +21,10 @@ DWELL_WINDOW = 5e-9
 EDGE = 50e-12
 STEP_LIMIT = 0.1  # MHz
 
+# R5 carry: 63 to 64 read at intervals over a longer dwell
+CARRY_DWELL = 150e-9
+CARRY_READINGS = [20e-9, 40e-9, 60e-9, 90e-9, 120e-9, 150e-9]
+
 # L1: the bank bench's codes against the same runs at a 2 ps step
 METHOD_CODES = [0, 64, 127]
 REFERENCE_STEP = 2e-12
@@ -62,7 +66,7 @@ def bank_deck(first, last, step, check=0):
     return text
 
 
-def dwell_deck(codes, vdd, step):
+def dwell_deck(codes, vdd, step, dwell=DWELL):
     """The bank bench's fixture and options, with the codes applied one after another while it runs."""
     options = [line for line in bank_lines() if line.startswith(".option")]
     text = head("bank codes on a long dwell") + [f'.include "{FIXTURE.resolve()}"']
@@ -70,11 +74,11 @@ def dwell_deck(codes, vdd, step):
         points, level = ["0 0"], 0.0
         for index, code in enumerate(codes):
             new = vdd * ((code >> bit) & 1)
-            points += [f"{index * DWELL:.6g} {level}", f"{index * DWELL + EDGE:.6g} {new}"]
+            points += [f"{index * dwell:.6g} {level}", f"{index * dwell + EDGE:.6g} {new}"]
             level = new
         text.append(f"vc{bit} c{bit}s 0 pwl({' '.join(points)})")
     text += [*options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(rfp) v(rfn)", f"tran {step:.6g} {len(codes) * DWELL:.6g} 0 {step:.6g}",
+             "save v(rfp) v(rfn)", f"tran {step:.6g} {len(codes) * dwell:.6g} 0 {step:.6g}",
              "let vo = v(rfp) - v(rfn)", "wrdata dwell.txt vo", ".endc", ".end"]
     return text
 
@@ -128,6 +132,34 @@ def settling(folder):
     post.emit("worst_step_difference_mhz", worst_step)
 
 
+# R5 CARRY, SETTLING AFTER THE MIDDLE CARRY
+
+def carry(folder):
+    step = csparam("step_c")
+    (folder / "short").mkdir(exist_ok=True)
+    simulate(folder / "short", "bank", bank_deck(63, 64, step))
+    simulate(folder, "dwell", dwell_deck([63, 64], post.corner_value("VDD"), step, CARRY_DWELL))
+    short = {code: code_frequency(folder / "short" / f"code{code}.txt") / 1e6 for code in (63, 64)}
+    wave = measure.read_wrdata(folder / "dwell.txt")
+
+    def dwell_at(stop):
+        start, stop = stop - DWELL_WINDOW, stop - 2 * step
+        found = fixed_step.frequency(wave["time"], wave["vo"], start, stop)
+        return measure.trapezoidal_corrected(found, fixed_step.step(wave["time"], start, stop)) / 1e6
+
+    before = dwell_at(CARRY_DWELL)
+    print(f"# step {step * 1e12:.0f} ps; code 63 for {CARRY_DWELL * 1e9:.0f} ns, then code 64, each read over "
+          f"{DWELL_WINDOW * 1e9:.0f} ns")
+    print(f"# own operating points: 63 at {short[63]:.3f} MHz, 64 at {short[64]:.3f} MHz, step {short[63] - short[64]:.3f} MHz")
+    print(f"# long dwell: 63 at {before:.3f} MHz after {CARRY_DWELL * 1e9:.0f} ns")
+    print("# time after the carry (ns)  64 (MHz)  step 63-64 (MHz)  against own operating points (MHz)")
+    for after in CARRY_READINGS:
+        found = dwell_at(CARRY_DWELL + after)
+        print(f"# {after * 1e9:6.0f}  {found:10.3f}  {before - found:8.3f}  {(before - found) - (short[63] - short[64]):+8.3f}")
+        last = (before - found) - (short[63] - short[64])
+    post.emit("step_difference_at_end_mhz", last)
+
+
 # L1 RECORD
 
 def method(folder):
@@ -154,7 +186,7 @@ def method(folder):
 
 def main():
     folder = post.run_dir()
-    {"settling": settling, "method": method}[sys.argv[1]](folder)
+    {"settling": settling, "carry": carry, "method": method}[sys.argv[1]](folder)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     post.emit("cpu_s", used.ru_utime + used.ru_stime)
 
