@@ -94,5 +94,5 @@ crossings-bank: netlists
 	  'signoff sim benches/crossings.toml bank --corner CORNER --samples 0 --out build/signoff/crossings.CORNER > build/crossings/CORNER.txt 2>&1 || true'
 	{ echo "# signoff sim benches/crossings.toml bank --corner NAME --samples 0, $$(date -u +%F)"; \
 	  for corner in $(CROSSINGS); do cat build/crossings/$$corner.txt; \
-	    grep -h '^post:' build/signoff/crossings.$$corner/spec/bank/$$corner/*.log 2>/dev/null; done; } > runs/crossings_bank.txt
+	    grep -h '^post:' build/signoff/crossings.$$corner/spec/bank/$$corner/*.log 2>/dev/null || true; done; } > runs/crossings_bank.txt
 	cat runs/crossings_bank.txt

@@ -166,7 +166,7 @@ T {diode-connected follower from vdd sets the off-state bias, vbank 0.65, 0.79 a
 C {sg13g2_pr/rhigh.sym} -820 320 0 0 {name=RB w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -820 290 0 0 {name=l124 sig_type=std_logic lab=vbank}
 C {lab_pin.sym} -820 350 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {about 60 kohm, 13 uA at typical; the generator draws 16 uW} -900 370 0 0 0.2 0.2 {}
+T {about 60 kohm; the bank draws 15 uW at typical and 29 uW at fast_hot, against 50 uW for bias and drivers} -900 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -820 460 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -820 430 0 0 {name=l126 sig_type=std_logic lab=vbank}
 C {lab_pin.sym} -820 490 0 0 {name=l127 sig_type=std_logic lab=vss}

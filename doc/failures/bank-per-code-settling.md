@@ -1,9 +1,9 @@
-# Bank codes read 0.3 to 0.9 MHz high against a long dwell
+# Bank steps at the carries read up to 0.22 MHz apart from a 60 ns dwell
 
-The recorded R5 run compares each code of the bank bench (8 ns from its own operating point, frequency over the last 4 ns) with the same code at the end of a 60 ns dwell in one continuous sweep. The two differ by 0.27 to 0.85 MHz, against the 0.1 MHz asked, always with the short run reading high. The steps between adjacent codes agree within 0.14 MHz, because the error is nearly the same for neighbouring codes.
+The recorded R5 run compares each code of the bank bench (2.1 ns from its own operating point at a fixed 14 ps step, read from 0.8 ns on) with the same code at the end of a 60 ns dwell in one continuous sweep at the same step. Every code reads 0.55 to 1.13 MHz higher in the bench, because the PO's amplitude and the rectified levels on its gates settle over tens of ns after the start kick. That offset changes slowly with the code, so the steps between adjacent codes that do not carry agree within 0.021 MHz.
 
-The cause is not the bank's bias nodes, which start settled from the operating point, but the PO itself: after the start kick its amplitude and the rectified levels on the bank's switch nodes and the PO gates settle with time constants of several ns, and the frequency is still moving at 8 ns. An earlier run of 10 ns per code showed the same drift, 0.6 MHz between the windows 5 to 10 ns and 7 to 10 ns.
+At the carries the dwell reads the higher code low, and the steps 1-2, 7-8, 15-16, 31-32 and 63-64 read 0.16, 0.09, 0.14, 0.22 and 0.21 MHz larger in the dwell than in the bench (0.21 MHz smaller at 64-65), against the 0.1 MHz asked. At a carry the lower bits turn off, and their switch nodes charge from 0 V to vbank through their rhigh from the ctlb inverters, which run from the vbank follower. A lumped check of 63 slices on one inverter at typical left the nodes 20 mV short of vbank 60 ns after the carry (a time constant near 16 ns, against 7.6 ns for one slice driven from a stiff source), which is the size of the error. The bench's codes start with the nodes settled, as the calibration has them after its wait of 16 reference cycles (270 ns) before each count.
 
-Not fixed yet. Longer runs per code would fix the reading but cost about 3 CPU minutes per extra ns over the 11 bank runs of a sign-off. Starting each code's PO from the settled amplitude of its neighbour is the cheaper fix to try next.
+Not fixed. A dwell of about 150 ns would settle the carries in the record, at 2.5 times its 37 CPU minutes.
 
-Run: `make r5-record` (runs/r5_settling.txt).
+Runs: `make r5-record` (runs/r5_settling.txt), the lumped check in a scratch deck under `signoff sim` (not kept).
