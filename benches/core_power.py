@@ -1,14 +1,11 @@
 """Output power of the drawn core, free-running at pwr 7 and at the code nearest 1.9 GHz."""
 
-import math
 import os
 import resource
-import subprocess
-import sys
 from pathlib import Path
 
 from bigilt import measure
-from bigilt.post import corner_value, emit, fail, run_dir
+from bigilt.post import corner_value, emit, fail, run_deck, run_dir
 
 TARGET_HZ = 1.9e9
 STEP = 20e-12
@@ -55,13 +52,7 @@ def simulate(folder, code, vdd, vpo):
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "save v(rfp) v(rfn)", f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}",
             "let vo = v(rfp) - v(rfn)", f"wrdata {name}.txt vo", ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(text) + "\n")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or "Timestep too small" in log_text or not (folder / f"{name}.txt").exists():
-        raise measure.MeasureError(f"ngspice run at code {code} failed, see {folder / (name + '.log')}")
+    run_deck(folder, name, text)
     wave = measure.read_wrdata(folder / f"{name}.txt")
     frequency = measure.trapezoidal_corrected(measure.frequency(wave["time"], wave["vo"], *WINDOW), STEP)
     power = measure.mean_power(wave["time"], wave["vo"], LOAD_OHM, *WINDOW)

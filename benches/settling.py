@@ -4,7 +4,6 @@ and its step against a 2 ps run (design review L1)."""
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -83,14 +82,6 @@ def dwell_deck(codes, vdd, step, dwell=DWELL):
     return text
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice run {name} failed, see {name}.log")
-
-
 # R5 RECORD
 
 def settling(folder):
@@ -100,8 +91,8 @@ def settling(folder):
     # One ngspice process at a time, so that a record can run beside another bench
     for first, last in GROUPS:
         (folder / f"group{first}").mkdir(exist_ok=True)
-        simulate(folder / f"group{first}", "bank", bank_deck(first, last, step))
-    simulate(folder, "dwell", dwell_deck(codes, vdd, step))
+        post.run_deck(folder / f"group{first}", "bank", bank_deck(first, last, step))
+    post.run_deck(folder, "dwell", dwell_deck(codes, vdd, step))
 
     short = {}
     for first, last in GROUPS:
@@ -137,8 +128,8 @@ def settling(folder):
 def carry(folder):
     step = csparam("step_c")
     (folder / "short").mkdir(exist_ok=True)
-    simulate(folder / "short", "bank", bank_deck(63, 64, step))
-    simulate(folder, "dwell", dwell_deck([63, 64], post.corner_value("VDD"), step, CARRY_DWELL))
+    post.run_deck(folder / "short", "bank", bank_deck(63, 64, step))
+    post.run_deck(folder, "dwell", dwell_deck([63, 64], post.corner_value("VDD"), step, CARRY_DWELL))
     short = {code: code_frequency(folder / "short" / f"code{code}.txt") / 1e6 for code in (63, 64)}
     wave = measure.read_wrdata(folder / "dwell.txt")
 
@@ -167,10 +158,10 @@ def method(folder):
     # The bench's codes and its half-step check go to one folder, as in a bank run.
     (folder / "bench").mkdir(exist_ok=True)
     for index, code in enumerate(METHOD_CODES):
-        simulate(folder / "bench", f"bank{code}", bank_deck(code, code, step, check=int(index == 0)))
+        post.run_deck(folder / "bench", f"bank{code}", bank_deck(code, code, step, check=int(index == 0)))
         place = folder / f"reference{code}"
         place.mkdir(exist_ok=True)
-        simulate(place, "bank", bank_deck(code, code, REFERENCE_STEP))
+        post.run_deck(place, "bank", bank_deck(code, code, REFERENCE_STEP))
     remainders = remainder(folder / "bench", METHOD_CODES)
 
     print(f"# code  bench at {step * 1e12:.0f} ps (MHz)  reference at {REFERENCE_STEP * 1e12:.0f} ps (MHz)  difference (MHz)")

@@ -9,7 +9,6 @@ import argparse
 import math
 import os
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -73,13 +72,7 @@ def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
              *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
              f"wrdata {name}.txt {' '.join(outputs['vectors'])}", ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or "Timestep too small" in text or not (folder / f"{name}.txt").exists():
-        raise measure.MeasureError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
+    post.run_deck(folder, name, lines)
     return measure.read_wrdata(folder / f"{name}.txt")
 
 

@@ -2,18 +2,14 @@
 
 import numpy as np
 
+from bigilt import measure
 from bigilt.measure import MeasureError
 
 
 def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
-        raise MeasureError("time and value must be equal, one-dimensional and at least 4 long")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, value = measure._checked(time, value)
+    if time.size < 4:
+        raise MeasureError("time and value must be at least 4 long")
     return time, value
 
 

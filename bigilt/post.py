@@ -1,6 +1,7 @@
 """Shared plumbing of the bench post scripts."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,3 +30,14 @@ def emit(name, value):
 def fail(message):
     print(f"post: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def run_deck(folder, name, lines):
+    """Write NAME.sp, run ngspice on it in folder and fail on any sign that the run did not finish."""
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or "Timestep too small" in text:
+        raise MeasureError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
+
