@@ -128,36 +128,29 @@ crossings-bank: netlists
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),startup:$(corner): stability:$(corner): prescaler:$(corner):)
 CROSSING_TX = $(foreach corner,cross_ss_high_supply cross_ff_low_supply,tx:$(corner):offset_mhz=-6 tx:$(corner):offset_mhz=6)
 
-define crossing_runs
-	@mkdir -p runs build/crossings
-	printf '%s\n' $(2) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
-	  signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
-	    --out build/signoff/crossings.$$1.$$2$${3:+.$$3} > build/crossings/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
-	{ echo "# signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 [--at ...], $$(date -u +%F)"; \
-	  for run in $(2); do set -- $$(echo $$run | tr : " "); cat build/crossings/$$1.$$2$${3:+.$$3}.txt; done; } > runs/$(1)
-	cat runs/$(1)
+# $(1) configuration, $(2) record file, $(3) runs as BENCH:CORNER:AT, two at a time
+define parallel_runs
+	@mkdir -p runs build/records
+	printf '%s\n' $(3) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  signoff sim $(1) $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
+	    --out build/signoff/records.$$1.$$2$${3:+.$$3} > build/records/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
+	{ echo "# signoff sim $(1) BENCH --corner NAME --samples 0 [--at ...], $$(date -u +%F)"; \
+	  for run in $(3); do set -- $$(echo $$run | tr : " "); cat build/records/$$1.$$2$${3:+.$$3}.txt; \
+	    grep -v '^#' build/signoff/records.$$1.$$2$${3:+.$$3}/spec/$$1/*/command.log 2>/dev/null || true; done; } > runs/$(2)
+	cat runs/$(2)
 endef
 
 crossings-blocks: netlists
-	$(call crossing_runs,crossings_blocks.txt,$(CROSSING_RUNS))
+	$(call parallel_runs,benches/crossings.toml,crossings_blocks.txt,$(CROSSING_RUNS))
 
 crossings-tx: netlists
-	$(call crossing_runs,crossings_tx.txt,$(CROSSING_TX))
+	$(call parallel_runs,benches/crossings.toml,crossings_tx.txt,$(CROSSING_TX))
 
 # The reference alone at the keyed benches' step against 2 ps, and the largest device voltages of
 # the whole transmitter over transmit and both keying edges at fast_hot, codes 0 and 127.
 l1-reference-record: netlists
-	$(call record_corners,reference_method,l1_reference_method.txt,typical slow_cold fast_hot)
-
-RATINGS_RUNS = ratings:fast_hot:code=0 ratings:fast_hot:code=127
+	$(call parallel_runs,benches/records.toml,l1_reference_method.txt,\
+	  reference_method:typical: reference_method:slow_cold: reference_method:fast_hot:)
 
 ratings-record: netlists
-	@mkdir -p runs build/records
-	printf '%s\n' $(RATINGS_RUNS) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
-	  $(RECORD) $$1 --corner $$2 --samples 0 --at $$3 --out build/signoff/records.$$1.$$3 \
-	    > build/records/$$1.$$3.txt 2>&1 || true'
-	{ echo "# $(RECORD) ratings --corner fast_hot --samples 0 --at code=0 (and code=127), $$(date -u +%F)"; \
-	  for run in $(RATINGS_RUNS); do set -- $$(echo $$run | tr : " "); cat build/records/$$1.$$3.txt; \
-	    grep -v '^#' build/signoff/records.$$1.$$3/spec/$$1/*/command.log; done; } > runs/l3_ratings.txt
-	cat runs/l3_ratings.txt
-
+	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
