@@ -47,10 +47,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=g0_gate}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vss}
 T {strong inversion even at slow_cold} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l22 lab=o1}
-T {equal to the first stage, so o1 sits at the level of o0} 330 -210 0 0 0.2 0.2 {}
+T {about 4k, two thirds of R3. M3 copies the current of M1, so with no input o1 rests
+160 to 270 mV above the trip point of x1 and ck1 stays low. Kept well above mismatch,
+which moves o1 by about 25 mV (one sigma).} 330 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l23 lab=o1}
 C {lab_pin.sym} 320 -70 0 0 {name=l24 lab=s2}
