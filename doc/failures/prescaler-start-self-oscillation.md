@@ -1,7 +1,70 @@
 # Reference prescaler runs fast while the reference starts
 
-The reference prescaler is enabled from en, so it runs while the reference is still small. Its input stage then sits at its self-bias point and the first inverter (ck1) parks at about 1.07 V at fast_hot. The TSPC stages behind it self-oscillate, and ref_div toggles in bursts at up to 362 MHz (four consecutive periods, edges counted between 30% and 70% of vdd). The controller's wait was planned for at most 150 MHz (1500 cycles for 10 us). At 362 MHz, 1500 cycles last 4.1 us, which still covers the 2.4 us start-up measured at fast_hot but not the 10 us limit.
+## Failure
 
-The start-up testbench prints the figure as startup.ref_div_max_mhz, but its 50 ps step does not resolve a self-oscillating TSPC stage. Over the same 1.1 us it read 2222 MHz against 362 MHz at a 25 ps step, so the bench figure must not be used to size the wait. Nothing is fixed yet. Either the wait is sized from a finer run of this interval, or the divider's input is held at a defined level until the reference swing is large enough.
+The reference prescaler is enabled from en, so it runs while the reference is still small. Its input stage then sat at its self-bias point, and the second stage, a copy of the first, put o1 on the level of o0. That level lay within about 60 mV of the trip point of the inverter that makes ck1, and at fast_hot it lay below it, so ck1 parked at about 1.07 V. The TSPC stages behind a mid-rail clock self-oscillate, and ref_div toggled in bursts at up to 362 MHz (four consecutive periods, edges counted between 30% and 70% of vdd, first 1.1 us of the supply ramp at a fixed 25 ps trapezoidal step). The same interval at 50 ps read 2222 MHz, so the start-up testbench's 50 ps figure could not be used. The controller's wait was planned for at most 150 MHz (1500 cycles for 10 us).
 
-Runs: a scratch deck of the startup testbench's circuit at fast_hot, supply ramp only, 1.1 us at a fixed trapezoidal step of 25 ps and of 50 ps, saving ref_div and the divider's internal clocks.
+## Fix
+
+The second stage's load (R4) is now about two thirds of the first stage's load (R3). M3 still copies the current of M1, because its gate sits at o0, which equals g0 at rest. With no input o1 therefore rests above the trip point of the inv_4, and ck1 stays at ground. Only an input that pulls o1 down by more than this offset clocks the divider. The offset is a ratio of two equal-width rppd resistors, so it tracks resistor corners, and it is well above the mismatch of M1 and M3, which moves o1 by about 25 mV (one sigma).
+
+The first stage, its feedback loop and the enable are unchanged. With en low both cascodes are off, R3 and R4 pull o0 and o1 to vdd, ck1 is low and no current flows.
+
+| corner | trip point of the inv_4 (V) | o1 at rest before (V) | o1 at rest now (V) | margin now (mV) | ck1 at rest now (V) |
+|---|---|---|---|---|---|
+| typical | 0.606 | 0.666 | 0.829 | 223 | 0.001 |
+| slow_cold | 0.543 | 0.693 | 0.812 | 270 | 0.000 |
+| fast_hot | 0.663 | 0.627 | 0.826 | 164 | 0.038 |
+
+The cost is input sensitivity. The second stage's gain drops by about a third, and the input must overcome the offset.
+
+## Runs
+
+Each signoff bench below was run once per corner on the fixed schematic. CPU is the bench's own cpu_s, except where noted.
+
+Prescaler testbench (`signoff sim signoff/bigilt.toml prescaler --corner NAME --samples 0`, 15 fF tap, 0.3 V peak):
+
+| corner | ratio at 1.5, 1.9, 2.4 GHz | idd at 1.9 GHz (uA) | idd_off (uA) | cin_shift (fF) | cpu (s) |
+|---|---|---|---|---|---|
+| typical | 32, 32, 32 | 313 | 0.0014 | -0.34 | 57, 66, 72 |
+| slow_cold | 32, 32, 32 | 240 | 0.000025 | -0.23 | 61, 56, 60 |
+| fast_hot | 32, 32, 32 | 411 | 0.077 | 0.13 | 57, 54, 61 |
+
+At slow_cold signoff reports the off-current row as not measured, because 25 pA looks to it like a wrong unit. The value is printed in uA and meets the limit. The bench's configuration needs `as_printed = ["idd_off_ua"]` for this row, which is outside this change.
+
+Input loop (`signoff sim signoff/bigilt.toml stability --corner NAME`), unchanged by the fix as expected:
+
+| corner | prescaler_phase_margin_deg | crossover (MHz) | cpu (s) |
+|---|---|---|---|
+| typical | 107.6 | 308 | 10.7 |
+| slow_cold | 113.0 | 184 | 12.6 |
+| fast_hot | 105.4 | 452 | 6.8 |
+
+Smallest input that still divides by 32 at 1.9 GHz, from a scratch copy of the prescaler testbench (same tap and source, 72 ns, ratio from two output periods after 15 ns), at slow_cold only:
+
+| source amplitude (V peak) | result |
+|---|---|
+| 0.2 | divides by 32 |
+| 0.1 | one output edge in 57 ns, does not divide |
+| 0.06 | does not divide |
+| 0.04 | does not divide |
+
+The threshold at slow_cold therefore lies between 0.1 and 0.2 V peak at the source, against 0.3 V from the PO through its 15 fF tap and 0.33 V of reference swing on xout (amp_v at slow_cold) through its 20 fF tap. That is a margin of only 1.5 to 3 in amplitude, which must be narrowed down (0.15 V was not run) and checked at typical and fast_hot, which were not run either. The runs below 0.2 V show one output edge near 60 ns and nothing more.
+
+Start-up testbench (`signoff sim signoff/bigilt.toml startup --corner NAME --samples 0`):
+
+| corner | time_us | amp_v (V) | ref_div_max_mhz (50 ps step) | cpu (s) |
+|---|---|---|---|---|
+| slow_cold | 2.29 | 0.332 | 57.9 | 252 |
+| fast_hot | 2.41 | 0.221 | 880 | 346 (wall, cpu_s not kept) |
+
+The typical corner was not run. The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
+
+The fast_hot figure of 880 MHz comes from the 50 ps step. FINE_RUN
+
+Divide testbench at slow_cold (`signoff sim signoff/bigilt.toml divide --corner slow_cold --samples 0 --at code=N`):
+
+| code | po_ratio | ref_ratio | f (MHz) | cpu (s) |
+|---|---|---|---|---|
+| 127 | 31.9994 | 32.0005 | 1669.9 | 233 |
+DIVIDE_ZERO
