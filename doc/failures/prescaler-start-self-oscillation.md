@@ -60,11 +60,17 @@ Start-up testbench (`signoff sim signoff/bigilt.toml startup --corner NAME --sam
 
 The typical corner was not run. The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
 
-The fast_hot figure of 880 MHz comes from the 50 ps step. FINE_RUN
+The fast_hot figure of 880 MHz comes from the 50 ps step. A scratch copy of the start-up testbench at fast_hot (supply ramp only, first 1.5 us at a fixed 5 ps trapezoidal step, same edge rule, 800 s of CPU) shows that the fix is not enough:
+
+- ref_div still toggles, 170 edges from 0.66 us on, while the supply is still ramping (vdd about 0.87 V).
+- The fastest rate over four consecutive periods is 242 MHz, above the 150 MHz planned for the controller's wait.
+- The reference is still small over that interval (xout 0.6 mV peak to peak at 1.45 us), so these edges are not division of the reference.
+
+The 50 ps figure (880 MHz) and the 5 ps figure (242 MHz) disagree by far more than a few percent, so the testbench's ref_div_max_mhz must still not be used to size the wait. The offset holds ck1 low at full supply, but the toggling during the ramp is not explained yet. Candidates are the offset shrinking with vdd, and the TSPC stages' dynamic nodes, which float while their clock is static and can leak to mid-rail and clock the next stage. Neither was checked. The runs at slow_cold (57.9 MHz, the reference's own rate divided by 32) show no such burst.
 
 Divide testbench at slow_cold (`signoff sim signoff/bigilt.toml divide --corner slow_cold --samples 0 --at code=N`):
 
 | code | po_ratio | ref_ratio | f (MHz) | cpu (s) |
 |---|---|---|---|---|
 | 127 | 31.9994 | 32.0005 | 1669.9 | 233 |
-DIVIDE_ZERO
+| 0 | 32.002 | 31.9995 | 2021.0 | 256 |
