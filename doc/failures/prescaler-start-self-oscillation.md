@@ -55,10 +55,11 @@ Start-up testbench (`signoff sim signoff/bigilt.toml startup --corner NAME --sam
 
 | corner | time_us | amp_v (V) | ref_div_max_mhz (50 ps step) | cpu (s) |
 |---|---|---|---|---|
+| typical | 2.09 | 0.303 | 94.4 | 265 |
 | slow_cold | 2.29 | 0.332 | 57.9 | 252 |
 | fast_hot | 2.41 | 0.221 | 880 | 346 (wall, cpu_s not kept) |
 
-The typical corner was not run. The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
+The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
 
 The fast_hot figure of 880 MHz comes from the 50 ps step. A scratch copy of the start-up testbench at fast_hot (supply ramp only, first 1.5 us at a fixed 5 ps trapezoidal step, same edge rule, 800 s of CPU) shows that the fix is not enough:
 
