@@ -59,7 +59,7 @@ Start-up testbench (`signoff sim signoff/bigilt.toml startup --corner NAME --sam
 | slow_cold | 2.29 | 0.332 | 57.9 | 252 |
 | fast_hot | 2.41 | 0.221 | 880 | 346 (wall, cpu_s not kept) |
 
-The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
+At typical the 94.4 MHz is above the reference divided by 32 (about 58.6 MHz), so ref_div probably toggles there too before the reference has grown. The earlier runs of this testbench took about 1130 s of CPU per corner with the prescaler oscillating.
 
 The fast_hot figure of 880 MHz comes from the 50 ps step. A scratch copy of the start-up testbench at fast_hot (supply ramp only, first 1.5 us at a fixed 5 ps trapezoidal step, same edge rule, 800 s of CPU) shows that the fix is not enough:
 
