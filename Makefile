@@ -128,10 +128,12 @@ crossings-bank: netlists
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),startup:$(corner): stability:$(corner): prescaler:$(corner):)
 CROSSING_TX = $(foreach corner,cross_ss_high_supply cross_ff_low_supply,tx:$(corner):offset_mhz=-6 tx:$(corner):offset_mhz=6)
 
-# $(1) configuration, $(2) record file, $(3) runs as BENCH:CORNER:AT, two at a time
+# $(1) configuration, $(2) record file, $(3) runs as BENCH:CORNER:AT, JOBS at a time
+JOBS ?= 2
+
 define parallel_runs
 	@mkdir -p runs build/records
-	printf '%s\n' $(3) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	printf '%s\n' $(3) | xargs -P $(JOBS) -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
 	  signoff sim $(1) $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
 	    --out build/signoff/records.$$1.$$2$${3:+.$$3} > build/records/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
 	{ echo "# signoff sim $(1) BENCH --corner NAME --samples 0 [--at ...], $$(date -u +%F)"; \
