@@ -58,9 +58,9 @@ signoff: netlists layout
 	  echo $$(( $$(date +%s) - start )) > build/signoff_wall_s.txt; \
 	  echo "signoff run took $$(cat build/signoff_wall_s.txt) s"; exit $$status
 
-# Needs a finished `make signoff`; run outside CI and commit runs/cpu.csv.
+# Needs a finished `make signoff`; run outside CI and commit runs/cpu.csv (CI_WALL: .ci/run's seconds).
 cpu-record:
-	$(PYTHON) runs/collect_cpu.py
+	$(PYTHON) runs/collect_cpu.py $(CI_WALL)
 
 test: netlists pytest signoff
 

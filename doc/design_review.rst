@@ -54,10 +54,11 @@ the row names that part, and the part stands in ``signoff/pending``.
        sweep reads codes around a carry 1 to 7 MHz off.
      - high
      - The bank bench starts every code from its own operating point.
-     - ``make r5-record`` compares codes 56 to 72 and every carry against a 60 ns dwell; its
-       record is in ``runs/r5_settling.txt``. The codes read 0.27 to 0.85 MHz high and the
-       steps agree within 0.14 MHz, so the 0.1 MHz asked is missed, because the PO has not
-       settled after 8 ns. It stands in ``signoff/pending``.
+     - ``make r5-record`` (runs/r5_settling.txt) compares codes 56 to 72 and every carry with a
+       60 ns dwell: the steps agree within 0.021 MHz except at the carries (up to 0.22 MHz),
+       where the dwell itself has not settled. ``make r5-carry-record`` (runs/r5_carry.txt)
+       shows the 63 to 64 carry within 0.004 MHz of a 150 ns dwell. The other carries were not
+       run that long, so the finding stands in ``signoff/pending``.
    * - R6
      - Count error, tank shift and reference pull made the trim budget 3.0 to 3.6 MHz against
        3 MHz.
@@ -70,21 +71,21 @@ the row names that part, and the part stands in ``signoff/pending``.
      - high
      - Constant-gm bias with a start-up circuit; Pierce sized for 3x critical gm at slow_cold.
      - startup bench at every corner (``reference_startup``). The crossing runs of tx are not
-       run yet; pending.
+       run yet (``signoff/pending``, ``crossings``).
    * - R8
      - With a fixed tank capacitance of devices and wiring the MIM corner squeezes the bank from
        both sides, failing at the passive crossings.
      - medium, high at crossings
-     - The fixed tank MIM (CFIX in the core) is 0.69 pF, above the 0.35 pF asked.
-     - bank bench at every corner. The passive crossing runs are not run yet; pending.
+     - The fixed tank MIM (CFIX in the core, 20.8 um square) is about 0.65 pF, above the
+       0.35 pF asked.
+     - bank bench at every corner; ``make crossings-bank`` (runs/crossings_bank.txt) at the
+       supply, passive and coil crossings, every one within the bank's rows.
    * - R9
      - CI time did not add up once DRC, LVS, extraction and fault reruns were counted.
      - medium
-     - Trapezoidal integration at 25 ps, 8 ns per code in the bank bench, the reference pre-run
-       on the reference alone, prescalers held off where they are only a load, CPU measured for
-       every run.
-     - ``runs/cpu.csv`` records the wall time of the whole sign-off run and the CPU of each
-       bench run. The total is over the 30 minutes aimed at; the README says what was cut.
+     - Fixed trapezoidal steps, short runs where the rows allow (see L2), the reference pre-run
+       on the reference alone, CPU measured for every run.
+     - ``runs/cpu.csv`` records the wall time of the whole CI run and the CPU of each bench run.
    * - R10
      - The lock time is 5 to 15 ns of Adler settling plus start-up, so 25% is a few ns and a
        per-cycle phase is quantised to 0.53 ns.
@@ -125,7 +126,9 @@ Review of the first landing
        (``bigilt.measure.trapezoidal_corrected``, with a test on a trapezoidal resonator), with
        crossings placed on a cubic. The PO runs at 14 ps where its frequency is compared, because
        its residual grows with the switches on. The tx offset is read inside the keyed run.
-     - METHOD_RUN
+     - ``make l1-record`` (runs/l1_frequency_method.txt): the bank bench's codes 0, 64 and 127
+       against a 2 ps run at every corner, within 0.017 MHz. ``make l1-reference-record``
+       (runs/l1_reference_method.txt): the reference alone at 20 ps against 2 ps.
    * - L2
      - CI took 7,118 s against a limit of 7,200 s, before the extracted core, the trim bench, the
        model and the logic existed.
@@ -142,7 +145,11 @@ Review of the first landing
      - The off slices' switch nodes are pulled through their rhigh to vbank instead of vdd. vbank
        is the source of a diode-connected NMOS on vdd (0.65, 0.79 and 0.92 V at slow_cold,
        typical and fast_hot), which also supplies the ctlb inverters.
-     - RATINGS_RUN
+     - ``make ratings-record`` (runs/l3_ratings.txt): the largest V_GS, V_GD and V_DS of every
+       device class of the whole transmitter at fast_hot, codes 0 and 127, over transmit and both
+       keying edges. The bank switch reaches 1.43 V, the PO pairs 1.22 V, the foot switches
+       1.35 V and the injection pair 1.21 V. The off PO prescaler's input device reaches 1.677 V,
+       over the rating, and stands in ``signoff/pending``.
    * - L4
      - tx and function ran at code 64, so the reference sat 116 MHz below the carrier at
        slow_cold and 21 MHz above it at fast_hot.
