@@ -53,7 +53,7 @@ pytest:
 signoff: netlists layout
 	@start=$$(date +%s); \
 	  signoff run signoff/core.toml -j 4 > build/signoff_core.log 2>&1 & core=$$!; \
-	  status=0; signoff run signoff/bigilt.toml -j 12 || status=$$?; \
+	  status=0; signoff run signoff/bigilt.toml -j 48 || status=$$?; \
 	  wait $$core || status=$$?; cat build/signoff_core.log; \
 	  echo $$(( $$(date +%s) - start )) > build/signoff_wall_s.txt; \
 	  echo "signoff run took $$(cat build/signoff_wall_s.txt) s"; exit $$status
