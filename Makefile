@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
-	cpu-record layout layout-plot crossings-blocks crossings-tx l1-reference-record ratings-record
+	cpu-record layout layout-plot crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
 
 all: netlists
 
@@ -153,6 +153,10 @@ crossings-tx: netlists
 l1-reference-record: netlists
 	$(call parallel_runs,benches/records.toml,l1_reference_method.txt,\
 	  reference_method:typical: reference_method:slow_cold: reference_method:fast_hot:)
+
+l1-free-record: netlists
+	$(call parallel_runs,benches/records.toml,l1_free_method.txt,\
+	  free_method:typical: free_method:slow_cold: free_method:fast_hot:)
 
 ratings-record: netlists
 	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)

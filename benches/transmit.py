@@ -31,6 +31,8 @@ SEARCH_WINDOW = (6e-9, 12e-9)
 FREE_STOP = 100e-9
 FREE_WINDOW = (70e-9, 100e-9)
 FREE_EARLIER = (40e-9, 70e-9)
+METHOD_STOP = 50e-9
+METHOD_WINDOW = (30e-9, 50e-9)
 SEARCH_LIMIT = 6
 STEP_GUESS = 2.5e6
 
@@ -356,6 +358,20 @@ def reference_method(folder, vdd, vpo):
     post.emit("difference_mhz", (found["step_20ps"] - found["step_2ps"]) / 1e6)
 
 
+def free_method(folder, vdd, vpo):
+    """f0 at the operating code as the keyed benches read it, and the same run at 2 ps."""
+    code, _ = operating_code(folder)
+    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
+    found = {}
+    for name, step in (("step_14ps", FREE_STEP), ("step_2ps", 2e-12)):
+        wave = simulate(folder, name, "transmitter.sp", parameters, METHOD_STOP,
+                        {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, step)
+        found[name] = corrected(wave["time"], wave["vo"], METHOD_WINDOW, step)
+        post.emit(f"f0_{name}_mhz", found[name] / 1e6)
+    post.emit("code", code)
+    post.emit("difference_mhz", (found["step_14ps"] - found["step_2ps"]) / 1e6)
+
+
 def series_resonance(folder, vdd, vpo):
     """Lm left at series resonance for f0 + 6 MHz, with no correction: the offset reached."""
     code, f0 = settled_code(folder)
@@ -366,7 +382,7 @@ def series_resonance(folder, vdd, vpo):
 
 
 BENCHES = {"tx": tx_bench, "function": function_bench, "divide": divide_bench, "ratings": ratings_bench,
-           "reference_method": reference_method, "series": series_resonance}
+           "reference_method": reference_method, "free_method": free_method, "series": series_resonance}
 
 
 def main():

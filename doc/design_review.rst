@@ -225,13 +225,13 @@ Review of the revised plan
    * - N4
      - Once the core has its layout key, a fault that patches a core schematic reaches no bench.
      - medium
-     - Faults aimed at the drawn core patch its layout script. The layout fault (the spare array
-       position given to bit 0 as well) patches ``layout/bank.tcl``. The landed bank fault still
-       patches the bank's schematic, because the transmitter's benches still simulate the
-       schematic core (``signoff/pending``, ``layout``); it moves to the layout script with the
-       layout key.
-     - The layout fault fails ``lvs`` in ``signoff/core.toml``; the bank fault fails
-       ``bank_step_min`` in ``signoff/bigilt.toml``.
+     - Faults aimed at the drawn core are judged where the drawn core is. The layout fault (the
+       spare array position given to bit 0 as well) patches ``layout/bank.tcl``. The landed bank
+       fault (bit 6 of 32 slices) still patches the bank's schematic, which then no longer
+       matches the drawn core. It moves to the layout script with the layout key, where LVS and
+       ``bank_step_min`` both see it.
+     - Both faults fail ``lvs`` in ``signoff/core.toml``. The bank fault's copy was not run
+       against ``bank_step_min`` this time.
    * - N5
      - One function run took about 85 CPU minutes, over a 45 minute CI on its own.
      - medium

@@ -22,7 +22,11 @@ code 64 reads about 170 MHz low and is rejected, and the search ends far from th
 
 - Before the first trial the controller waits a number of ref_div cycles that lasts at least the
   10 us start-up limit at the fastest ref_div rate a starting reference gives. 1500 cycles cover
-  150 MHz. The startup bench prints that rate as `startup.ref_div_max_mhz` at every corner.
+  150 MHz. The startup bench prints that rate as `startup.ref_div_max_mhz` at every corner, but
+  its 50 ps step does not resolve a self-oscillating TSPC stage: during the supply ramp at
+  fast_hot ref_div still toggles at up to 242 MHz at a 5 ps step, where the bench reads 880 MHz
+  (doc/failures/prescaler-start-self-oscillation.md). The wait cannot be sized until that figure
+  is resolved or the toggling is stopped.
 - The worst calibration is then the reference start (10 us), the wait (25.3 us at 59.4 MHz) and
   eight windows of 32.35 us, about 294 us.
 - The logic bench feeds a burst of early, wrong-rate ref_div edges before the reference settles.
