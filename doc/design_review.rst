@@ -128,7 +128,10 @@ Review of the first landing
        its residual grows with the switches on. The tx offset is read inside the keyed run.
      - ``make l1-record`` (runs/l1_frequency_method.txt): the bank bench's codes 0, 64 and 127
        against a 2 ps run at every corner, within 0.017 MHz. ``make l1-reference-record``
-       (runs/l1_reference_method.txt): the reference alone at 20 ps against 2 ps.
+       (runs/l1_reference_method.txt): the reference alone at 20 ps against 2 ps, within
+       0.006 MHz. ``make l1-free-record`` (runs/l1_free_method.txt): the PO's f0 as the keyed
+       benches read it against 2 ps, within 0.02 MHz at typical but 0.42 and 0.29 MHz at
+       slow_cold and fast_hot, so the keyed benches' f0 stands in ``signoff/pending``.
    * - L2
      - CI took 7,118 s against a limit of 7,200 s, before the extracted core, the trim bench, the
        model and the logic existed.
