@@ -1,4 +1,4 @@
-"""Keyed transmitter benches on the whole of bigilt_analog: tx, function, divide and series.
+"""Command benches on the whole of bigilt_analog, and their records.
 
 Python only chooses parameters and reads results. The circuit is benches/transmitter.sp (the
 whole transmitter with its package and load) or benches/reference.sp (the reference alone with
@@ -17,8 +17,8 @@ from bigilt import fixed_step, measure, post
 
 BENCHES_DIR = Path(__file__).resolve().parent
 STEP = 20e-12
-# The reference, nearly linear, reads within 0.01 MHz of a 2 ps run at 20 ps once corrected; the
-# PO's residual grows with the bank's switches on (0.16 MHz at code 127), so it runs at 14 ps.
+# The reference, nearly linear, reads within 0.01 MHz of a 2 ps run at 20 ps once corrected. The
+# PO's residual is larger, so it runs at 14 ps, which still leaves up to 0.4 MHz at the corners.
 FREE_STEP = 14e-12
 TARGET = 1.9e9
 CM = 26e-15
@@ -45,8 +45,8 @@ PRERUN_LIMIT = 6
 PRERUN_TOLERANCE = 0.1e6
 
 # Keyed runs: the pull of the reference when the injection gates turn on settles with the
-# resonator's 2Q/w of 168 ns, so the final phase and the pulled frequency are read from 2 time
-# constants after the key.
+# resonator's 2Q/w of 168 ns, so the final phase and the pulled frequency are read from 200 ns
+# after the key, where the phase has settled within 0.1 degree.
 PREROLL = 40e-9
 BEFORE_KEY = 25e-9
 TX_KEYED = 300e-9
