@@ -12,7 +12,7 @@ prescalers.
   vdd 1.2 V                                                  vpo 0.5 V
      |                                                           |
  +---+---------------+  xin,xout  +------------------------------+--+
- | bias (const gm)   |----------->| core                             |   coil 5 nH
+ | bias (const gm)   |----------->| core (drawn)                     |   coil 5 nH
  | pierce reference  |            |  injection pair   inj_on         |== rfp,rfn ==> 200 ohm
  | + BVD resonator   |            |  power oscillator pwr[2:0] po_on |   (lumped, Q 15)
  +---+---------------+            |  capacitor bank   code[6:0]      |
@@ -26,69 +26,121 @@ prescalers.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, junction areas and estimated wire
-loads) at the corners of the specification: typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss,
-1.08 V, 0 C, vpo 0.45 V, passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives
-bcs). Nothing is extracted yet. The run named is the command that made the figure.
+The transmitter's rows are judged by `signoff run signoff/bigilt.toml` on the schematic
+(transistors, junction areas from the kit's model, estimated wire loads), because its
+configuration has no layout key for the core yet. The drawn core is judged alone, extracted, by
+`signoff run signoff/core.toml`. Both ran whole in one run of `.ci/run` on a fresh clone of
+commit aa3b353 (2026-12-21), and every figure below comes from that run unless another run is
+named. The corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo
+0.45 V, passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 
-| figure | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| output power at pwr 7 (tx.pout_dbm, worse of -6 and +6 MHz) | at least -3 dBm | 3.10 | 0.66 | 4.65 |
-| efficiency (tx.efficiency_pct) | at least 22% (stretch 30% at typical) | 39.4 | 33.7 | 35.1 |
-| lock time from the keying edge (tx.lock_ns) | at most 1000 ns | 5.7 | 8.8 | 6.5 |
-| transmit power, all supplies (tx.power_mw) | at most 6 mW at typical | 5.19 | 3.47 | 8.30 |
-| offset reached for -6 / +6 MHz (tx.offset_mhz) | within 0.2 MHz | -6.04 / 5.95 | -5.98 / 6.02 | -6.01 / 5.99 |
-| reference amplitude at the key against final (tx.ref_amplitude_error_pct) | at most 2% | 0.88 | 1.40 | 0.74 |
-| reference start-up to 90% (startup.time_us) | at most 10 us | 2.14 | 2.98 | 2.34 |
-| keyed bursts locked at full power (function.bursts_locked) | 2 | 2 (lock 0.94 and 0.84 ns, +3.15 dBm, gap 51.8 dB down) | 2 (lock 1.88 and 1.77 ns, +0.72 dBm, gap 50.5 dB down) | 2 (lock 0.64 and 0.97 ns, +4.66 dBm, gap 53.6 dB down) |
-| prescaler division, 1.5 to 2.4 GHz (prescaler.ratio) | exactly 32 | 32.00 | 32.00 | 32.00 |
+| row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
+|---|---|---|---|---|---|
+| output_power (tx.pout_dbm) | at least -3 dBm | 3.192 to 3.22 | 1.019 to 1.079 | 4.44 to 4.447 | 4.02 dBm at slow_cold |
+| efficiency (tx.efficiency_pct) | at least 22 % | 39.35 to 39.55 | 35.06 to 35.38 | 35.45 to 35.51 | 13.1 % at slow_cold |
+| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 39.35 to 39.55 |  |  | 9.35 % at typical |
+| lock_time (tx.lock_ns) | at most 1000 ns | 8.064 to 21.29 | 7.004 to 31.93 | 0.8823 to 10.96 | 968 ns at slow_cold |
+| transmit_power (tx.power_mw) | at most 6 mW | 5.3 to 5.308 |  |  | 0.692 mW at typical |
+| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.418 | 3.63 | 3.215 | 0.37 MHz at slow_cold |
+| bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.04 | 2.1 | 1.826 | 1.83 MHz at fast_hot |
+| bank_span (bank.span_mhz) | at least 300 MHz | 332.6 | 350.7 | 316.8 | 16.8 MHz at fast_hot |
+| bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.375 to 3.453 |  |  | 0.547 MHz at typical |
+| bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.987 to 2.071 |  |  | 1.99 MHz at typical |
+| bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 328.4 to 337.1 |  |  | 28.4 MHz at typical |
+| reference_startup (startup.time_us) | at most 10 us | 2.086 | 2.294 | 2.408 | 7.59 us at fast_hot |
+| bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.862 to -5.862 | -6.04 to -6.04 | 2.86 dB at slow_cold |
+| prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 107.6 | 113 | 105.4 | 45.4 deg at fast_hot |
+| function_typical (function.bursts_locked) | at least 2  | 2 |  |  | 0  at typical |
+| function_corners (function.bursts_locked) | at least 2  | 2 | 2 | 2 | 0  at fast_hot |
+| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -5.952 | -5.98 | -5.965 | 0.152 MHz at typical |
+| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 6.047 | 6.019 | 6.033 | 0.153 MHz at typical |
+| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 0.9856 to 1.225 | 0.2796 to 1.309 | 2.374 to 2.768 | -0.768 % at fast_hot |
+| po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.008  at slow_cold |
+| reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.0079  at fast_hot |
+| prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.0097  at slow_cold |
+| prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.001428 | 2.508e-05 | 0.07692 | 0.923 uA at fast_hot |
+| prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical |
 
-Of the 5.19 mW at typical, the bias and reference take about 0.52 mW from vdd (startup.idd_ua =
-429 uA). The bank's figures are in the next section, because the bank changed after that run.
+Every figure in this table is from the schematic. reference_amplitude_at_key misses at fast_hot
+and stands in `signoff/pending`; the trim, model and logic rows have no bench yet and stand
+there too.
 
-All figures above are from the spec runs of `signoff run signoff/bigilt.toml`, run whole by `.ci/run`
-on a fresh clone of commit 490b517 (2026-12-20). The benches of the later commits differ only in
-how they report CPU and in the scheduling priority of the function runs. The CPU of each run is
-in `runs/cpu.csv`. The bank runs of that commit printed ngspice's analysis time, which is wall
-time on a loaded machine, so `runs/cpu.csv` leaves them blank; `ps` showed about 19 CPU minutes
-for each. The bank bench now prints its process CPU.
+The tx and function benches run at each corner's operating code, the code whose free-running
+frequency f0 lies nearest 1.9 GHz: 59 at typical, 37 at slow_cold and 88 at fast_hot. f0 is read 70 to 100 ns after the PO starts,
+where it still falls by about 0.3 to 0.4 MHz for every 30 ns (tx.f0_drift_mhz), because the
+PO's gate bias settles slowly after a start. After the key the reference is pulled by the
+injection gates by -0.06 to -0.29 MHz (tx.pull_mhz), and the final phase is read 200 to 300 ns after
+the key, where the phase has settled within 0.1 degree.
 
-## Capacitor bank
+## Drawn core
 
-In an off slice the switch nodes are pulled through their rhigh to ctlb. The ctlb inverters run
-from vbank, a rail made in the bank by a diode-connected NMOS follower from vdd with a 60 kohm
-rhigh to ground and a 1.4 pF MIM, so the off-state switch nodes sit at 0.65 V at slow_cold,
-0.79 V at typical and 0.92 V at fast_hot instead of at vdd. Going lower would starve the
-inverters' PMOS at slow_cold. The lower bias grew the bank's off-state, and the fixed tank MIM
-was cut from 21.5 um to 20.8 um to keep the span over 300 MHz at fast_hot with the coil 5% high.
+![core layout](doc/core_layout.png)
 
-The bank bench runs each code for 2.1 ns from its own operating point at a fixed 14 ps
-trapezoidal step, and reads it from 0.8 ns on. Each frequency is corrected for the step by
-`bigilt.measure.trapezoidal_corrected`, and what that correction leaves (up to 0.5 MHz, scaling
-with the step squared) is taken out with codes 0 and 127 run once more at 7 ps.
+`layout/core.tcl` draws the core in Magic with the kit's device generators (`make layout`
+writes build/layout/core.gds, and `make layout-plot` the picture above). The PO's four pairs are
+interleaved in four-finger units and mirrored about the tank axis, with the injection pair on the
+axis and the foot switches split into mirrored halves. The bank's 254 unit capacitors sit in a
+common-centroid array with dummies at the row ends, each slice's switch and resistors beside its
+capacitors, and the drivers with the off-state bias generator at the array's left edge.
 
-| figure | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| largest step between codes (bank.step_max_mhz) | at most 4 MHz | 3.44 | 3.67 | 3.22 |
-| smallest step between codes (bank.step_min_mhz) | at least 0 MHz | 2.07 | 2.11 | 1.82 |
-| span, code 0 to 127 (bank.span_mhz) | at least 300 MHz | 335.1 | 353.8 | 315.5 |
-| f at codes 0, 64 and 127 (MHz) | | 2076.7, 1886.6, 1741.6 | 2023.0, 1820.4, 1669.2 | 2132.7, 1955.4, 1817.1 |
-| CPU of the bank run (bank.cpu_s) | | 418 s | 466 s | 420 s |
-| off-state Q at 1.9 GHz (bank_ac.q_off) | | 43.4 | 54.1 | 30.6 |
-| on-state Q at 1.9 GHz (bank_ac.q_on) | at least 60 | 87.6 | 66.4 | 94.8 |
-| 63 to 64 carry step (bank_ac.step_63_64_ff) | at least 0 fF | 3.93 | 4.43 | 3.43 |
-| bank supply, bias and drivers (bank_ac.supply_uw) | | 14.5 uW | 8.1 uW | 28.8 uW |
+| row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
+|---|---|---|---|---|---|
+| output_power (core_power.pout_dbm) | at least -3 dBm | 2.954 | 0.5617 | 4.257 | 3.56 dBm at slow_cold |
 
-The bank rows come from `signoff sim signoff/bigilt.toml bank --corner NAME --samples 0` and the
-bank_ac rows from `signoff sim benches/blocks.toml bank_ac --corner NAME`.
 
-In an off switch at fast_hot, code 0, drain and source rise at most 1.30 V above the gate (1.30 V
-at code 64), against the kit's 1.65 V; an on switch at code 127 sees 1.37 V from gate to channel
-(`make l3-record`, runs/l3_switch_stress.txt). The mismatch samples of the bank were not run
-after this change.
+The schematic that LVS compares is core.spice without its wire estimates. The extracted core puts
+about 185 fF of wiring on each tank node, where the schematic's estimates hold about 35 fF, so the
+extracted bank sits about 140 fF of differential capacitance lower in frequency than the
+schematic's. At slow_cold code 0 runs at 1928.9 MHz extracted, which leaves too little
+room for a coil 5% high. This stands in `signoff/pending` (`core_tank_reach`).
 
-What is not met or not built yet stands in `signoff/pending`, with its reason. The controller,
-the calibration model, the trim bench, the drawn core and the controller's flow come next.
+## Recorded runs
+
+Outside CI, each written to `runs/` by a make target, failures too.
+
+| make target and record | what it compares | result |
+|---|---|---|
+| `r1-record` (r1_series_resonance.txt) | the reference with Lm left at series resonance for f0 + 6 MHz | lands 30.6 MHz above f0, so the offset guard fails as it should (first landing) |
+| `l1-record` (l1_frequency_method.txt) | the bank bench's codes 0, 64 and 127 against a 2 ps run, every corner | within 0.017 MHz |
+| `l1-reference-record` (l1_reference_method.txt) | the reference alone at the keyed benches' 20 ps against 2 ps, every corner | within 0.006 MHz |
+| `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code at the keyed benches' 14 ps against 2 ps | within 0.02 MHz at typical, but 0.42 MHz at slow_cold and 0.29 MHz at fast_hot, which misses 0.1 MHz (signoff/pending) |
+| `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
+| `r5-carry-record` (r5_carry.txt) | the 63 to 64 carry over a 150 ns dwell, typical | within 0.004 MHz of the bench after 120 ns |
+| `l3-record` (l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
+| `ratings-record` (l3_ratings.txt) | largest V_GS, V_GD and V_DS of every device class over transmit and both keying edges, fast_hot, codes 0 and 127 | bank switch 1.43 V, foot switches 1.35 V, PO pairs 1.22 V, injection pair 1.21 V; the off PO prescaler's input device 1.677 V, over the kit's 1.65 V |
+| `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml | every crossing meets the bank's rows; the smallest span is 307.6 MHz (ff, coil 5% high) |
+| `crossings-blocks`, `crossings-tx` | startup, stability and prescaler at every crossing, tx at the two supply crossings | not run yet (signoff/pending) |
+
+## CI time
+
+The last `.ci/run` on a fresh clone of aa3b353 took 2650 s on this machine's 8 cores, of
+which `make signoff` took 2635 s, against CI's limit of 45 minutes and the 30 aimed at.
+Its runs add up to 304 CPU minutes (`runs/cpu.csv`, made by `make cpu-record`). A
+whole-transmitter transient costs about 1.3 s of CPU per simulated ns at a fixed 20 ps step,
+because every bank slice and both prescalers are evaluated at every step, so every run is cut to
+what its rows need:
+- tx keys 40 ns into its run and reads its final window 200 to 300 ns after the key; function
+  keys two bursts of 200 ns, 60 ns apart;
+- the code search runs 12 ns a code, and f0 is read from a 100 ns run at the chosen code;
+- each bank code runs 2.1 ns from its own operating point;
+- the startup bench stops once the reference's envelope has settled.
+
+No run takes more than 20 CPU minutes (the function runs, the longest, took 991 to 1221 s). Both
+configurations run at once and every run of the transmitter's starts at once (`-j 48`), so that
+the longest runs share the machine from the start instead of starting last. The planted faults
+are judged by LVS, in seconds.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
+SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
+built yet: the controller (its rules are in `doc/controller.md`), the Adler and calibration
+model, the trim bench, the controller's flow, the model and logic faults and the datasheet. Not
+met yet: the layout key in the transmitter's configuration (the extracted core costs about 2.7
+times the CPU of the schematic), the extracted tank's reach at slow_cold, the settling record at
+the carries, the off prescaler's gate rating at fast_hot, a trustworthy figure for ref_div's
+fastest rate while the reference starts, the keyed benches' f0 method at slow_cold and fast_hot, the reference amplitude at the key at fast_hot, the crossing runs of the other blocks, and the 60 CPU minutes that CI should keep
+free for the next benches.
 
 ## Blocks
 
@@ -96,12 +148,12 @@ the calibration model, the trim bench, the drawn core and the controller's flow 
 |---|---|
 | po | main cross-coupled pair and three binary pairs (1x, 2x, 4x) on pwr[2:0], gates AC-coupled and biased through rhigh, a foot switch for each pair |
 | inj | injection pair, drains on rfp and rfn, gates AC-coupled to xin and xout, own foot switch |
-| bank | 127 unit slices (cap_cmim pair, differential switch, rhigh bias), bit k is 2^k slices, kit standard-cell drivers |
-| core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn |
-| bias | constant-gm reference with start-up, the Pierce's mirror biases and the PO and injection gate biases |
-| pierce | current-reuse complementary inverter starved from the bias, rhigh feedback, C1 and C2 |
-| prescaler | AC-coupled input amplifier and five TSPC divide-by-2 stages with an enable (two copies) |
-| bigilt_analog | every block above, the coil model and the foot-switch drivers (SPICE) |
+| bank | 127 unit slices (cap_cmim pair, differential switch, rhigh bias), bit k is 2^k slices, kit standard-cell drivers, and vbank, the off-state bias of the switch nodes (0.65 to 0.92 V over the corners) from a diode-connected follower on vdd |
+| core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn; drawn in `layout/` |
+| bias | constant-gm reference on rppd with start-up (bias_core inside a wrapper of the same ports), the Pierce's mirror biases and the PO and injection gate biases |
+| pierce | current-reuse complementary inverter starved from the bias, gates AC-coupled to xin and held a fixed drop from xout, C1 and C2 |
+| prescaler | AC-coupled two-stage input amplifier whose rest level parks ck1 low, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
+| bigilt_analog | every block above, the coil model, the foot-switch drivers and the IP's decoupling: 101 pF of MIM on vpo and 19 pF on vdd (SPICE) |
 
 ## Ports of bigilt_analog
 
@@ -125,94 +177,39 @@ Until the controller is built, bigilt_analog exposes the controller's side of th
 
 | bench | what it runs |
 |---|---|
-| tx | the whole bigilt_analog at pwr 7 and code 64: f0 with the PO on, injection off and the prescaler on; the reference alone with its transmit loads until Lm puts it at f0 plus the offset (R1); then a keyed run from the motional current of that pre-run, keyed at 0.3 us (R2) |
-| function | the same set-up with the reference 3 MHz from f0 and key high 1.2 us, low 0.3 us, high 1.2 us; a burst counts when it locks within 10 degrees in at most 1 us, reaches -3 dBm, and the gap is 30 dB down |
-| bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, each of the 128 codes from its own operating point (R5), 2.1 ns each at a fixed 14 ps step |
-| startup | bias and Pierce with their loads from a 1 us supply ramp |
+| tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency |
+| function | the same set-up with the reference 3 MHz from f0 and two 200 ns bursts 60 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
+| divide | bigilt_analog in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the PO's and the reference's frequency over po_div and ref_div |
+| bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, each of the 128 codes from its own operating point, 2.1 ns each at a fixed 14 ps step |
+| startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude |
+| stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
+| core_power (`signoff/core.toml`) | the extracted core alone with the coil, the bias block and the 200 ohm load, free-running at pwr 7 and the code nearest 1.9 GHz |
 
-The lock, frequency and power figures are measured by `bigilt/measure.py`, which has its own
-tests. Lock time is the time from the keying edge after which the per-cycle phase of
-v(rfp, rfn) against v(xin, xout) stays within 10 degrees of its mean over the last 200 ns,
-interpolated between cycles. Cycles count from the first one at half the final amplitude.
+Every frequency that is compared across runs comes from one method: a fixed trapezoidal step
+(`.option method=trap trtol=1000`), zero crossings placed on a cubic through the samples
+(`bigilt/fixed_step.py`), and the step's dispersion corrected by f = tan(pi f_sim h) / (pi h)
+(`bigilt.measure.trapezoidal_corrected`). The reference runs at 20 ps and the PO at 14 ps, because
+what the correction leaves grows with the bank's switches on. The bank bench also takes out the
+remainder with codes 0 and 127 run at 7 ps. The lock and power figures are measured by
+`bigilt/measure.py`. Lock time is the time from the keying edge after which the per-cycle phase
+of v(rfp, rfn) against v(xin, xout) stays within 10 degrees of its mean over the final window,
+interpolated between cycles, counting from the first cycle at half the final amplitude.
 Efficiency is the load power over the power drawn from vpo and vdd while transmitting, so it
 includes the bias and drivers as well as the PO, injection pair and reference.
 
-Transients other than the bank's use trapezoidal integration with a 25 ps maximum step. On a
-10 ns run of the whole transmitter, trapezoidal integration at 20 ps gave the PO frequency of
-gear integration at 10 ps within 0.2 MHz, with half the time points (scratch runs with
-`signoff sim`, not kept); 25 ps was not compared. `make r1-record` writes the recorded run for
-design review finding R1 to `runs/`. With Lm left at series resonance the reference lands
-30.6 MHz above f0 instead of 6 MHz, so the offset guard fails as it should.
-
-The bank bench's method has its own records, outside CI:
-
-| record | what it compares | result |
-|---|---|---|
-| `make l1-record` (runs/l1_frequency_method.txt) | codes 0, 64 and 127 of the bench against a 2 ps run, every corner | within 0.017 MHz at typical, 0.008 at slow_cold and 0.006 at fast_hot |
-| `make r5-record` (runs/r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries, where they differ by up to 0.22 MHz (doc/failures/bank-per-code-settling.md) |
-| `make r5-carry-record` (runs/r5_carry.txt) | the 63 to 64 carry read at intervals over a 150 ns dwell, typical | the dwell's step exceeds the bench's by 2.01 MHz 20 ns after the carry, 0.21 MHz at 60 ns and 0.004 MHz at 120 ns and 150 ns |
-| `make l3-record` (runs/l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
-| `make crossings-bank` (runs/crossings_bank.txt) | the bank bench at the crossings of the specification's ranges (benches/crossings.toml) | every crossing meets its rows, below |
-
-The crossing corners are in benches/crossings.toml, with rows of their own (crossing_bank_step_max,
-crossing_bank_step_min and crossing_bank_span) that mirror the bank's. Supply crossings keep the
-passives of their process's corner, and passive and coil crossings keep its supply and
-temperature. The coil crossings set lscale, which the bank deck takes from the corner (default 1).
-
-| crossing | devices, temperature, vdd, vpo, passives, lscale | step max (MHz) | step min (MHz) | span (MHz) | f at 0, 64, 127 (MHz) | CPU (s) |
-|---|---|---|---|---|---|---|
-| cross_ss_high_supply | ss, 0 C, 1.32 V, 0.55 V, wcs, 1 | 3.69 | 2.13 | 355.6 | 2024.3, 1821.2, 1668.6 | 370 |
-| cross_ff_low_supply (a) | ff, 85 C, 1.08 V, 0.45 V, bcs, 1 | 3.18 | 1.92 | 316.0 | 2134.6, 1956.9, 1818.6 | 754 |
-| cross_ss_bcs | ss, 0 C, 1.08 V, 0.45 V, bcs, 1 | 3.25 | 2.01 | 322.7 | 2146.3, 1964.7, 1823.6 | 451 |
-| cross_ff_wcs | ff, 85 C, 1.32 V, 0.55 V, wcs, 1 | 3.55 | 2.07 | 341.5 | 2010.8, 1815.9, 1669.3 | 452 |
-| cross_ss_coil_low | ss, 0 C, 1.08 V, 0.45 V, wcs, 0.95 | 3.76 | 2.17 | 363.1 | 2076.1, 1868.2, 1713.0 | 419 |
-| cross_ss_coil_high | ss, 0 C, 1.08 V, 0.45 V, wcs, 1.05 | 3.57 | 2.06 | 345.2 | 1973.8, 1776.1, 1628.5 | 475 |
-| cross_ff_coil_low | ff, 85 C, 1.32 V, 0.55 V, bcs, 0.95 | 3.29 | 1.86 | 323.9 | 2189.0, 2007.0, 1865.0 | 428 |
-| cross_ff_coil_high | ff, 85 C, 1.32 V, 0.55 V, bcs, 1.05 | 3.13 | 1.75 | 307.6 | 2080.4, 1907.5, 1772.8 | 419 |
-
-(a) Run with the bench before its half-step check, which moves a frequency by up to 0.5 MHz and
-the span by under 0.3 MHz. Every operating point at that corner needed ngspice's gmin stepping,
-hence its CPU. The runs are `signoff sim benches/crossings.toml bank --corner NAME --samples 0`,
-collected by `make crossings-bank`.
-
-## CI time
-
-The plan budgeted about 30 minutes of CI on 8 cores. A whole-transmitter transient costs about
-1 s of CPU per simulated ns here, because every one of the 127 bank slices and both prescalers
-is evaluated at every step, so the full set of runs is well over that budget. To keep it within
-CI's limit we cut the following, and ran nothing less than every bench at every corner and the
-eight mismatch samples of the bank:
-- the keyed tx run is 0.6 us (0.3 us pre-roll, 0.3 us keyed) instead of 1.8 us, because lock
-  comes within 10 ns and the final phase is taken over 200 ns;
-- each bank code runs 2.1 ns at a fixed 14 ps step and is read from 0.8 ns on, instead of 15 ns;
-- the bank and startup benches hold their prescaler off, since it is only a load there and its
-  input moves by 0.3 fF between on and off;
-- the startup bench runs 10 us instead of 12 us;
-- transients use trapezoidal integration at 25 ps instead of a 10 ps maximum step, and the
-  function bench at 30 ps. The function figures below were made at 25 ps; the 30 ps setting was
-  made after that run, to keep CI within its limit, and has not been run here yet.
-
-`signoff run` is called with `-j 48`, so that the three 3 us function runs start with everything
-else instead of waiting behind the shorter runs, and the function bench runs its simulations at
-nice -10, so that they are not the last to finish. The measured wall time and the CPU of each run
-are in `runs/cpu.csv`.
-
 ## Use
 
-Set up once (xschem, ngspice, the IHP SG13G2 kit in $PDK_ROOT and `signoff` come with the
-machine):
+Set up once (xschem, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 kit in $PDK_ROOT and
+`signoff` come with the machine):
 
     python3 -m pip install -r requirements.txt
-
-The model's packages named in the specification (numpy, scipy, pytest, cocotb) are all served;
-numpy and pytest are the only ones used so far.
 
 Run the sign-off of the IP:
 
     make signoff
 
-Run the tests (netlists from the schematics, the measurement tests, then the sign-off):
+Run the tests (netlists and the drawn core, the measurement tests, then both sign-offs):
 
     make test
 
@@ -220,16 +217,20 @@ Run the tests (netlists from the schematics, the measurement tests, then the sig
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
+The model's packages named in the specification (numpy, scipy, pytest, cocotb) are all served;
+numpy and pytest are the only ones used so far.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | one schematic per block, with symbols; netlisted by `make` with the kit's xschemrc |
 | `spice/` | `bigilt_analog`, the SPICE level above the blocks |
+| `layout/` | the core's Magic script and its helpers, the resistor marks and the layout picture |
 | `models/` | the lumped coil model |
-| `benches/` | ngspice decks, the Python drivers of the keyed benches and the post scripts |
+| `benches/` | ngspice decks and fixtures, the Python drivers of the command benches, the post scripts, and the configurations of the block, record and crossing runs |
 | `bigilt/` | frequency, phase, lock and power measurements used by the benches |
-| `signoff/` | the configuration, the project's copy of the locked limits, and the pending list |
+| `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | recorded runs and CPU times |
-| `doc/` | design review, design notes and failure notes |
-| `tests/` | pytest tests of the measurements |
+| `doc/` | design review, the controller's rules, the layout picture and failure notes |
+| `tests/` | pytest tests of the measurements, and the planted faults |
