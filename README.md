@@ -87,6 +87,9 @@ capacitors, and the drivers with the off-state bias generator at the array's lef
 |---|---|---|---|---|---|
 | output_power (core_power.pout_dbm) | at least -3 dBm | 2.954 | 0.5617 | 4.257 | 3.56 dBm at slow_cold |
 
+The same run found no DRC error and an LVS match, and gave an area of 94,003 um2
+(core.area_um2); the extracted wiring was 7,211 fF over all nets in the drawing's own sign-off run.
+The code nearest 1.9 GHz was 30 at typical, 10 at slow_cold and 57 at fast_hot.
 
 The schematic that LVS compares is core.spice without its wire estimates. The extracted core puts
 about 185 fF of wiring on each tank node, where the schematic's estimates hold about 35 fF, so the
