@@ -9,15 +9,17 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
-	cpu-record layout layout-plot crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
+	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
 
 all: netlists
 
 netlists: $(NETLISTS) build/netlist/bigilt_analog.spice
 
-# The top level is SPICE over the blocks' own netlists.
-build/netlist/bigilt_analog.spice: spice/bigilt_analog.spice build/netlist/core.spice build/netlist/bias.spice build/netlist/pierce.spice build/netlist/prescaler.spice
-	cat $^ > $@
+# The top level is SPICE over the blocks, which signoff supplies as cells, so the core
+# comes extracted.
+build/netlist/bigilt_analog.spice: spice/bigilt_analog.spice
+	@mkdir -p build/netlist
+	cp $< $@
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -29,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/core.gds build/netlist/core_lvs.spice
+layout: build/layout/core.gds build/extracted/core_sim.spice
 
 build/layout/core.gds: $(wildcard layout/*.tcl) layout/resistor_marks.py
 	@mkdir -p build/layout
@@ -38,10 +40,14 @@ build/layout/core.gds: $(wildcard layout/*.tcl) layout/resistor_marks.py
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 	$(PYTHON_EXE) layout/resistor_marks.py build/layout/core_magic.gds $@
 
-# LVS compares the core without the schematics' wire estimates (capa instances, named C...),
-# which the layout replaces by its extracted wiring.
-build/netlist/core_lvs.spice: build/netlist/core.spice
-	grep -v '^C' $< > $@
+# Magic's extraction, with each device's parallel fingers merged, is what the benches simulate.
+build/extracted/core_sim.spice: build/layout/core.gds build/netlist/core.spice layout/extract.tcl layout/reduce_extracted.py
+	@mkdir -p build/extracted
+	rm -f build/extracted/*.ext
+	cp build/layout/core.gds build/extracted/core.gds
+	cd build/extracted && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	@test -s build/extracted/core_magic.spice || { tail -20 build/extracted/magic.log; echo "magic wrote no extraction"; exit 1; }
+	$(PYTHON) layout/reduce_extracted.py build/extracted/core_magic.spice build/netlist/core.spice $@
 
 layout-plot: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png 900 900
@@ -101,6 +107,18 @@ r5-carry-record: netlists
 
 l1-record: netlists
 	$(call record_corners,frequency_method,l1_frequency_method.txt,typical slow_cold fast_hot)
+
+# The bank bench's capacitor model against all 128 codes, the three corners at once
+bank-model-record: netlists layout
+	@mkdir -p runs build/records
+	for corner in typical slow_cold fast_hot; do \
+	  $(RECORD) bank_model --corner $$corner --samples 0 --out build/signoff/records.bank_model.$$corner \
+	    > build/records/bank_model.$$corner.txt 2>&1 & done; wait
+	{ for corner in typical slow_cold fast_hot; do \
+	    echo "# $(RECORD) bank_model --corner $$corner --samples 0, $$(date -u +%F)"; \
+	    cat build/records/bank_model.$$corner.txt; \
+	    cat build/signoff/records.bank_model.$$corner/spec/bank_model/$$corner/command.log; done; } > runs/bank_model.txt
+	cat runs/bank_model.txt
 
 l3-record: netlists
 	@mkdir -p runs

@@ -1,9 +1,11 @@
-bigilt bank: free-running frequency at every code, calibration state, pwr 7
+bigilt bank: free-running frequency at the fitted codes, calibration state, pwr 7
 * Every code starts from its own operating point, so the rhigh-biased switch nodes of the bank
 * are settled before the PO starts (design review R5). The reference is held quiet here. The PO
 * prescaler is in place as the tap's load but held off: its input moves by 0.3 fF between on and
 * off (prescaler bench), under 0.1 MHz here, and a running divider costs 35% more CPU in all runs.
 * Each code runs at a fixed trapezoidal step, and bank_post.py corrects its frequency for that step.
+* The 18 codes are those of bigilt/bank_model.py, whose capacitor model gives the other 110.
+* KLU, because Sparse 1.3 is many times slower on the extracted core's coupling capacitors.
 
 .param lscale=1
 .include core_fixture.sp
@@ -11,8 +13,6 @@ bigilt bank: free-running frequency at every code, calibration state, pwr 7
 .csparam vdd_c={vdd}
 .csparam step_c=14e-12
 .csparam dwell_c=2.1e-9
-.csparam first_c=0
-.csparam last_c=127
 .csparam check_c=1
 
 * CODE BITS
@@ -24,15 +24,14 @@ vc2 c2s 0 0
 vc1 c1s 0 0
 vc0 c0s 0 0
 
-.option method=trap trtol=1000 reltol=1e-4 itl1=400
+.option klu method=trap trtol=1000 reltol=1e-4 itl1=400
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn)
-let ci = first_c
-while ci <= last_c
-  let bits = ci
+foreach code 0 1 2 4 8 16 31 32 63 64 95 96 111 119 123 125 126 127
+  let bits = $code
   let bit = 0
   while bit < 7
     let level = vdd_c*(bits - 2*floor(bits/2))
@@ -42,9 +41,7 @@ while ci <= last_c
   end
   tran $&step_c $&dwell_c 0 $&step_c
   let vo = v(rfp) - v(rfn)
-  set tag = $&ci
-  wrdata code{$tag}.txt vo
-  let ci = ci + 1
+  wrdata code{$code}.txt vo
 end
 
 * HALF-STEP CHECK

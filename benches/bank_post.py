@@ -1,8 +1,8 @@
 import numpy as np
 
-from bigilt import fixed_step, measure, post
+from bigilt import bank_model, fixed_step, measure, post
 
-CODES = 128
+CODES = bank_model.CODES
 START = 0.8e-9  # the kick's swing has settled by then
 
 
@@ -33,20 +33,25 @@ def remainder(folder, codes):
 
 def main():
     folder = post.run_dir()
-    frequencies = np.array([code_frequency(folder / f"code{code}.txt") for code in range(CODES)])
-    frequencies = (frequencies + remainder(folder, np.arange(CODES))) / 1e6
+    codes = np.array(bank_model.MEASURED)
+    measured = np.array([code_frequency(folder / f"code{code}.txt") for code in codes])
+    measured = measured + remainder(folder, codes)
+    model = bank_model.fit(codes, measured)
+
+    # The steps come from the fitted table, which runs/bank_model.txt holds against every code.
+    frequencies = model.table() / 1e6
     steps = frequencies[:-1] - frequencies[1:]
     post.emit("step_max_mhz", steps.max())
     post.emit("step_min_mhz", steps.min())
     post.emit("span_mhz", frequencies[0] - frequencies[-1])
-    post.emit("f_code0_mhz", frequencies[0])
-    post.emit("f_code64_mhz", frequencies[64])
-    post.emit("f_code127_mhz", frequencies[-1])
-    np.savetxt(folder / "frequencies.txt", frequencies, fmt="%.4f", header="MHz, code 0 to 127")
+    post.emit("fit_residual_mhz", np.abs(model.frequency(codes) - measured).max() / 1e6)
+    for code in (0, 64, 127):
+        post.emit(f"f_code{code}_mhz", measured[list(codes).index(code)] / 1e6)
+    np.savetxt(folder / "frequencies.txt", frequencies, fmt="%.4f", header="MHz, code 0 to 127, capacitor model")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, bank_model.FitError) as error:
         post.fail(str(error))

@@ -7,8 +7,10 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from benches.bank_post import code_frequency, remainder
-from bigilt import fixed_step, measure, post
+from bigilt import bank_model, fixed_step, measure, post
 
 BANK = Path("benches/bank.sp")
 FIXTURE = Path("benches/core_fixture.sp")
@@ -51,12 +53,14 @@ def head(title):
 
 def bank_deck(first, last, step, check=0):
     """The bank bench itself, for codes first to last at the given step, with or without its half-step check."""
-    values = {"first_c": first, "last_c": last, "step_c": step, "check_c": check}
+    values = {"step_c": step, "check_c": check}
     text = head(f"bank codes {first} to {last}")
     for line in bank_lines()[1:]:
         if line.startswith(".param lscale"):
             continue
-        if line.startswith(".include"):
+        if line.startswith("foreach code "):
+            line = "foreach code " + " ".join(str(code) for code in range(first, last + 1))
+        elif line.startswith(".include"):
             line = f'.include "{FIXTURE.resolve()}"'
         elif match := re.match(r"\.csparam\s+(\w+)\s*=", line):
             if match[1] in values:
@@ -175,9 +179,36 @@ def method(folder):
     post.emit("worst_difference_mhz", worst)
 
 
+# CAPACITOR MODEL RECORD
+
+def model(folder):
+    """The bank bench's fitted table against every code run on its own operating point."""
+    step = csparam("step_c")
+    post.run_deck(folder, "bank", bank_deck(0, bank_model.CODES - 1, step, check=1))
+    codes = np.arange(bank_model.CODES)
+    full = np.array([code_frequency(folder / f"code{code}.txt") for code in codes])
+    full = (full + remainder(folder, codes)) / 1e6
+    measured = np.array(bank_model.MEASURED)
+    fitted = bank_model.fit(measured, full[measured] * 1e6).table() / 1e6
+    steps, fitted_steps = full[:-1] - full[1:], fitted[:-1] - fitted[1:]
+
+    print(f"# step {step * 1e12:.0f} ps; all {bank_model.CODES} codes against the capacitor model fitted "
+          f"to the bench's {len(measured)} codes of the same run")
+    print("# figure  every code (MHz)  model (MHz)  difference (MHz)")
+    for name, mine, theirs in (("step_max", fitted_steps.max(), steps.max()),
+                               ("step_min", fitted_steps.min(), steps.min()),
+                               ("span", fitted[0] - fitted[-1], full[0] - full[-1])):
+        print(f"# {name:9s} {theirs:10.3f}  {mine:10.3f}  {mine - theirs:+8.3f}")
+    print("# code  every code (MHz)  model (MHz)  difference (MHz)")
+    for code in codes:
+        print(f"# {code:4d}  {full[code]:10.3f}  {fitted[code]:10.3f}  {fitted[code] - full[code]:+8.3f}")
+    post.emit("worst_frequency_difference_mhz", np.abs(fitted - full).max())
+    post.emit("worst_step_difference_mhz", np.abs(fitted_steps - steps).max())
+
+
 def main():
     folder = post.run_dir()
-    {"settling": settling, "carry": carry, "method": method}[sys.argv[1]](folder)
+    {"settling": settling, "carry": carry, "method": method, "model": model}[sys.argv[1]](folder)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     post.emit("cpu_s", used.ru_utime + used.ru_stime)
 
@@ -185,5 +216,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError, IndexError) as error:
+    except (measure.MeasureError, bank_model.FitError, KeyError, IndexError) as error:
         post.fail(str(error))

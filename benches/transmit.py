@@ -51,8 +51,10 @@ PREROLL = 40e-9
 BEFORE_KEY = 25e-9
 TX_KEYED = 300e-9
 FINAL_WINDOW = 100e-9
-BURSTS = ((40e-9, 240e-9), (300e-9, 500e-9))
-BURST_FINAL_WINDOW = 100e-9
+# Function bursts are shorter, so that one run stays within 20 CPU minutes, and their phase is
+# read from 80 ns after each key.
+BURSTS = ((40e-9, 200e-9), (260e-9, 420e-9))
+BURST_FINAL_WINDOW = 80e-9
 GAP_START = 20e-9
 DIVIDE_STOP = 110e-9
 DIVIDE_WINDOW = (40e-9, 110e-9)
@@ -69,7 +71,7 @@ def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              *[f".param {key}={value:.9g}" for key, value in parameters.items()],
              f'.include "{BENCHES_DIR / fixture}"', f'.include "{BENCHES_DIR / "resonator.sp"}"',
-             ".option method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
+             ".option klu method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {' '.join(sorted(outputs['saves']))}",
              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
              *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
@@ -195,25 +197,28 @@ def burst(wave, vdd, vpo, key, stop, final_window):
 def settled_code(folder):
     """Operating code and its settled f0.
 
-    The search reads early, so its figures are shifted by the settling seen at the chosen code
-    before the nearest code is taken again; a move costs one more long run.
+    The search reads early, so its figures are shifted by the settling seen at its code, and the
+    nearest code is taken again. Adjacent codes settle alike (0.03 MHz apart for codes 88 and 89
+    at fast_hot), so a neighbour's settled f0 is its search figure plus that shift, which saves a
+    second long run.
     """
     code, measured = operating_code(folder)
-    settled, drift = {}, {}
-    for _ in range(2):
-        earlier, settled[code] = free_running(folder, f"free_{code}", code, FREE_STOP, [FREE_EARLIER, FREE_WINDOW])
-        drift[code] = settled[code] - earlier
-        shift = settled[code] - measured[code]
-        others = [c for c in (code - 1, code + 1) if c in measured and c not in settled]
-        nearest = min(others, key=lambda c: abs(measured[c] + shift - TARGET), default=None)
-        if nearest is None or abs(measured[nearest] + shift - TARGET) >= abs(settled[code] - TARGET):
-            break
-        code = nearest
-    code = min(settled, key=lambda c: abs(settled[c] - TARGET))
-    f0 = settled[code]
+    earlier, settled = free_running(folder, f"free_{code}", code, FREE_STOP, [FREE_EARLIER, FREE_WINDOW])
+    shift = settled - measured[code]
+
+    # The shift can exceed a step, so both neighbours are read, each in one more short run if needed.
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour <= 127 and neighbour not in measured:
+            measured[neighbour] = free_running(folder, f"search_{neighbour}", neighbour, SEARCH_STOP, [SEARCH_WINDOW])[0]
+            print(f"# code {neighbour}: f0 {measured[neighbour] / 1e6:.3f} MHz", flush=True)
+    predicted = {c: measured[c] + shift for c in (code - 1, code + 1) if c in measured}
+    predicted[code] = settled
+    code = min(predicted, key=lambda c: abs(predicted[c] - TARGET))
+    f0 = predicted[code]
     post.emit("code", code)
     post.emit("f0_mhz", f0 / 1e6)
-    post.emit("f0_drift_mhz", drift[code] / 1e6)
+    post.emit("f0_shift_mhz", shift / 1e6)
+    post.emit("f0_drift_mhz", (settled - earlier) / 1e6)
     return code, f0
 
 

@@ -20,7 +20,7 @@ set pair_order {4 m 2 4 1 4 2 m 4}
 set line_y [dict create m -3.0 1 -4.2 2 -5.4 4 -6.6 i -7.8]
 set foot_y [expr {$po_y - 12.0}]
 set foot_gate_y [dict create m -3.0 1 -4.0 2 -5.0 4 -6.0 i -7.0]
-set cfix_side 20.8                           ;# CFIX w = l in the core schematic
+set cfix_side 18.7                           ;# CFIX w = l in the core schematic
 set spine_in 6.0
 set spine_out 11.0
 set coupling_y [expr {$po_y + 20.6}]

@@ -9,13 +9,6 @@ C {iopin.sym} -900 -260 0 0 {name=p2 lab=vss}
 C {iopin.sym} -900 -220 0 0 {name=p3 lab=rfp}
 C {iopin.sym} -900 -180 0 0 {name=p4 lab=rfn}
 C {ipin.sym} -900 -140 0 0 {name=p5 lab=code[6:0]}
-C {capa.sym} -700 -100 0 0 {name=C1 value=15f m=1}
-C {lab_pin.sym} -700 -130 0 0 {name=l25 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} -700 -70 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {capa.sym} -600 -100 0 0 {name=C2 value=15f m=1}
-C {lab_pin.sym} -600 -130 0 0 {name=l27 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} -600 -70 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire estimates, rf bus over the array} -720 -40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 0 0 0 {name=xbuf0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} -360 0 0 0 {name=l30 sig_type=std_logic lab=ctl0}
@@ -23,13 +16,6 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 60 0 0 {name=xinv0 VDD=vbank VSS=vss p
 C {lab_pin.sym} -440 60 0 0 {name=l31 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} -360 60 0 0 {name=l32 sig_type=std_logic lab=ctlb0}
 T {1 slices} -440 -40 0 0 0.2 0.2 {}
-C {capa.sym} -250 30 0 0 {name=C3 value=2f m=1}
-C {lab_pin.sym} -250 0 0 0 {name=l33 sig_type=std_logic lab=ctl0}
-C {lab_pin.sym} -250 60 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} -200 30 0 0 {name=C4 value=2f m=1}
-C {lab_pin.sym} -200 0 0 0 {name=l35 sig_type=std_logic lab=ctlb0}
-C {lab_pin.sym} -200 60 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire estimates} -260 70 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 0 0 0 {name=xs0}
 C {lab_pin.sym} 20 0 0 0 {name=l37 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 20 0 0 {name=l38 sig_type=std_logic lab=rfn}
@@ -43,13 +29,6 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 260 0 0 {name=xinv1 VDD=vbank VSS=vss 
 C {lab_pin.sym} -440 260 0 0 {name=l44 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} -360 260 0 0 {name=l45 sig_type=std_logic lab=ctlb1}
 T {2 slices} -440 160 0 0 0.2 0.2 {}
-C {capa.sym} -250 230 0 0 {name=C5 value=3f m=1}
-C {lab_pin.sym} -250 200 0 0 {name=l46 sig_type=std_logic lab=ctl1}
-C {lab_pin.sym} -250 260 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {capa.sym} -200 230 0 0 {name=C6 value=3f m=1}
-C {lab_pin.sym} -200 200 0 0 {name=l48 sig_type=std_logic lab=ctlb1}
-C {lab_pin.sym} -200 260 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {wire estimates} -260 270 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 200 0 0 {name=xs1[1:0]}
 C {lab_pin.sym} 20 200 0 0 {name=l50 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 220 0 0 {name=l51 sig_type=std_logic lab=rfn}
@@ -63,13 +42,6 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 460 0 0 {name=xinv2 VDD=vbank VSS=vss 
 C {lab_pin.sym} -440 460 0 0 {name=l57 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} -360 460 0 0 {name=l58 sig_type=std_logic lab=ctlb2}
 T {4 slices} -440 360 0 0 0.2 0.2 {}
-C {capa.sym} -250 430 0 0 {name=C7 value=5f m=1}
-C {lab_pin.sym} -250 400 0 0 {name=l59 sig_type=std_logic lab=ctl2}
-C {lab_pin.sym} -250 460 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} -200 430 0 0 {name=C8 value=5f m=1}
-C {lab_pin.sym} -200 400 0 0 {name=l61 sig_type=std_logic lab=ctlb2}
-C {lab_pin.sym} -200 460 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {wire estimates} -260 470 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 400 0 0 {name=xs2[3:0]}
 C {lab_pin.sym} 20 400 0 0 {name=l63 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 420 0 0 {name=l64 sig_type=std_logic lab=rfn}
@@ -83,13 +55,6 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 660 0 0 {name=xinv3 VDD=vbank VSS=vss 
 C {lab_pin.sym} -440 660 0 0 {name=l70 sig_type=std_logic lab=code[3]}
 C {lab_pin.sym} -360 660 0 0 {name=l71 sig_type=std_logic lab=ctlb3}
 T {8 slices} -440 560 0 0 0.2 0.2 {}
-C {capa.sym} -250 630 0 0 {name=C9 value=9f m=1}
-C {lab_pin.sym} -250 600 0 0 {name=l72 sig_type=std_logic lab=ctl3}
-C {lab_pin.sym} -250 660 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {capa.sym} -200 630 0 0 {name=C10 value=9f m=1}
-C {lab_pin.sym} -200 600 0 0 {name=l74 sig_type=std_logic lab=ctlb3}
-C {lab_pin.sym} -200 660 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {wire estimates} -260 670 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 600 0 0 {name=xs3[7:0]}
 C {lab_pin.sym} 20 600 0 0 {name=l76 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 620 0 0 {name=l77 sig_type=std_logic lab=rfn}
@@ -103,13 +68,6 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 860 0 0 {name=xinv4 VDD=vbank VSS=vss 
 C {lab_pin.sym} -440 860 0 0 {name=l83 sig_type=std_logic lab=code[4]}
 C {lab_pin.sym} -360 860 0 0 {name=l84 sig_type=std_logic lab=ctlb4}
 T {16 slices} -440 760 0 0 0.2 0.2 {}
-C {capa.sym} -250 830 0 0 {name=C11 value=17f m=1}
-C {lab_pin.sym} -250 800 0 0 {name=l85 sig_type=std_logic lab=ctl4}
-C {lab_pin.sym} -250 860 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {capa.sym} -200 830 0 0 {name=C12 value=17f m=1}
-C {lab_pin.sym} -200 800 0 0 {name=l87 sig_type=std_logic lab=ctlb4}
-C {lab_pin.sym} -200 860 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {wire estimates} -260 870 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 800 0 0 {name=xs4[15:0]}
 C {lab_pin.sym} 20 800 0 0 {name=l89 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 820 0 0 {name=l90 sig_type=std_logic lab=rfn}
@@ -123,13 +81,6 @@ C {sg13g2_stdcells/sg13g2_inv_4.sym} -400 1060 0 0 {name=xinv5 VDD=vbank VSS=vss
 C {lab_pin.sym} -440 1060 0 0 {name=l96 sig_type=std_logic lab=code[5]}
 C {lab_pin.sym} -360 1060 0 0 {name=l97 sig_type=std_logic lab=ctlb5}
 T {32 slices} -440 960 0 0 0.2 0.2 {}
-C {capa.sym} -250 1030 0 0 {name=C13 value=33f m=1}
-C {lab_pin.sym} -250 1000 0 0 {name=l98 sig_type=std_logic lab=ctl5}
-C {lab_pin.sym} -250 1060 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {capa.sym} -200 1030 0 0 {name=C14 value=33f m=1}
-C {lab_pin.sym} -200 1000 0 0 {name=l100 sig_type=std_logic lab=ctlb5}
-C {lab_pin.sym} -200 1060 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {wire estimates} -260 1070 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 1000 0 0 {name=xs5[31:0]}
 C {lab_pin.sym} 20 1000 0 0 {name=l102 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 1020 0 0 {name=l103 sig_type=std_logic lab=rfn}
@@ -143,13 +94,6 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} -400 1260 0 0 {name=xinv6 VDD=vbank VSS=vss
 C {lab_pin.sym} -440 1260 0 0 {name=l109 sig_type=std_logic lab=code[6]}
 C {lab_pin.sym} -360 1260 0 0 {name=l110 sig_type=std_logic lab=ctlb6}
 T {64 slices} -440 1160 0 0 0.2 0.2 {}
-C {capa.sym} -250 1230 0 0 {name=C15 value=65f m=1}
-C {lab_pin.sym} -250 1200 0 0 {name=l111 sig_type=std_logic lab=ctl6}
-C {lab_pin.sym} -250 1260 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} -200 1230 0 0 {name=C16 value=65f m=1}
-C {lab_pin.sym} -200 1200 0 0 {name=l113 sig_type=std_logic lab=ctlb6}
-C {lab_pin.sym} -200 1260 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire estimates} -260 1270 0 0 0.2 0.2 {}
 C {bank_slice.sym} 100 1200 0 0 {name=xs6[63:0]}
 C {lab_pin.sym} 20 1200 0 0 {name=l115 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 1220 0 0 {name=l116 sig_type=std_logic lab=rfn}

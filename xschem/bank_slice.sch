@@ -29,10 +29,3 @@ C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R2 w=0.5e-6 l=90e-6 model=rhigh body=vss
 C {lab_pin.sym} 400 -30 0 0 {name=l19 sig_type=std_logic lab=b}
 C {lab_pin.sym} 400 30 0 0 {name=l20 sig_type=std_logic lab=ctlb}
 T {about 270 kohm: off Q 43, tau 7 ns; it also discharges a and b at turn-on} -560 60 0 0 0.2 0.2 {}
-C {capa.sym} -300 250 0 0 {name=C3 value=0.3f m=1}
-C {lab_pin.sym} -300 220 0 0 {name=l21 sig_type=std_logic lab=a}
-C {lab_pin.sym} -300 280 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 300 250 0 0 {name=C4 value=0.3f m=1}
-C {lab_pin.sym} 300 220 0 0 {name=l23 sig_type=std_logic lab=b}
-C {lab_pin.sym} 300 280 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {wire estimates, plate to switch} -300 300 0 0 0.2 0.2 {}

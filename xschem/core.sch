@@ -42,10 +42,10 @@ C {lab_pin.sym} -80 820 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} -80 840 0 0 {name=l18 lab=rfp}
 C {lab_pin.sym} -80 860 0 0 {name=l19 lab=rfn}
 C {lab_pin.sym} -80 880 0 0 {name=l20 lab=code[6:0]}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CFIX model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CFIX model=cap_cmim w=18.7u l=18.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l21 lab=rfp}
 C {lab_pin.sym} 400 -270 0 0 {name=l22 lab=rfn}
-T {fixed tank MIM, about 0.64 pF, tracks the bank's MIM corner; 20.8 um keeps the span over 300 MHz at fast_hot with the coil 5% high} 430 -360 0 0 0.2 0.2 {}
+T {fixed tank MIM, about 0.55 pF, tracks the bank's MIM corner; 18.7 um keeps the span over 300 MHz at fast_hot with the layout's wiring and the coil 5% high} 430 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CTAP model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l23 lab=rfp}
 C {lab_pin.sym} 600 -270 0 0 {name=l24 lab=po_tap}
@@ -62,11 +62,3 @@ C {sg13g2_pr/rhigh.sym} 1000 -150 0 0 {name=RTD model=rhigh w=0.5u l=7u m=1 b=0 
 C {lab_pin.sym} 1000 -180 0 0 {name=l29 lab=tap_dummy}
 C {lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
 T {20 kohm, as the prescaler's input bias} 1030 -210 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -300 0 0 {name=CWP value=20f m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l31 lab=rfp}
-C {lab_pin.sym} 1000 -270 0 0 {name=l32 lab=vss}
-T {wire estimate} 1020 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -300 0 0 {name=CWN value=20f m=1}
-C {lab_pin.sym} 1100 -330 0 0 {name=l33 lab=rfn}
-C {lab_pin.sym} 1100 -270 0 0 {name=l34 lab=vss}
-T {wire estimate} 1120 -360 0 0 0.2 0.2 {}

@@ -42,11 +42,3 @@ T {20 kohm bias feed} 430 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=RIN model=rhigh w=0.5u l=7u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l19 lab=vbias}
 C {lab_pin.sym} 600 -270 0 0 {name=l20 lab=gn}
-C {capa.sym} 800 -300 0 0 {name=CWGP value=4f m=1}
-C {lab_pin.sym} 800 -330 0 0 {name=l21 lab=gp}
-C {lab_pin.sym} 800 -270 0 0 {name=l22 lab=vss}
-T {wire estimate} 820 -360 0 0 0.2 0.2 {}
-C {capa.sym} 900 -300 0 0 {name=CWGN value=4f m=1}
-C {lab_pin.sym} 900 -330 0 0 {name=l23 lab=gn}
-C {lab_pin.sym} 900 -270 0 0 {name=l24 lab=vss}
-T {wire estimate} 920 -360 0 0 0.2 0.2 {}

@@ -99,19 +99,3 @@ C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 800 -330 0 0 {name=l57 lab=vbias}
 C {lab_pin.sym} 800 -270 0 0 {name=l58 lab=vss}
 T {bias decoupling} 830 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -300 0 0 {name=CWP value=15f m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l59 lab=rfp}
-C {lab_pin.sym} 1000 -270 0 0 {name=l60 lab=vss}
-T {wire estimate} 1020 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -300 0 0 {name=CWN value=15f m=1}
-C {lab_pin.sym} 1100 -330 0 0 {name=l61 lab=rfn}
-C {lab_pin.sym} 1100 -270 0 0 {name=l62 lab=vss}
-T {wire estimate} 1120 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -300 0 0 {name=CWGP value=8f m=1}
-C {lab_pin.sym} 1200 -330 0 0 {name=l63 lab=gp}
-C {lab_pin.sym} 1200 -270 0 0 {name=l64 lab=vss}
-T {wire estimate} 1220 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -300 0 0 {name=CWGN value=8f m=1}
-C {lab_pin.sym} 1300 -330 0 0 {name=l65 lab=gn}
-C {lab_pin.sym} 1300 -270 0 0 {name=l66 lab=vss}
-T {wire estimate} 1320 -360 0 0 0.2 0.2 {}

@@ -1,0 +1,143 @@
+"""Magic's C-only extraction of the core, reduced for the transmitter's benches."""
+
+import re
+import sys
+from collections import OrderedDict, defaultdict
+
+DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sg13_\w+|rhigh|rppd|cap_cmim)\s+(.*)$")
+
+# A coupling capacitor below this is split to ground at both ends, which keeps each net's total.
+COUPLING_FLOOR = 1e-17
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def parameters(text):
+    return OrderedDict(item.split("=", 1) for item in text.split())
+
+
+def net(name):
+    """Magic's flat names hold / and #, which ngspice would read as a branch current."""
+    return name.replace("/", "_").replace("#", "_h")
+
+
+def read(lines):
+    header, devices, capacitors = [], [], []
+    for line in lines:
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith(".subckt"):
+            header.append(line)
+        elif line.startswith("C"):
+            name, first, second, value = line.split()[:4]
+            if number(value) > 0:
+                capacitors.append([net(first), net(second), number(value)])
+        elif DEVICE.match(line):
+            name, nets, model, values = DEVICE.match(line).groups()
+            devices.append([name, [net(n) for n in nets.split()], model, parameters(values)])
+        elif line.startswith(".ends"):
+            continue
+        else:
+            raise ValueError(f"unknown line in the extraction: {line}")
+    if len(header) != 1:
+        raise ValueError(f"{len(header)} subcircuits in the extraction, one expected")
+    return header[0].split()[1], devices, capacitors
+
+
+def ports(schematic, cell):
+    """The schematic's port order, which the layout's labels name."""
+    text = open(schematic).read().replace("\n+", " ")
+    for line in text.splitlines():
+        if line.startswith(".subckt") and line.split()[1] == cell:
+            return line.split()[2:]
+    raise ValueError(f"{schematic} has no subcircuit {cell}")
+
+
+def merge_fingers(devices):
+    groups = OrderedDict()
+    others = []
+    for name, nets, model, values in devices:
+        if not model.startswith("sg13_"):
+            others.append([name, nets, model, values])
+            continue
+        drain, gate, source, bulk = nets
+
+        # Fingers share diffusion, so one finger's drain is the next one's source.
+        if source < drain:
+            drain, source = source, drain
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        key = (drain, gate, source, bulk, model, values["w"], values["l"])
+        groups.setdefault(key, [name, []])[1].append(values)
+
+    merged = []
+    for (drain, gate, source, bulk, model, width, length), (name, fingers) in groups.items():
+        count = len(fingers)
+
+        # Junctions are linear in area and perimeter, so their mean times m is exact.
+        mean = {key: sum(number(f[key]) for f in fingers) / count for key in ("ad", "as", "pd", "ps")}
+        values = OrderedDict(
+            (key, f"{mean[key]:.6g}") for key in ("ad", "pd", "as", "ps"))
+        values.update(w=width, l=length, m=str(count), pre_layout="0")
+        merged.append([name, [drain, gate, source, bulk], model, values])
+    return merged + others
+
+
+def reduce_capacitors(capacitors, ground):
+    totals = defaultdict(float)
+    for first, second, value in capacitors:
+        if first == second:
+            continue
+        if value < COUPLING_FLOOR and ground not in (first, second):
+            totals[(first, ground)] += value
+            totals[(second, ground)] += value
+            continue
+        key = (first, second) if first < second else (second, first)
+        if ground in key:
+            key = (key[0] if key[1] == ground else key[1], ground)
+        totals[key] += value
+    return totals
+
+
+def line(device):
+    name, nets, model, values = device
+    return " ".join([name, *nets, model, *(f"{k}={v}" for k, v in values.items())])
+
+
+def main(source, schematic, target):
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    cell, devices, capacitors = read(lines)
+    order = ports(schematic, cell)
+    terminals = {name for device in devices for name in device[1]}
+    missing = [port for port in order if port not in terminals]
+    if missing:
+        raise ValueError(f"ports not found in the extraction: {' '.join(missing)}")
+    transistors = sum(1 for d in devices if d[2].startswith("sg13_"))
+    count = len(capacitors)
+
+    devices = merge_fingers(devices)
+    totals = reduce_capacitors(capacitors, "vss")
+
+    # Wiring that touches no device (dummy plates, resistor bodies) gets a DC path, as ngspice needs.
+    floating = sorted({n for pair in totals for n in pair} - terminals - set(order))
+
+    with open(target, "w") as handle:
+        handle.write(f"* generated by layout/reduce_extracted.py from {source}\n")
+        handle.write(f".subckt {cell} {' '.join(order)}\n")
+        handle.writelines(line(device) + "\n" for device in devices)
+        for index, ((first, second), value) in enumerate(sorted(totals.items())):
+            handle.write(f"Cw{index} {first} {second} {value:.5g}\n")
+        handle.writelines(f"Rfloat{index} {name} vss 1e15\n" for index, name in enumerate(floating))
+        handle.write(f".ends {cell}\n")
+    print(f"{transistors} transistors into {sum(1 for d in devices if d[2].startswith('sg13_'))}, "
+          f"{count} capacitors into {len(totals)}, {len(floating)} floating nets")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:4])

@@ -1,0 +1,4 @@
+* port order of the pair
+.subckt pair vss rfn rfp
++ g
+.ends
