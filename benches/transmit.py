@@ -18,7 +18,8 @@ from bigilt import fixed_step, measure, post
 BENCHES_DIR = Path(__file__).resolve().parent
 STEP = 20e-12
 # The reference, nearly linear, reads within 0.01 MHz of a 2 ps run at 20 ps once corrected. The
-# PO's residual is larger, so it runs at 14 ps, which still leaves up to 0.4 MHz at the corners.
+# PO's residual is larger, so it runs at 14 ps, and what is left is taken out with the chosen
+# code's search run repeated at 7 ps.
 FREE_STEP = 14e-12
 TARGET = 1.9e9
 CM = 26e-15
@@ -98,7 +99,7 @@ def corrected(time, value, window, step=STEP):
 
 # OPERATING CODE
 
-def free_running(folder, name, code, stop, windows):
+def free_running(folder, name, code, stop, windows, step=FREE_STEP):
     """f0 with the PO on, injection and prescalers off and the reference at rest, in each window.
 
     The injection foot is off because an injection pair that conducts couples the PO back into
@@ -106,8 +107,17 @@ def free_running(folder, name, code, stop, windows):
     """
     parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
     wave = simulate(folder, name, "transmitter.sp", parameters, stop,
-                    {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, FREE_STEP)
-    return [corrected(wave["time"], wave["vo"], window, FREE_STEP) for window in windows]
+                    {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, step)
+    return [corrected(wave["time"], wave["vo"], window, step) for window in windows]
+
+
+def remainder(folder, code, full):
+    """What the dispersion correction leaves at a code, from its search run repeated at half the step.
+
+    The remainder scales with the step squared, so the half-step run holds a quarter of it.
+    """
+    half = free_running(folder, f"half_{code}", code, SEARCH_STOP, [SEARCH_WINDOW], FREE_STEP / 2)[0]
+    return 4 / 3 * (half - full)
 
 
 def operating_code(folder):
@@ -214,9 +224,11 @@ def settled_code(folder):
     predicted = {c: measured[c] + shift for c in (code - 1, code + 1) if c in measured}
     predicted[code] = settled
     code = min(predicted, key=lambda c: abs(predicted[c] - TARGET))
-    f0 = predicted[code]
+    extra = remainder(folder, code, measured[code])
+    f0 = predicted[code] + extra
     post.emit("code", code)
     post.emit("f0_mhz", f0 / 1e6)
+    post.emit("f0_remainder_mhz", extra / 1e6)
     post.emit("f0_shift_mhz", shift / 1e6)
     post.emit("f0_drift_mhz", (settled - earlier) / 1e6)
     return code, f0
@@ -365,16 +377,16 @@ def reference_method(folder, vdd, vpo):
 
 def free_method(folder, vdd, vpo):
     """f0 at the operating code as the keyed benches read it, and the same run at 2 ps."""
-    code, _ = operating_code(folder)
-    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
+    code, measured = operating_code(folder)
     found = {}
     for name, step in (("step_14ps", FREE_STEP), ("step_2ps", 2e-12)):
-        wave = simulate(folder, name, "transmitter.sp", parameters, METHOD_STOP,
-                        {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, step)
-        found[name] = corrected(wave["time"], wave["vo"], METHOD_WINDOW, step)
+        found[name] = free_running(folder, name, code, METHOD_STOP, [METHOD_WINDOW], step)[0]
         post.emit(f"f0_{name}_mhz", found[name] / 1e6)
+    extra = remainder(folder, code, measured[code])
     post.emit("code", code)
-    post.emit("difference_mhz", (found["step_14ps"] - found["step_2ps"]) / 1e6)
+    post.emit("remainder_mhz", extra / 1e6)
+    post.emit("difference_without_remainder_mhz", (found["step_14ps"] - found["step_2ps"]) / 1e6)
+    post.emit("difference_mhz", (found["step_14ps"] + extra - found["step_2ps"]) / 1e6)
 
 
 def series_resonance(folder, vdd, vpo):

@@ -76,10 +76,12 @@ the row names that part, and the part stands in ``signoff/pending``.
      - With a fixed tank capacitance of devices and wiring the MIM corner squeezes the bank from
        both sides, failing at the passive crossings.
      - medium, high at crossings
-     - The fixed tank MIM (CFIX in the core, 20.8 um square) is about 0.65 pF, above the
-       0.35 pF asked.
+     - The fixed tank MIM (CFIX in the core, 18.7 um square) is about 0.55 pF, above the
+       0.35 pF asked. It was cut from 20.8 um once the benches ran on the extracted core, whose
+       wiring adds about 150 fF of fixed differential capacitance.
      - bank bench at every corner; ``make crossings-bank`` (runs/crossings_bank.txt) at the
-       supply, passive and coil crossings, every one within the bank's rows.
+       supply, passive and coil crossings, on the extracted core. The smallest span is 301.5 MHz
+       (ff devices, coil 5% high) and the largest step 3.73 MHz (ss devices, coil 5% low).
    * - R9
      - CI time did not add up once DRC, LVS, extraction and fault reruns were counted.
      - medium
@@ -132,14 +134,18 @@ Review of the first landing
        0.006 MHz. ``make l1-free-record`` (runs/l1_free_method.txt): the PO's f0 as the keyed
        benches read it against 2 ps, within 0.02 MHz at typical but 0.42 and 0.29 MHz at
        slow_cold and fast_hot, so the keyed benches' f0 stands in ``signoff/pending``.
+       ``make bank-model-record`` (runs/bank_model.txt): the bank bench's capacitor model of
+       18 codes against all 128 codes of the same run on the extracted core, every corner.
    * - L2
      - CI took 7,118 s against a limit of 7,200 s, before the extracted core, the trim bench, the
        model and the logic existed.
      - high
      - Fixed 20 ps step; keyed runs cut to what their rows need (40 ns pre-roll, 300 ns after
-       the key in tx, two 200 ns bursts in function); the bank bench's dwell cut to 2.1 ns a
-       code; the startup bench stops once the envelope has settled; the scheduling priority
-       trick dropped.
+       the key in tx, two 160 ns bursts in function, one long free-running run); the bank bench
+       runs 18 codes, 2.1 ns each, and a capacitor model gives the other 110; the startup bench
+       stops once the envelope has settled; the scheduling priority trick dropped. The
+       extracted core is simulated with its parallel fingers merged and with KLU
+       (doc/failures/extracted-core-cpu.md).
      - ``runs/cpu.csv`` from the measured CI run.
    * - L3
      - An off bank slice at fast_hot rode on vdd plus the tank swing, so the switch's V_GD
@@ -228,17 +234,17 @@ Review of the revised plan
    * - N4
      - Once the core has its layout key, a fault that patches a core schematic reaches no bench.
      - medium
-     - Faults aimed at the drawn core are judged where the drawn core is. The layout fault (the
-       spare array position given to bit 0 as well) patches ``layout/bank.tcl``. The landed bank
-       fault (bit 6 of 32 slices) still patches the bank's schematic, which then no longer
-       matches the drawn core. It moves to the layout script with the layout key, where LVS and
-       ``bank_step_min`` both see it.
-     - Both faults fail ``lvs`` in ``signoff/core.toml``. The bank fault's copy was not run
-       against ``bank_step_min`` this time.
+     - Faults aimed at the drawn core are judged where the drawn core is. Both patch
+       ``layout/bank.tcl``: the spare array position given to bit 0 as well, and the mirrored
+       half of bit 6 wired to bit 5's lines, so bit 6 is drawn from 32 units.
+     - Both faults fail ``lvs`` in ``signoff/core.toml``. signoff refuses the extraction of a
+       layout that does not match, so the bank fault cannot reach ``bank_step_min`` inside a
+       sign-off run. Its copy was run by hand at typical (runs/bank_fault_copy.txt):
+       ``bank.step_min_mhz`` is -159.4 MHz at the 63 to 64 carry.
    * - N5
      - One function run took about 85 CPU minutes, over a 45 minute CI on its own.
      - medium
-     - The function bench keys two bursts of 200 ns, 60 ns apart, after a 40 ns pre-roll.
+     - The function bench keys two bursts of 160 ns, 60 ns apart, after a 40 ns pre-roll.
      - ``runs/cpu.csv``.
 
 Cases from a second reading of the plan

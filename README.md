@@ -88,14 +88,17 @@ capacitors, and the drivers with the off-state bias generator at the array's lef
 | output_power (core_power.pout_dbm) | at least -3 dBm | 2.954 | 0.5617 | 4.257 | 3.56 dBm at slow_cold |
 
 The same run found no DRC error and an LVS match, and gave an area of 94,003 um2
-(core.area_um2); the extracted wiring was 7,211 fF over all nets in the drawing's own sign-off run.
-The code nearest 1.9 GHz was 30 at typical, 10 at slow_cold and 57 at fast_hot.
+(core.area_um2). CORE_RUN_FIGURES
 
-The schematic that LVS compares is core.spice without its wire estimates. The extracted core puts
-about 185 fF of wiring on each tank node, where the schematic's estimates hold about 35 fF, so the
-extracted bank sits about 140 fF of differential capacitance lower in frequency than the
-schematic's. At slow_cold code 0 runs at 1928.9 MHz extracted, which leaves too little
-room for a coil 5% high. This stands in `signoff/pending` (`core_tank_reach`).
+Every bench that holds the core simulates its extraction, in both configurations.
+`layout/extract.tcl` has Magic extract the flattened core with capacitance only, and
+`layout/reduce_extracted.py` merges the parallel fingers of each device into one instance, moves
+coupling capacitors under 10 aF to ground at both ends, and puts the ports in the schematic's
+order (`make layout` writes build/extracted/core_sim.spice). signoff checks that this netlist
+matches the schematic and holds at least half of the capacitance of its own extraction. The
+reduction moved the frequency by
+0.01 MHz and cut the core's CPU by about 40% (doc/failures/extracted-core-cpu.md). The core's
+schematics carry no wire estimates.
 
 ## Recorded runs
 
