@@ -22,7 +22,8 @@ DWELL_WINDOW = 5e-9
 EDGE = 50e-12
 STEP_LIMIT = 0.1  # MHz
 
-# R5 carry: 63 to 64 read at intervals over a longer dwell
+# R5 carries: those that missed against the 60 ns dwell, read at intervals over a longer one
+CARRIES = ((1, 2), (15, 16), (31, 32), (63, 64))
 CARRY_DWELL = 150e-9
 CARRY_READINGS = [20e-9, 40e-9, 60e-9, 90e-9, 120e-9, 150e-9]
 
@@ -127,32 +128,39 @@ def settling(folder):
     post.emit("worst_step_difference_mhz", worst_step)
 
 
-# R5 CARRY, SETTLING AFTER THE MIDDLE CARRY
+# R5 CARRIES, SETTLING AFTER EACH CARRY THAT THE 60 NS DWELL LEFT UNSETTLED
 
 def carry(folder):
     step = csparam("step_c")
-    (folder / "short").mkdir(exist_ok=True)
-    post.run_deck(folder / "short", "bank", bank_deck(63, 64, step))
-    post.run_deck(folder, "dwell", dwell_deck([63, 64], post.corner_value("VDD"), step, CARRY_DWELL))
-    short = {code: code_frequency(folder / "short" / f"code{code}.txt") / 1e6 for code in (63, 64)}
-    wave = measure.read_wrdata(folder / "dwell.txt")
+    vdd = post.corner_value("VDD")
+    worst = 0.0
+    print(f"# step {step * 1e12:.0f} ps; the lower code for {CARRY_DWELL * 1e9:.0f} ns, then the upper, "
+          f"each read over {DWELL_WINDOW * 1e9:.0f} ns, against both codes from their own operating points")
+    for low, high in CARRIES:
+        place = folder / f"carry{high}"
+        (place / "short").mkdir(parents=True, exist_ok=True)
+        post.run_deck(place / "short", "bank", bank_deck(low, high, step))
+        post.run_deck(place, "dwell", dwell_deck([low, high], vdd, step, CARRY_DWELL))
+        short = {code: code_frequency(place / "short" / f"code{code}.txt") / 1e6 for code in (low, high)}
+        wave = measure.read_wrdata(place / "dwell.txt")
 
-    def dwell_at(stop):
-        start, stop = stop - DWELL_WINDOW, stop - 2 * step
-        found = fixed_step.frequency(wave["time"], wave["vo"], start, stop)
-        return measure.trapezoidal_corrected(found, fixed_step.step(wave["time"], start, stop)) / 1e6
+        def dwell_at(stop):
+            start, stop = stop - DWELL_WINDOW, stop - 2 * step
+            found = fixed_step.frequency(wave["time"], wave["vo"], start, stop)
+            return measure.trapezoidal_corrected(found, fixed_step.step(wave["time"], start, stop)) / 1e6
 
-    before = dwell_at(CARRY_DWELL)
-    print(f"# step {step * 1e12:.0f} ps; code 63 for {CARRY_DWELL * 1e9:.0f} ns, then code 64, each read over "
-          f"{DWELL_WINDOW * 1e9:.0f} ns")
-    print(f"# own operating points: 63 at {short[63]:.3f} MHz, 64 at {short[64]:.3f} MHz, step {short[63] - short[64]:.3f} MHz")
-    print(f"# long dwell: 63 at {before:.3f} MHz after {CARRY_DWELL * 1e9:.0f} ns")
-    print("# time after the carry (ns)  64 (MHz)  step 63-64 (MHz)  against own operating points (MHz)")
-    for after in CARRY_READINGS:
-        found = dwell_at(CARRY_DWELL + after)
-        print(f"# {after * 1e9:6.0f}  {found:10.3f}  {before - found:8.3f}  {(before - found) - (short[63] - short[64]):+8.3f}")
-        last = (before - found) - (short[63] - short[64])
-    post.emit("step_difference_at_end_mhz", last)
+        before = dwell_at(CARRY_DWELL)
+        own = short[low] - short[high]
+        print(f"# carry {low} to {high}: own operating points {short[low]:.3f} and {short[high]:.3f} MHz, "
+              f"step {own:.3f} MHz; {low} at {before:.3f} MHz after {CARRY_DWELL * 1e9:.0f} ns")
+        print("# time after the carry (ns)  upper code (MHz)  step (MHz)  against own operating points (MHz)")
+        for after in CARRY_READINGS:
+            found = dwell_at(CARRY_DWELL + after)
+            print(f"# {after * 1e9:6.0f}  {found:10.3f}  {before - found:8.3f}  {(before - found) - own:+8.3f}")
+            last = (before - found) - own
+        worst = max(worst, abs(last))
+    print(f"# carries {'agree' if worst <= STEP_LIMIT else 'DO NOT agree'} within {STEP_LIMIT} MHz at the end")
+    post.emit("step_difference_at_end_mhz", worst)
 
 
 # L1 RECORD

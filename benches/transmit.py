@@ -53,8 +53,8 @@ BEFORE_KEY = 25e-9
 TX_KEYED = 300e-9
 FINAL_WINDOW = 100e-9
 # Function bursts are shorter, so that one run stays within 20 CPU minutes, and their phase is
-# read from 80 ns after each key.
-BURSTS = ((40e-9, 200e-9), (260e-9, 420e-9))
+# read from 70 ns after each key.
+BURSTS = ((40e-9, 190e-9), (230e-9, 380e-9))
 BURST_FINAL_WINDOW = 80e-9
 GAP_START = 20e-9
 DIVIDE_STOP = 110e-9

@@ -141,7 +141,7 @@ Review of the first landing
        model and the logic existed.
      - high
      - Fixed 20 ps step; keyed runs cut to what their rows need (40 ns pre-roll, 300 ns after
-       the key in tx, two 160 ns bursts in function, one long free-running run); the bank bench
+       the key in tx, two 150 ns bursts in function, one long free-running run); the bank bench
        runs 18 codes, 2.1 ns each, and a capacitor model gives the other 110; the startup bench
        stops once the envelope has settled; the scheduling priority trick dropped. The
        extracted core is simulated with its parallel fingers merged and with KLU
@@ -244,7 +244,7 @@ Review of the revised plan
    * - N5
      - One function run took about 85 CPU minutes, over a 45 minute CI on its own.
      - medium
-     - The function bench keys two bursts of 160 ns, 60 ns apart, after a 40 ns pre-roll.
+     - The function bench keys two bursts of 150 ns, 40 ns apart, after a 40 ns pre-roll.
      - ``runs/cpu.csv``.
 
 Cases from a second reading of the plan
