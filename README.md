@@ -109,13 +109,16 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | `r1-record` (r1_series_resonance.txt) | the reference with Lm left at series resonance for f0 + 6 MHz | lands 30.6 MHz above f0, so the offset guard fails as it should (first landing) |
 | `l1-record` (l1_frequency_method.txt) | the bank bench's codes 0, 64 and 127 against a 2 ps run, every corner | within 0.017 MHz |
 | `l1-reference-record` (l1_reference_method.txt) | the reference alone at the keyed benches' 20 ps against 2 ps, every corner | within 0.006 MHz |
-| `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code at the keyed benches' 14 ps against 2 ps | within 0.02 MHz at typical, but 0.42 MHz at slow_cold and 0.29 MHz at fast_hot, which misses 0.1 MHz (signoff/pending) |
+| `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code as the keyed benches read it (14 ps and the 7 ps remainder) against 2 ps, extracted core | 0.09, 0.13 and 0.03 MHz low at typical, slow_cold and fast_hot, which misses 0.1 MHz (signoff/pending); without the remainder 0.003, 0.45 and 0.32 MHz |
 | `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
 | `r5-carry-record` (r5_carry.txt) | the 63 to 64 carry over a 150 ns dwell, typical | within 0.004 MHz of the bench after 120 ns |
 | `l3-record` (l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
 | `ratings-record` (l3_ratings.txt) | largest V_GS, V_GD and V_DS of every device class over transmit and both keying edges, fast_hot, codes 0 and 127 | bank switch 1.43 V, foot switches 1.35 V, PO pairs 1.22 V, injection pair 1.21 V; the off PO prescaler's input device 1.677 V, over the kit's 1.65 V |
-| `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml | every crossing meets the bank's rows; the smallest span is 307.6 MHz (ff, coil 5% high) |
-| `crossings-blocks`, `crossings-tx` | startup, stability and prescaler at every crossing, tx at the two supply crossings | not run yet (signoff/pending) |
+| `bank-model-record` (bank_model.txt) | the bank bench's capacitor model against all 128 codes of the same run, extracted core, every corner | step_max, step_min and span within 0.03 MHz; single codes within 0.13 MHz |
+| by hand (bank_fault_copy.txt) | the bank bench at typical on a copy with the bank fault's drawn bank | step_min -159.4 MHz at the 63 to 64 carry, so the fault is seen |
+| `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml, extracted core | every crossing meets the bank's rows; the smallest span is 301.5 MHz (ff, coil 5% high) and the largest step 3.73 MHz (ss, coil 5% low) |
+| `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.42 us, bias loop gain -5.64 dB at worst (ss, bcs), prescaler phase margin 105.4 degrees at worst, division by exactly 32 at 1.9 GHz |
+| `crossings-tx` (crossings_tx.txt) | tx at the two supply crossings, both offsets, extracted core | CROSSINGS_TX |
 
 ## CI time
 
@@ -184,9 +187,9 @@ Until the controller is built, bigilt_analog exposes the controller's side of th
 | bench | what it runs |
 |---|---|
 | tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency |
-| function | the same set-up with the reference 3 MHz from f0 and two 200 ns bursts 60 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
+| function | the same set-up with the reference 3 MHz from f0 and two 150 ns bursts 40 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
 | divide | bigilt_analog in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the PO's and the reference's frequency over po_div and ref_div |
-| bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, each of the 128 codes from its own operating point, 2.1 ns each at a fixed 14 ps step |
+| bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
 | startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude |
 | stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
@@ -197,7 +200,13 @@ Every frequency that is compared across runs comes from one method: a fixed trap
 (`bigilt/fixed_step.py`), and the step's dispersion corrected by f = tan(pi f_sim h) / (pi h)
 (`bigilt.measure.trapezoidal_corrected`). The reference runs at 20 ps and the PO at 14 ps, because
 what the correction leaves grows with the bank's switches on. The bank bench also takes out the
-remainder with codes 0 and 127 run at 7 ps. The lock and power figures are measured by
+remainder with codes 0 and 127 run at 7 ps, and the keyed benches with the chosen code's 12 ns
+search run repeated at 7 ps.
+
+The bank's tank capacitance is C0 + Cu x, where x is the code's weight in LSB slices with each
+bit's weight fitted, so every bit's mismatch is kept. A quadratic term in 1/f^2 takes up the PO's
+device capacitance, which moves with the swing. The 18 measured codes are both ends, each bit
+alone, each bit missing and the three largest carries. The lock and power figures are measured by
 `bigilt/measure.py`. Lock time is the time from the keying edge after which the per-cycle phase
 of v(rfp, rfn) against v(xin, xout) stays within 10 degrees of its mean over the final window,
 interpolated between cycles, counting from the first cycle at half the final amplitude.
@@ -224,7 +233,7 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
 The model's packages named in the specification (numpy, scipy, pytest, cocotb) are all served;
-numpy and pytest are the only ones used so far.
+numpy, scipy and pytest are used so far; cocotb comes with the controller's bench.
 
 ## Layout of the repository
 
@@ -232,11 +241,11 @@ numpy and pytest are the only ones used so far.
 |---|---|
 | `xschem/` | one schematic per block, with symbols; netlisted by `make` with the kit's xschemrc |
 | `spice/` | `bigilt_analog`, the SPICE level above the blocks |
-| `layout/` | the core's Magic script and its helpers, the resistor marks and the layout picture |
+| `layout/` | the core's Magic script and its helpers, the resistor marks, the extraction and its reduction, and the layout picture |
 | `models/` | the lumped coil model |
 | `benches/` | ngspice decks and fixtures, the Python drivers of the command benches, the post scripts, and the configurations of the block, record and crossing runs |
-| `bigilt/` | frequency, phase, lock and power measurements used by the benches |
+| `bigilt/` | frequency, phase, lock and power measurements and the bank's capacitor model, used by the benches |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | recorded runs and CPU times |
 | `doc/` | design review, the controller's rules, the layout picture and failure notes |
-| `tests/` | pytest tests of the measurements, and the planted faults |
+| `tests/` | pytest tests of the measurements, the capacitor model and the extraction's reduction, their cases, and the planted faults |
