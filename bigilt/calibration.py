@@ -1,0 +1,78 @@
+"""Calibration model: both-edge counts of po_div over windows of ref_div, and the code search.
+
+A window is N ref_div cycles, 32 N / f1 long. po_div has an edge every 16 / f0, so a window holds
+2 N f0 / f1 edges, rounded up or down by the phase at which it opens. A count above 2 N means
+f0 is above f1, and a larger code adds capacitance, so the trial bit is kept.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BITS = 7
+DIVIDE = 32
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+def edge_count(f0, f1, cycles, phase):
+    """Edges of po_div in one window, the first one phase half-periods after the window opens."""
+    if f0 <= 0 or f1 <= 0 or cycles <= 0 or not 0 <= phase < 1:
+        raise CalibrationError("frequencies and cycles must be positive and the phase in [0, 1)")
+    window = DIVIDE * cycles / f1
+    half_period = DIVIDE / 2 / f0
+    return max(0, math.ceil(window / half_period - phase))
+
+
+@dataclass
+class Search:
+    code: int
+    windows: int
+    trials: list = field(default_factory=list)  # (code, count, kept)
+
+
+def search(table, f1, cycles, phases):
+    """Seven decisions from the top bit, then the nearer of the last kept and last rejected trials.
+
+    table gives f0 for every code, and phases the opening phase of each window in turn.
+    """
+    table = np.asarray(table, float)
+    if table.shape != (1 << BITS,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise CalibrationError(f"the tuning table must hold {1 << BITS} positive frequencies")
+    phases = iter(phases)
+    target = 2 * cycles
+    result = Search(code=0, windows=0)
+
+    def count(code):
+        result.windows += 1
+        try:
+            phase = next(phases)
+        except StopIteration:
+            raise CalibrationError("fewer window phases than windows") from None
+        return edge_count(table[code], f1, cycles, phase)
+
+    code, kept, rejected = 0, None, None
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        counted = count(trial)
+        keep = counted > target
+        result.trials.append((trial, counted, keep))
+        if keep:
+            code, kept = trial, counted
+        else:
+            rejected = counted
+
+    # Both neighbours of f1 are counted by now, except code 0 when no bit was kept.
+    if rejected is None:
+        result.code = code
+        return result
+    if kept is None:
+        kept = count(0)
+        result.trials.append((0, kept, True))
+    if abs(rejected - target) < abs(kept - target):
+        code += 1
+    result.code = code
+    return result
