@@ -234,8 +234,21 @@ def settled_code(folder):
     return code, f0
 
 
-def prepare(folder, offset):
-    code, f0 = settled_code(folder)
+def prepare(folder, offset, settled=True):
+    """Operating code, f0 and the reference tuned to f0 plus the offset.
+
+    Without settled, f0 is the search's early reading, which lay 1.7 to 3.3 MHz above the settled
+    f0 in the tx runs, so the offset reached is larger by as much. The function bench takes that,
+    because its bursts lock anywhere within the lock range and the long run costs about 4 CPU
+    minutes.
+    """
+    if settled:
+        code, f0 = settled_code(folder)
+    else:
+        code, measured = operating_code(folder)
+        f0 = measured[code]
+        post.emit("code", code)
+        post.emit("f0_early_mhz", f0 / 1e6)
     lm, current = tune_reference(folder, f0 + offset)
     return code, f0, lm, current
 
@@ -264,11 +277,12 @@ def tx_bench(folder, vdd, vpo):
 
 
 def function_bench(folder, vdd, vpo):
-    code, f0, lm, current = prepare(folder, 3e6)
+    code, f0, lm, current = prepare(folder, 3e6, settled=False)
     stop = BURSTS[-1][1]
     edges = [edge for start, end in BURSTS for edge in (start, end)]
     wave = keyed(folder, code, lm, current, edges[:-1], stop)
-    post.emit("offset_mhz", (corrected(wave["time"], wave["vr"], (BURSTS[0][0] - BEFORE_KEY, BURSTS[0][0])) - f0) / 1e6)
+    post.emit("offset_from_early_f0_mhz",
+              (corrected(wave["time"], wave["vr"], (BURSTS[0][0] - BEFORE_KEY, BURSTS[0][0])) - f0) / 1e6)
     time = wave["time"]
     counted = 0
     for number, (start, end) in enumerate(BURSTS, 1):

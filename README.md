@@ -143,13 +143,15 @@ are judged by LVS, in seconds.
 
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
-built yet: the controller (its rules are in `doc/controller.md`), the Adler and calibration
-model, the trim bench, the controller's flow, the model and logic faults and the datasheet. Not
-met yet: the layout key in the transmitter's configuration (the extracted core costs about 2.7
-times the CPU of the schematic), the extracted tank's reach at slow_cold, the settling record at
-the carries, the off prescaler's gate rating at fast_hot, a trustworthy figure for ref_div's
-fastest rate while the reference starts, the keyed benches' f0 method at slow_cold and fast_hot, the reference amplitude at the key at fast_hot, the crossing runs of the other blocks, and the 60 CPU minutes that CI should keep
-free for the next benches.
+built yet: the controller (its rules are in `doc/controller.md`), the trim bench, the model
+bench on transistors, the phase noise estimate, the controller's flow, the model and logic
+faults and the datasheet. The Adler equation and the calibration model are built, with their
+tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
+0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
+fast_hot, a trustworthy figure for ref_div's fastest rate while the reference starts, OPEN_TAIL
+
+The startup bench loads the reference with the injection pair's schematic, which has carried
+no wire estimates since the core is simulated extracted.
 
 ## Blocks
 
@@ -187,7 +189,7 @@ Until the controller is built, bigilt_analog exposes the controller's side of th
 | bench | what it runs |
 |---|---|
 | tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency |
-| function | the same set-up with the reference 3 MHz from f0 and two 150 ns bursts 40 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
+| function | the same set-up with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0) and two 150 ns bursts 40 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
 | divide | bigilt_analog in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the PO's and the reference's frequency over po_div and ref_div |
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
 | startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude |
