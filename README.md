@@ -118,7 +118,7 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | by hand (bank_fault_copy.txt) | the bank bench at typical on a copy with the bank fault's drawn bank | step_min -159.4 MHz at the 63 to 64 carry, so the fault is seen |
 | `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml, extracted core | every crossing meets the bank's rows; the smallest span is 301.5 MHz (ff, coil 5% high) and the largest step 3.73 MHz (ss, coil 5% low) |
 | `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.42 us, bias loop gain -5.64 dB at worst (ss, bcs), prescaler phase margin 105.4 degrees at worst, division by exactly 32 at 1.9 GHz |
-| `crossings-tx` (crossings_tx.txt) | tx at the two supply crossings, both offsets, extracted core | CROSSINGS_TX |
+| `crossings-tx` (crossings_tx.txt) | tx at the two supply crossings, both offsets, extracted core | every run locks (1.4 to 44.4 ns) with 1.73 to 3.87 dBm and at least 27.8% efficiency; the reference amplitude at the key misses 2% at ff, low supply, -6 MHz (2.58%) |
 
 ## CI time
 
