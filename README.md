@@ -26,51 +26,53 @@ prescalers.
 
 ## Results
 
-The transmitter's rows are judged by `signoff run signoff/bigilt.toml` on the schematic
-(transistors, junction areas from the kit's model, estimated wire loads), because its
-configuration has no layout key for the core yet. The drawn core is judged alone, extracted, by
+The transmitter's rows are judged by `signoff run signoff/bigilt.toml` with the core extracted
+from its layout and every other block on its schematic (transistors, junction areas from the
+kit's model, estimated wire loads). signoff reports such a row as met "on the schematic",
+because the other blocks are not drawn. The drawn core is also judged alone by
 `signoff run signoff/core.toml`. Both ran whole in one run of `.ci/run` on a fresh clone of
-commit aa3b353 (2026-12-21), and every figure below comes from that run unless another run is
-named. The corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo
-0.45 V, passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
+commit d0e2ee9 (2026-12-21), and every figure below comes from that run unless another run is
+named (the table is written by `doc/results_table.py` from the run's spec/values.csv). The
+corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo 0.45 V,
+passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (tx.pout_dbm) | at least -3 dBm | 3.192 to 3.22 | 1.019 to 1.079 | 4.44 to 4.447 | 4.02 dBm at slow_cold |
-| efficiency (tx.efficiency_pct) | at least 22 % | 39.35 to 39.55 | 35.06 to 35.38 | 35.45 to 35.51 | 13.1 % at slow_cold |
-| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 39.35 to 39.55 |  |  | 9.35 % at typical |
-| lock_time (tx.lock_ns) | at most 1000 ns | 8.064 to 21.29 | 7.004 to 31.93 | 0.8823 to 10.96 | 968 ns at slow_cold |
-| transmit_power (tx.power_mw) | at most 6 mW | 5.3 to 5.308 |  |  | 0.692 mW at typical |
-| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.418 | 3.63 | 3.215 | 0.37 MHz at slow_cold |
-| bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.04 | 2.1 | 1.826 | 1.83 MHz at fast_hot |
-| bank_span (bank.span_mhz) | at least 300 MHz | 332.6 | 350.7 | 316.8 | 16.8 MHz at fast_hot |
-| bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.375 to 3.453 |  |  | 0.547 MHz at typical |
-| bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.987 to 2.071 |  |  | 1.99 MHz at typical |
-| bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 328.4 to 337.1 |  |  | 28.4 MHz at typical |
-| reference_startup (startup.time_us) | at most 10 us | 2.086 | 2.294 | 2.408 | 7.59 us at fast_hot |
+| output_power (tx.pout_dbm) | at least -3 dBm | 3.063 to 3.093 | 0.7947 to 0.8624 | 4.301 to 4.314 | 3.79 dBm at slow_cold |
+| efficiency (tx.efficiency_pct) | at least 22 % | 38.26 to 38.45 | 33.67 to 34.03 | 33.92 to 34.03 | 11.7 % at slow_cold |
+| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 38.26 to 38.45 |  |  | 8.26 % at typical |
+| lock_time (tx.lock_ns) | at most 1000 ns | 8.426 to 23.41 | 7.583 to 35.51 | 0.8709 to 11.54 | 964 ns at slow_cold |
+| transmit_power (tx.power_mw) | at most 6 mW | 5.292 to 5.301 |  |  | 0.699 mW at typical |
+| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.377 | 3.633 | 3.18 | 0.367 MHz at slow_cold |
+| bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.008 | 2.083 | 1.918 | 1.92 MHz at fast_hot |
+| bank_span (bank.span_mhz) | at least 300 MHz | 327.8 | 347.7 | 309.3 | 9.31 MHz at fast_hot |
+| bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.309 to 3.394 |  |  | 0.606 MHz at typical |
+| bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.962 to 2.009 |  |  | 1.96 MHz at typical |
+| bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 325 to 327.9 |  |  | 25 MHz at typical |
+| reference_startup (startup.time_us) | at most 10 us | 2.089 | 2.293 | 2.422 | 7.58 us at fast_hot |
 | bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.862 to -5.862 | -6.04 to -6.04 | 2.86 dB at slow_cold |
 | prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 107.6 | 113 | 105.4 | 45.4 deg at fast_hot |
-| function_typical (function.bursts_locked) | at least 2  | 2 |  |  | 0  at typical |
-| function_corners (function.bursts_locked) | at least 2  | 2 | 2 | 2 | 0  at fast_hot |
-| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -5.952 | -5.98 | -5.965 | 0.152 MHz at typical |
-| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 6.047 | 6.019 | 6.033 | 0.153 MHz at typical |
-| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 0.9856 to 1.225 | 0.2796 to 1.309 | 2.374 to 2.768 | -0.768 % at fast_hot |
-| po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.008  at slow_cold |
-| reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.0079  at fast_hot |
-| prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01  | 32 to 32 | 32 to 32 | 32 to 32 | 0.0097  at slow_cold |
+| function_typical (function.bursts_locked) | at least 2 | 2 |  |  | 0  at typical |
+| function_corners (function.bursts_locked) | at least 2 | 2 | 2 | 2 | 0  at fast_hot |
+| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.089 | -6.075 | 0.111 MHz at slow_cold |
+| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.922 | 0.109 MHz at slow_cold |
+| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 1.103 to 1.488 | 0.6406 to 1.203 | 2.304 to 3.754 | -1.75 % at fast_hot |
+| po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0059  at slow_cold |
+| reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0081  at fast_hot |
+| prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 | 0.0097  at slow_cold |
 | prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.001428 | 2.508e-05 | 0.07692 | 0.923 uA at fast_hot |
 | prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical |
 
-Every figure in this table is from the schematic. reference_amplitude_at_key misses at fast_hot
-and stands in `signoff/pending`; the trim, model and logic rows have no bench yet and stand
-there too.
+The benches that hold the core (tx, function, divide and bank) ran it extracted; startup,
+stability and prescaler hold no part of it and ran on the schematics. reference_amplitude_at_key misses at fast_hot and stands in `signoff/pending`; the trim, model
+and logic rows have no bench yet and stand there too.
 
 The tx and function benches run at each corner's operating code, the code whose free-running
-frequency f0 lies nearest 1.9 GHz: 59 at typical, 37 at slow_cold and 88 at fast_hot. f0 is read 70 to 100 ns after the PO starts,
-where it still falls by about 0.3 to 0.4 MHz for every 30 ns (tx.f0_drift_mhz), because the
-PO's gate bias settles slowly after a start. After the key the reference is pulled by the
-injection gates by -0.06 to -0.29 MHz (tx.pull_mhz), and the final phase is read 200 to 300 ns after
-the key, where the phase has settled within 0.1 degree.
+frequency f0 lies nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot in tx. f0 is
+read 70 to 100 ns after the PO starts, where it still falls by 0.29 to 0.76 MHz for every 30 ns
+(tx.f0_drift_mhz), because the PO's gate bias settles slowly after a start. After the key the
+reference is pulled by the injection gates by -0.07 to -0.34 MHz (tx.pull_mhz), and the final
+phase is read 200 to 300 ns after the key, where the phase has settled within 0.1 degree.
 
 ## Drawn core
 
@@ -85,10 +87,11 @@ capacitors, and the drivers with the off-state bias generator at the array's lef
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (core_power.pout_dbm) | at least -3 dBm | 2.954 | 0.5617 | 4.257 | 3.56 dBm at slow_cold |
+| output_power (core_power.pout_dbm) | at least -3 dBm | 2.97 | 0.5527 | 4.279 | 3.55 dBm at slow_cold |
 
 The same run found no DRC error and an LVS match, and gave an area of 94,003 um2
-(core.area_um2). CORE_RUN_FIGURES
+(core.area_um2). The extracted wiring was 7,225 fF over all nets, and the code nearest 1.9 GHz
+was 62 at typical, 42 at slow_cold and 90 at fast_hot.
 
 Every bench that holds the core simulates its extraction, in both configurations.
 `layout/extract.tcl` has Magic extract the flattened core with capacitance only, and
@@ -122,19 +125,22 @@ Outside CI, each written to `runs/` by a make target, failures too.
 
 ## CI time
 
-The last `.ci/run` on a fresh clone of aa3b353 took 2650 s on this machine's 8 cores, of
-which `make signoff` took 2635 s, against CI's limit of 45 minutes and the 30 aimed at.
-Its runs add up to 304 CPU minutes (`runs/cpu.csv`, made by `make cpu-record`). A
-whole-transmitter transient costs about 1.3 s of CPU per simulated ns at a fixed 20 ps step,
-because every bank slice and both prescalers are evaluated at every step, so every run is cut to
-what its rows need:
+The last `.ci/run` on a fresh clone of d0e2ee9 took 2143 s on this machine's 8 cores, of which
+`make signoff` took 2121 s, against CI's limit of 45 minutes and the 30 aimed at. One
+single-thread record ran beside it. Its runs add up to 246 CPU minutes (`runs/cpu.csv`, made by
+`make cpu-record`), so 60 more CPU minutes for the trim, model and logic benches would bring it
+to about 43 minutes at the same packing. A whole-transmitter transient costs well over 1 s of
+CPU per simulated ns at a fixed 20 ps step (a 20 ns run took 36 s at fast_hot with the extracted
+core, doc/failures/extracted-core-cpu.md), because every bank slice and both prescalers are
+evaluated at every step, so every run is cut to what its rows need:
 - tx keys 40 ns into its run and reads its final window 200 to 300 ns after the key; function
-  keys two bursts of 200 ns, 60 ns apart;
-- the code search runs 12 ns a code, and f0 is read from a 100 ns run at the chosen code;
-- each bank code runs 2.1 ns from its own operating point;
+  keys two bursts of 150 ns, 40 ns apart, from the search's early f0;
+- the code search runs 12 ns a code, f0 is read from one 100 ns run at the chosen code, and the
+  remainder from its search run repeated at 7 ps;
+- the bank bench runs 18 codes, 2.1 ns each from its own operating point;
 - the startup bench stops once the reference's envelope has settled.
 
-No run takes more than 20 CPU minutes (the function runs, the longest, took 991 to 1221 s). Both
+No run takes more than 20 CPU minutes (tx, the longest, took 1078 to 1150 s). Both
 configurations run at once and every run of the transmitter's starts at once (`-j 48`), so that
 the longest runs share the machine from the start instead of starting last. The planted faults
 are judged by LVS, in seconds.
@@ -148,7 +154,8 @@ bench on transistors, the phase noise estimate, the controller's flow, the model
 faults and the datasheet. The Adler equation and the calibration model are built, with their
 tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
 0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
-fast_hot, a trustworthy figure for ref_div's fastest rate while the reference starts, OPEN_TAIL
+fast_hot, a trustworthy figure for ref_div's fastest rate while the reference starts, and the
+settling record at the carries.
 
 The startup bench loads the reference with the injection pair's schematic, which has carried
 no wire estimates since the core is simulated extracted.
