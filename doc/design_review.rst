@@ -56,9 +56,9 @@ the row names that part, and the part stands in ``signoff/pending``.
      - The bank bench starts every code from its own operating point.
      - ``make r5-record`` (runs/r5_settling.txt) compares codes 56 to 72 and every carry with a
        60 ns dwell: the steps agree within 0.021 MHz except at the carries (up to 0.22 MHz),
-       where the dwell itself has not settled. ``make r5-carry-record`` (runs/r5_carry.txt)
-       shows the 63 to 64 carry within 0.004 MHz of a 150 ns dwell. The other carries were not
-       run that long, so the finding stands in ``signoff/pending``.
+       where the dwell itself has not settled. ``make r5-carry-record`` (runs/r5_carry.txt) runs
+       each carry that missed (1 to 2, 15 to 16, 31 to 32 and 63 to 64) over a 150 ns dwell on
+       the extracted core: every step lies within 0.053 MHz of the bench's.
    * - R6
      - Count error, tank shift and reference pull made the trim budget 3.0 to 3.6 MHz against
        3 MHz.

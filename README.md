@@ -114,7 +114,7 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | `l1-reference-record` (l1_reference_method.txt) | the reference alone at the keyed benches' 20 ps against 2 ps, every corner | within 0.006 MHz |
 | `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code as the keyed benches read it (14 ps and the 7 ps remainder) against 2 ps, extracted core | 0.09, 0.13 and 0.03 MHz low at typical, slow_cold and fast_hot, which misses 0.1 MHz (signoff/pending); without the remainder 0.003, 0.45 and 0.32 MHz |
 | `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
-| `r5-carry-record` (r5_carry.txt) | the 63 to 64 carry over a 150 ns dwell, typical | within 0.004 MHz of the bench after 120 ns |
+| `r5-carry-record` (r5_carry.txt) | the carries 1 to 2, 15 to 16, 31 to 32 and 63 to 64 over a 150 ns dwell, typical, extracted core | every step within 0.053 MHz of the bench's after 150 ns (0.39 to 0.61 MHz after 60 ns) |
 | `l3-record` (l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
 | `ratings-record` (l3_ratings.txt) | largest V_GS, V_GD and V_DS of every device class over transmit and both keying edges, fast_hot, codes 0 and 127 | bank switch 1.43 V, foot switches 1.35 V, PO pairs 1.22 V, injection pair 1.21 V; the off PO prescaler's input device 1.677 V, over the kit's 1.65 V |
 | `bank-model-record` (bank_model.txt) | the bank bench's capacitor model against all 128 codes of the same run, extracted core, every corner | step_max, step_min and span within 0.03 MHz; single codes within 0.13 MHz |
@@ -154,8 +154,7 @@ bench on transistors, the phase noise estimate, the controller's flow, the model
 faults and the datasheet. The Adler equation and the calibration model are built, with their
 tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
 0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
-fast_hot, a trustworthy figure for ref_div's fastest rate while the reference starts, and the
-settling record at the carries.
+fast_hot, and a trustworthy figure for ref_div's fastest rate while the reference starts.
 
 The startup bench loads the reference with the injection pair's schematic, which has carried
 no wire estimates since the core is simulated extracted.
