@@ -163,8 +163,9 @@ Review of the first landing
      - tx and function ran at code 64, so the reference sat 116 MHz below the carrier at
        slow_cold and 21 MHz above it at fast_hot.
      - medium
-     - tx and function find the code whose settled f0 lies nearest 1.9 GHz from short
-       free-running runs, then read f0 late in a 120 ns run at that code.
+     - tx and function find the operating code from short free-running runs. tx then reads f0
+       late in a 100 ns run at that code, shifts its neighbours' figures by the settling seen
+       there and takes the nearest; function keys from the search's early f0.
      - tx and function print ``code`` and ``f0_mhz`` at every corner.
    * - L5
      - The constant-gm current followed 1/R^2 of rhigh (0.56x to 2.29x over corners), and at

@@ -99,9 +99,8 @@ Every bench that holds the core simulates its extraction, in both configurations
 coupling capacitors under 10 aF to ground at both ends, and puts the ports in the schematic's
 order (`make layout` writes build/extracted/core_sim.spice). signoff checks that this netlist
 matches the schematic and holds at least half of the capacitance of its own extraction. The
-reduction moved the frequency by
-0.01 MHz and cut the core's CPU by about 40% (doc/failures/extracted-core-cpu.md). The core's
-schematics carry no wire estimates.
+reduction moved the frequency by 0.01 MHz and cut the core's CPU by about 40%
+(doc/failures/extracted-core-cpu.md). The core's schematics carry no wire estimates.
 
 ## Recorded runs
 
