@@ -74,7 +74,8 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS
-# Outside CI: each writes its record in runs/, failures too.
+# Outside CI: each writes its record in runs/, failures too. Each builds the layout first, because
+# the records that hold the core simulate its extraction.
 RECORD = signoff sim benches/records.toml
 
 define record
@@ -85,7 +86,7 @@ define record
 	cat runs/$(2)
 endef
 
-r1-record: netlists
+r1-record: netlists layout
 	$(call record,series_lm,r1_series_resonance.txt)
 
 # One corner after another, because each run of these benches starts two ngspice processes.
@@ -99,13 +100,13 @@ define record_corners
 	cat runs/$(2)
 endef
 
-r5-record: netlists
+r5-record: netlists layout
 	$(call record,settling,r5_settling.txt)
 
-r5-carry-record: netlists
+r5-carry-record: netlists layout
 	$(call record,carry,r5_carry.txt)
 
-l1-record: netlists
+l1-record: netlists layout
 	$(call record_corners,frequency_method,l1_frequency_method.txt,typical slow_cold fast_hot)
 
 # The bank bench's capacitor model against all 128 codes, the three corners at once
@@ -120,7 +121,7 @@ bank-model-record: netlists layout
 	    cat build/signoff/records.bank_model.$$corner/spec/bank_model/$$corner/command.log; done; } > runs/bank_model.txt
 	cat runs/bank_model.txt
 
-l3-record: netlists
+l3-record: netlists layout
 	@mkdir -p runs
 	{ echo "# $(RECORD) switch_stress --corner fast_hot, $$(date -u +%F)"; \
 	  $(RECORD) switch_stress --corner fast_hot --samples 0; \
@@ -133,7 +134,7 @@ CROSSING_JOBS ?= 2
 CROSSINGS = cross_ss_high_supply cross_ff_low_supply cross_ss_bcs cross_ff_wcs \
 	cross_ss_coil_low cross_ss_coil_high cross_ff_coil_low cross_ff_coil_high
 
-crossings-bank: netlists
+crossings-bank: netlists layout
 	@mkdir -p runs build/crossings
 	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_JOBS) -I CORNER sh -c \
 	  'signoff sim benches/crossings.toml bank --corner CORNER --samples 0 --out build/signoff/crossings.CORNER > build/crossings/CORNER.txt 2>&1 || true'
@@ -160,21 +161,21 @@ define parallel_runs
 	cat runs/$(2)
 endef
 
-crossings-blocks: netlists
+crossings-blocks: netlists layout
 	$(call parallel_runs,benches/crossings.toml,crossings_blocks.txt,$(CROSSING_RUNS))
 
-crossings-tx: netlists
+crossings-tx: netlists layout
 	$(call parallel_runs,benches/crossings.toml,crossings_tx.txt,$(CROSSING_TX))
 
 # The reference alone at the keyed benches' step against 2 ps, and the largest device voltages of
 # the whole transmitter over transmit and both keying edges at fast_hot, codes 0 and 127.
-l1-reference-record: netlists
+l1-reference-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l1_reference_method.txt,\
 	  reference_method:typical: reference_method:slow_cold: reference_method:fast_hot:)
 
-l1-free-record: netlists
+l1-free-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l1_free_method.txt,\
 	  free_method:typical: free_method:slow_cold: free_method:fast_hot:)
 
-ratings-record: netlists
+ratings-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
