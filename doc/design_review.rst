@@ -129,11 +129,12 @@ Review of the first landing
        crossings placed on a cubic. The PO runs at 14 ps where its frequency is compared, because
        its residual grows with the switches on. The tx offset is read inside the keyed run.
      - ``make l1-record`` (runs/l1_frequency_method.txt): the bank bench's codes 0, 64 and 127
-       against a 2 ps run at every corner, within 0.017 MHz. ``make l1-reference-record``
-       (runs/l1_reference_method.txt): the reference alone at 20 ps against 2 ps, within
-       0.006 MHz. ``make l1-free-record`` (runs/l1_free_method.txt): the PO's f0 as the keyed
-       benches read it against 2 ps, within 0.02 MHz at typical but 0.42 and 0.29 MHz at
-       slow_cold and fast_hot, so the keyed benches' f0 stands in ``signoff/pending``.
+       against a 2 ps run at every corner, within 0.016 MHz on the extracted core.
+       ``make l1-reference-record`` (runs/l1_reference_method.txt): the reference alone at 20 ps
+       against 2 ps, within 0.006 MHz. ``make l1-free-record`` (runs/l1_free_method.txt): the
+       PO's f0 as the keyed benches read it, with the half-step remainder, against 2 ps on the
+       extracted core: 0.09, 0.13 and 0.03 MHz low at typical, slow_cold and fast_hot, so the
+       keyed benches' f0 stands in ``signoff/pending``.
        ``make bank-model-record`` (runs/bank_model.txt): the bank bench's capacitor model of
        18 codes against all 128 codes of the same run on the extracted core, every corner.
    * - L2

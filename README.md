@@ -109,7 +109,7 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | make target and record | what it compares | result |
 |---|---|---|
 | `r1-record` (r1_series_resonance.txt) | the reference with Lm left at series resonance for f0 + 6 MHz | lands 30.6 MHz above f0, so the offset guard fails as it should (first landing) |
-| `l1-record` (l1_frequency_method.txt) | the bank bench's codes 0, 64 and 127 against a 2 ps run, every corner | within 0.017 MHz |
+| `l1-record` (l1_frequency_method.txt) | the bank bench's codes 0, 64 and 127 against a 2 ps run, every corner, extracted core | within 0.016 MHz |
 | `l1-reference-record` (l1_reference_method.txt) | the reference alone at the keyed benches' 20 ps against 2 ps, every corner | within 0.006 MHz |
 | `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code as the keyed benches read it (14 ps and the 7 ps remainder) against 2 ps, extracted core | 0.09, 0.13 and 0.03 MHz low at typical, slow_cold and fast_hot, which misses 0.1 MHz (signoff/pending); without the remainder 0.003, 0.45 and 0.32 MHz |
 | `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
