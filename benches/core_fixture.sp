@@ -21,7 +21,8 @@ rfm foots fm 1k
 rf1 foots f1 1k
 rf2 foots f2 1k
 rf4 foots f4 1k
-rfi fi 0 1k
+vfi fis 0 0
+rfi fis fi 1k
 vx xs 0 0.6
 rxin xs xin 1k
 rxout xs xout 1k

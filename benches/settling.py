@@ -53,13 +53,14 @@ def head(title):
 
 
 def bank_deck(first, last, step, check=0):
-    """The bank bench itself, for codes first to last at the given step, with or without its half-step check."""
+    """The bank bench itself, for codes first to last (its own codes if None) at the given step, with or
+    without its half-step check."""
     values = {"step_c": step, "check_c": check}
-    text = head(f"bank codes {first} to {last}")
+    text = head("bank codes" if first is None else f"bank codes {first} to {last}")
     for line in bank_lines()[1:]:
         if line.startswith(".param lscale"):
             continue
-        if line.startswith("foreach code "):
+        if line.startswith("foreach code ") and first is not None:
             line = "foreach code " + " ".join(str(code) for code in range(first, last + 1))
         elif line.startswith(".include"):
             line = f'.include "{FIXTURE.resolve()}"'

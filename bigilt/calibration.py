@@ -13,6 +13,13 @@ import numpy as np
 BITS = 7
 DIVIDE = 32
 
+# Controller timing in ref_div cycles
+WINDOW = 1900
+WAIT = 1500     # first window only after a starting reference's fast ref_div has passed
+SETTLE = 16     # PO and prescalers settle on a new trial code
+READ = 4        # both counters stopped before their sum is read
+RELEASE = 2     # reset synchroniser
+
 
 class CalibrationError(ValueError):
     pass
@@ -25,6 +32,13 @@ def edge_count(f0, f1, cycles, phase):
     window = DIVIDE * cycles / f1
     half_period = DIVIDE / 2 / f0
     return max(0, math.ceil(window / half_period - phase))
+
+
+def cycles_to_ready(windows, cycles=WINDOW):
+    """ref_div cycles from reset release to ready for a search that counted this many windows."""
+    if windows < 1 or cycles <= 0:
+        raise CalibrationError("a search counts at least one window of a positive length")
+    return RELEASE + WAIT + windows * (SETTLE + cycles + READ)
 
 
 @dataclass

@@ -1,0 +1,183 @@
+"""Trim bench: the tuning table and the calibration-to-transmit shifts on transistors, then the
+calibration model over coil inductance and window phase.
+
+The table is the bank bench's run at its 18 codes with the capacitor model filling in the rest.
+Its codes are read 2 ns after their own operating point, while calibration counts a PO that has
+run for microseconds, so the whole table is moved by the settling seen at the code nearest f1.
+"""
+
+import resource
+
+import numpy as np
+
+from benches import settling, transmit
+from benches.bank_post import code_frequency, remainder
+from bigilt import bank_model, calibration, fixed_step, measure, post
+
+TARGET = 1.9e9
+
+# Core runs at one code in each state, read over three equal windows. The PO's f0 still falls
+# slowly at 100 ns, so the settled value is the geometric limit of the three readings.
+STATE_STOP = 70e-9
+STATE_WINDOWS = ((10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 70e-9))
+SETTLED = 0.02e6  # readings this close need no extrapolation
+
+# Reference runs: the first from a guessed motional current, the second from where it ended. The
+# frequency follows a change of load at once, while the amplitude settles over 168 ns.
+REFERENCE_STOP = 300e-9
+REFERENCE_WINDOW = (150e-9, 300e-9)
+REFERENCE_SHORT = 150e-9
+REFERENCE_SHORT_WINDOW = (50e-9, 150e-9)
+
+# Calibration model sweep
+COIL_SCALES = np.round(np.linspace(0.95, 1.05, 201), 6)
+CONSTANT_PHASES = np.arange(16) / 16
+RANDOM_SEQUENCES = 32
+SEED = 7
+START_LIMIT = 10e-6  # the reference's start-up limit, enable to 90% amplitude
+
+
+# CORE IN BOTH STATES
+
+def state_deck(code, vdd, step, prescaler, injection):
+    options = [line for line in settling.bank_lines() if line.startswith(".option")]
+    text = settling.head(f"core at code {code}, prescaler {prescaler}, injection {injection}")
+    text.append(f'.include "{settling.FIXTURE.resolve()}"')
+    text += [f"vc{bit} c{bit}s 0 {vdd * ((code >> bit) & 1):.6g}" for bit in range(bank_model.BITS)]
+    text += [*options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(rfp) v(rfn)", f"alter vps dc = {vdd * prescaler:.6g}",
+             f"alter vfi dc = {vdd * injection:.6g}",
+             f"tran {step:.6g} {STATE_STOP:.6g} 0 {step:.6g}",
+             "let vo = v(rfp) - v(rfn)", "wrdata state.txt vo", ".endc", ".end"]
+    return text
+
+
+def settled(readings):
+    """Limit of three readings over equal windows that approach it geometrically."""
+    first, second, third = readings
+    change, later = second - first, third - second
+    if abs(change) < SETTLED and abs(later) < SETTLED:
+        return third
+    if change == 0 or not 0 < later / change < 0.9:
+        raise measure.MeasureError(f"f0 does not settle geometrically: {np.array(readings) / 1e6} MHz")
+    return third + later * (later / change) / (1 - later / change)
+
+
+def state_frequency(folder, name, code, vdd, step, prescaler, injection, extra):
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    post.run_deck(place, "state", state_deck(code, vdd, step, prescaler, injection))
+    wave = measure.read_wrdata(place / "state.txt")
+    readings = [measure.trapezoidal_corrected(fixed_step.frequency(wave["time"], wave["vo"], *window), step) + extra
+                for window in STATE_WINDOWS]
+    print(f"# {name}: code {code}, f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
+          + " MHz over " + ", ".join(f"{start * 1e9:.0f}-{stop * 1e9:.0f}" for start, stop in STATE_WINDOWS)
+          + " ns", flush=True)
+    return readings
+
+
+# REFERENCE IN BOTH STATES
+
+def reference_frequency(folder, name, lm, current, prescalers, injection, stop, window):
+    parameters = {"lm": lm, "im": current, "inj_gain": injection, "prescalers": prescalers}
+    wave = transmit.simulate(folder, name, "reference.sp", parameters, stop,
+                             {"saves": ["v(xin)", "v(xout)", "lmres#branch"],
+                              "vectors": {"vr": "v(xin) - v(xout)", "im": "lmres#branch"}})
+    late = wave["time"] >= stop - 50e-9
+    return transmit.corrected(wave["time"], wave["vr"], window), float(np.max(np.abs(wave["im"][late])))
+
+
+def reference_states(folder):
+    """The reference near 1.9 GHz in the calibration state, then the same resonator in the transmit state.
+
+    f1 need not sit on 1.9 GHz, because the coil sweep moves the table across it by far more.
+    """
+    lm = transmit.lm_for(TARGET)
+    f1, current = reference_frequency(folder, "reference_cal", lm, transmit.MOTIONAL_GUESS, 1, 0,
+                                      REFERENCE_STOP, REFERENCE_WINDOW)
+    transmit_f1, _ = reference_frequency(folder, "reference_tx", lm, current, 0, 1,
+                                         REFERENCE_SHORT, REFERENCE_SHORT_WINDOW)
+    print(f"# reference: f1 {f1 / 1e6:.4f} MHz in the calibration state, {transmit_f1 / 1e6:.4f} MHz in the "
+          "transmit state", flush=True)
+    return f1, transmit_f1
+
+
+# CALIBRATION MODEL
+
+def phase_sequences():
+    generator = np.random.default_rng(SEED)
+    for phase in CONSTANT_PHASES:
+        yield f"constant {phase:.4f}", [phase] * (calibration.BITS + 1)
+    for number in range(RANDOM_SEQUENCES):
+        yield f"random {number}", list(generator.random(calibration.BITS + 1))
+
+
+def sweep(table, f1, shift):
+    """Worst trim error and the longest search over coil inductance and window phase.
+
+    The coil sets the whole tank's 1/f^2, so a coil scale s moves every code by 1/sqrt(s). shift is
+    f0's calibration-to-transmit shift less f1's.
+    """
+    worst, longest = None, 0
+    for scale in COIL_SCALES:
+        scaled = table / np.sqrt(scale)
+        for label, phases in phase_sequences():
+            found = calibration.search(scaled, f1, calibration.WINDOW, phases)
+            error = scaled[found.code] - f1 + shift
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (error, scale, label, found.code)
+            longest = max(longest, found.windows)
+    return worst, longest
+
+
+def main():
+    folder = post.run_dir()
+    vdd = post.corner_value("VDD")
+    step = settling.csparam("step_c")
+
+    # Tuning table
+    (folder / "bank").mkdir(exist_ok=True)
+    # The bank bench's own codes and its half-step check
+    post.run_deck(folder / "bank", "bank", settling.bank_deck(None, None, step, check=1))
+    codes = np.array(bank_model.MEASURED)
+    measured = np.array([code_frequency(folder / "bank" / f"code{code}.txt") for code in codes])
+    measured = measured + remainder(folder / "bank", codes)
+    table = bank_model.fit(codes, measured).table()
+
+    # Both states at the code nearest 1.9 GHz
+    code = int(np.argmin(np.abs(table - TARGET)))
+    extra = float(remainder(folder / "bank", [code])[0])
+    calibrating = state_frequency(folder, "core_cal", code, vdd, step, 1, 0, extra)
+    transmitting = state_frequency(folder, "core_tx", code, vdd, step, 0, 1, extra)
+    f0_cal, f0_tx = settled(calibrating), settled(transmitting)
+    settling_shift = f0_cal - table[code]
+    table = table + settling_shift
+    f1_cal, f1_tx = reference_states(folder)
+    f0_shift, f1_shift = f0_tx - f0_cal, f1_tx - f1_cal
+
+    post.emit("code_near_target", code)
+    post.emit("f0_cal_settled_mhz", f0_cal / 1e6)
+    post.emit("table_settling_shift_mhz", settling_shift / 1e6)
+    post.emit("f0_shift_mhz", f0_shift / 1e6)
+    post.emit("f1_cal_mhz", f1_cal / 1e6)
+    post.emit("f1_shift_mhz", f1_shift / 1e6)
+
+    # Calibration model over coil inductance and window phase
+    (error, scale, label, found), windows = sweep(table, f1_cal, f0_shift - f1_shift)
+    print(f"# worst at coil scale {scale:.4f}, window phases {label}: code {found}, f0 - f1 {error / 1e6:+.3f} MHz "
+          f"in transmit", flush=True)
+    post.emit("error_mhz", abs(error) / 1e6)
+    post.emit("windows_max", windows)
+    cycles = calibration.cycles_to_ready(windows)
+    post.emit("time_us", (START_LIMIT + cycles * calibration.DIVIDE / f1_cal) * 1e6)
+    np.savetxt(folder / "table.txt", table / 1e6, fmt="%.4f",
+               header="MHz, code 0 to 127, calibration state, settled, capacitor model")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    post.emit("cpu_s", used.ru_utime + used.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, bank_model.FitError, calibration.CalibrationError) as error:
+        post.fail(str(error))
