@@ -1,0 +1,229 @@
+// Trims the bank code at power-up by counting po_div against ref_div, then hands the PO to key.
+`timescale 1ns / 1ps
+
+module bigilt_ctrl #(
+    parameter int N = 1900,      // window, ref_div cycles
+    parameter int WAIT = 1500,   // ref_div cycles before the first trial
+    parameter int SETTLE = 16    // ref_div cycles from a code to its window
+) (
+    input  logic       en,
+    input  logic       bias_ok,
+    input  logic       key,
+    input  logic       ref_div,
+    input  logic       po_div,
+    output logic [6:0] code,
+    output logic       ready,
+    output logic       po_on,
+    output logic       inj_on,
+    output logic       po_ps_on,
+    output logic       ref_ps_on
+);
+
+    // Both-edge counts reach 2.5 N with po_div at 1.25 times ref_div.
+    localparam int COUNT_WIDTH = $clog2(5 * N / 2 + 16);
+    localparam int LONGEST = (WAIT > N) ? ((WAIT > SETTLE) ? WAIT : SETTLE) : ((N > SETTLE) ? N : SETTLE);
+    localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
+    localparam int QUIET = 4;    // ref_div cycles both counters must stay stopped before the read
+
+    localparam logic [COUNT_WIDTH-1:0] TARGET = 2 * N;
+    localparam logic [TIMER_WIDTH-1:0] WAIT_LOAD = WAIT - 1;
+    localparam logic [TIMER_WIDTH-1:0] SETTLE_LOAD = SETTLE - 1;
+    localparam logic [TIMER_WIDTH-1:0] WINDOW_LOAD = N - 1;
+
+    localparam logic [2:0] WAITING = 3'd0;
+    localparam logic [2:0] SETTLING = 3'd1;
+    localparam logic [2:0] COUNTING = 3'd2;
+    localparam logic [2:0] DRAINING = 3'd3;
+    localparam logic [2:0] NEXT = 3'd4;
+    localparam logic [2:0] FINISHING = 3'd5;
+    localparam logic [2:0] DONE = 3'd6;
+
+    logic [2:0] state;
+
+    // RESET
+    // Reset follows the bias as well as en, because vdd can ramp with en already high.
+    logic power_n;
+    logic [1:0] reset_sync;
+    logic reset_n;
+
+    assign power_n = en & bias_ok;
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge ref_div or negedge power_n) begin
+        if (!power_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    // EDGE COUNTERS
+    logic window;
+    logic [COUNT_WIDTH-1:0] rise_count, fall_count;
+    logic rise_running, fall_running;
+
+    bigilt_edge_counter #(.WIDTH(COUNT_WIDTH), .FALLING(1'b0)) rise_counter (
+        .po_div(po_div),
+        .reset_n(reset_n),
+        .window(window),
+        .count(rise_count),
+        .running(rise_running)
+    );
+
+    bigilt_edge_counter #(.WIDTH(COUNT_WIDTH), .FALLING(1'b1)) fall_counter (
+        .po_div(po_div),
+        .reset_n(reset_n),
+        .window(window),
+        .count(fall_count),
+        .running(fall_running)
+    );
+
+    // READ BACK
+    logic [1:0] rise_seen, fall_seen;
+    logic [COUNT_WIDTH-1:0] total, last_total, measured;
+
+    always_ff @(posedge ref_div or negedge reset_n) begin
+        if (!reset_n) begin
+            rise_seen <= 2'b00;
+            fall_seen <= 2'b00;
+        end else if (state != DONE) begin
+            rise_seen <= {rise_seen[0], rise_running};
+            fall_seen <= {fall_seen[0], fall_running};
+        end
+    end
+
+    assign total = rise_count + fall_count;
+    assign measured = total - last_total;
+
+    // SEARCH
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [2:0] quiet;
+    logic [2:0] bit_index;
+    logic [6:0] kept_code, trial, nearer;
+    logic [COUNT_WIDTH-1:0] kept_count, rejected_count;
+    logic have_kept, have_rejected, zero_trial;
+    logic [6:0] code_out;
+    logic ready_out, po_cal, po_ps;
+
+    assign trial = kept_code | (7'd1 << bit_index);
+
+    // Nearer of c and c + 1 to 2N; a tie keeps c
+    logic [COUNT_WIDTH:0] kept_error, rejected_error;
+    assign kept_error = (kept_count > TARGET) ? kept_count - TARGET : TARGET - kept_count;
+    assign rejected_error = (rejected_count > TARGET) ? rejected_count - TARGET : TARGET - rejected_count;
+    assign nearer = (rejected_error < kept_error) ? kept_code + 7'd1 : kept_code;
+
+    always_ff @(posedge ref_div or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= WAITING;
+            timer <= WAIT_LOAD;
+            quiet <= '0;
+            window <= 1'b0;
+            last_total <= '0;
+            bit_index <= 3'd6;
+            kept_code <= '0;
+            kept_count <= '0;
+            rejected_count <= '0;
+            have_kept <= 1'b0;
+            have_rejected <= 1'b0;
+            zero_trial <= 1'b0;
+            code_out <= '0;
+            ready_out <= 1'b0;
+            po_cal <= 1'b0;
+            po_ps <= 1'b0;
+        end else begin
+            case (state)
+                WAITING: begin
+                    po_cal <= 1'b1;
+                    po_ps <= 1'b1;
+                    if (timer == 0) begin
+                        code_out <= trial;
+                        timer <= SETTLE_LOAD;
+                        state <= SETTLING;
+                    end else
+                        timer <= timer - 1'b1;
+                end
+
+                SETTLING: begin
+                    if (timer == 0) begin
+                        window <= 1'b1;
+                        timer <= WINDOW_LOAD;
+                        state <= COUNTING;
+                    end else
+                        timer <= timer - 1'b1;
+                end
+
+                COUNTING: begin
+                    if (timer == 0) begin
+                        window <= 1'b0;
+                        quiet <= '0;
+                        state <= DRAINING;
+                    end else
+                        timer <= timer - 1'b1;
+                end
+
+                DRAINING: begin
+                    if (rise_seen[1] || fall_seen[1])
+                        quiet <= '0;
+                    else if (quiet != QUIET - 1)
+                        quiet <= quiet + 1'b1;
+                    else begin
+                        last_total <= total;
+                        if (zero_trial) begin
+                            kept_count <= measured;
+                            have_kept <= 1'b1;
+                            state <= FINISHING;
+                        end else begin
+                            if (measured > TARGET) begin
+                                kept_code <= trial;
+                                kept_count <= measured;
+                                have_kept <= 1'b1;
+                            end else begin
+                                rejected_count <= measured;
+                                have_rejected <= 1'b1;
+                            end
+                            if (bit_index == 0)
+                                state <= FINISHING;
+                            else begin
+                                bit_index <= bit_index - 1'b1;
+                                state <= NEXT;
+                            end
+                        end
+                    end
+                end
+
+                NEXT: begin
+                    code_out <= trial;
+                    timer <= SETTLE_LOAD;
+                    state <= SETTLING;
+                end
+
+                FINISHING: begin
+                    // Code 0 gets its own window only when every bit was rejected.
+                    if (have_rejected && !have_kept) begin
+                        zero_trial <= 1'b1;
+                        code_out <= '0;
+                        timer <= SETTLE_LOAD;
+                        state <= SETTLING;
+                    end else begin
+                        code_out <= have_rejected ? nearer : kept_code;
+                        ready_out <= 1'b1;
+                        po_ps <= 1'b0;
+                        state <= DONE;
+                    end
+                end
+
+                // ref_div stops once ready is high, and its last edges must change nothing.
+                default: ;
+            endcase
+        end
+    end
+
+    // OUTPUTS
+    assign code = code_out;
+    assign ready = ready_out;
+    assign po_ps_on = po_ps;
+    assign po_on = ready_out ? key : po_cal;
+    assign inj_on = ready_out & key;
+    assign ref_ps_on = en & ~ready_out;
+
+endmodule
