@@ -41,7 +41,8 @@ the row names that part, and the part stands in ``signoff/pending``.
        never be released.
      - high
      - ref_ps_on = en and not ready, combinational; the PO prescaler has its own enable.
-     - Comes with the controller (bigilt_ctrl) and its cocotb power-up case; pending.
+     - ``logic_bench``: every calibration of the logic bench starts from reset and checks
+       ref_ps_on, including power-ups with every flop at random and ready high.
    * - R4
      - With the controller in the loop key is ignored for 236 to 268 us, far beyond a 3 us run.
      - high
@@ -99,7 +100,8 @@ the row names that part, and the part stands in ``signoff/pending``.
      - An eighth count window wastes 32 us.
      - low
      - Keep the counts of the last kept and last rejected trials.
-     - Comes with the controller; pending.
+     - ``logic_bench``: the number of windows and the final code against the calibration model,
+       with ties and unequal pairs in both orders.
    * - R12
      - The wording of the tank budget gave a 4.3 MHz step when read literally.
      - low
@@ -218,7 +220,8 @@ Review of the revised plan
      - high
      - Reset while en is low or the bias has not started, released synchronously
        (``doc/controller.md``).
-     - Not built yet: comes with the controller and its logic bench (``signoff/pending``).
+     - ``logic_bench`` (power-ups with en high, bias_ok late and every flop at random) and
+       ``logic_reset`` (outputs unknown after reset with bias_ok low).
    * - N2
      - The reference's pre-run had the injection pair on while the keyed run read it before the
        key with it off, so the printed offset moved by the pull.
@@ -268,8 +271,8 @@ Cases from a second reading of the plan
      - high
      - The controller waits at least 10 us at the fastest such ref_div rate before its first
        window (``doc/controller.md``).
-     - The startup bench prints ``ref_div_max_mhz``. The controller and its logic bench are not
-       built yet (``signoff/pending``).
+     - ``logic_bench`` feeds ref_div at 150 MHz for 9.5 us and at 94 MHz for 5 us before the
+       reference settles. The fastest early rate is not resolved yet (``signoff/pending``).
    * - Prescaler untested in place
      - No run showed that the prescalers divide by 32 on the transmitter's own signals, so a
        prescaler dropping edges at slow_cold would pass every row.
@@ -289,5 +292,6 @@ Cases from a second reading of the plan
      - high
      - Rising and falling edges counted by two counters, each behind its own synchroniser
        (``doc/controller.md``).
-     - Not built yet: comes with the controller and its logic bench (``signoff/pending``).
+     - ``logic_bench`` compares odd totals at six window phases with the calibration model. The
+       logic fault, which puts both counters on one synchroniser, fails it.
 

@@ -21,7 +21,7 @@ prescalers.
  | prescaler 32|-------+       +-----v-------+  po_div
  +-----^-------+       |       | prescaler 32|-------+
        | ref_ps_on     v       +-----^-------+       v
-                  (controller, not built yet)   po_ps_on
+                  (controller bigilt_ctrl)      po_ps_on
 ```
 
 ## Results
@@ -64,8 +64,11 @@ passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 | prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical |
 
 The benches that hold the core (tx, function, divide and bank) ran it extracted; startup,
-stability and prescaler hold no part of it and ran on the schematics. reference_amplitude_at_key misses at fast_hot and stands in `signoff/pending`; the trim, model
-and logic rows have no bench yet and stand there too.
+stability and prescaler hold no part of it and ran on the schematics. reference_amplitude_at_key misses at fast_hot and stands in `signoff/pending`; the trim and
+model rows and the controller's flow rows have no bench yet and stand there too. The
+controller's logic rows came later than that run and were run on their own by
+`signoff sim signoff/bigilt.toml rtl`: logic_bench 0 failed checks of 546 and logic_reset 0
+unknown output bits, both against at most 0.
 
 The tx and function benches run at each corner's operating code, the code whose free-running
 frequency f0 lies nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot in tx. f0 is
@@ -148,10 +151,10 @@ are judged by LVS, in seconds.
 
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
-built yet: the controller (its rules are in `doc/controller.md`), the trim bench, the model
-bench on transistors, the phase noise estimate, the controller's flow, the model and logic
-faults and the datasheet. The Adler equation and the calibration model are built, with their
-tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
+built yet: the whole IP with the controller in d_cosim, the trim bench, the model bench on
+transistors, the phase noise estimate, the controller's flow, the model fault and the datasheet.
+The Adler equation, the calibration model and the controller with its logic bench are built,
+with their tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
 0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
 fast_hot, and a trustworthy figure for ref_div's fastest rate while the reference starts.
 
@@ -170,10 +173,11 @@ no wire estimates since the core is simulated extracted.
 | pierce | current-reuse complementary inverter starved from the bias, gates AC-coupled to xin and held a fixed drop from xout, C1 and C2 |
 | prescaler | AC-coupled two-stage input amplifier whose rest level parks ck1 low, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
 | bigilt_analog | every block above, the coil model, the foot-switch drivers and the IP's decoupling: 101 pF of MIM on vpo and 19 pF on vdd (SPICE) |
+| bigilt_ctrl | calibration controller on ref_div: reset synchroniser, wait, two po_div edge counters, successive approximation and the nearer of the last two trials (`rtl/`) |
 
 ## Ports of bigilt_analog
 
-Until the controller is built, bigilt_analog exposes the controller's side of the blocks.
+Until the whole IP is built, bigilt_analog exposes the controller's side of the blocks.
 
 | port | direction | domain | function |
 |---|---|---|---|
@@ -200,6 +204,7 @@ Until the controller is built, bigilt_analog exposes the controller's side of th
 | startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude |
 | stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
+| rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
 | core_power (`signoff/core.toml`) | the extracted core alone with the coil, the bias block and the 200 ohm load, free-running at pwr 7 and the code nearest 1.9 GHz |
 
 Every frequency that is compared across runs comes from one method: a fixed trapezoidal step
@@ -240,7 +245,7 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
 The model's packages named in the specification (numpy, scipy, pytest, cocotb) are all served;
-numpy, scipy and pytest are used so far; cocotb comes with the controller's bench.
+all four are used, cocotb for the controller's logic bench in Icarus.
 
 ## Layout of the repository
 
@@ -251,8 +256,9 @@ numpy, scipy and pytest are used so far; cocotb comes with the controller's benc
 | `layout/` | the core's Magic script and its helpers, the resistor marks, the extraction and its reduction, and the layout picture |
 | `models/` | the lumped coil model |
 | `benches/` | ngspice decks and fixtures, the Python drivers of the command benches, the post scripts, and the configurations of the block, record and crossing runs |
-| `bigilt/` | frequency, phase, lock and power measurements and the bank's capacitor model, used by the benches |
+| `bigilt/` | frequency, phase, lock and power measurements, the bank's capacitor model, the calibration and Adler models, and the logic bench's tables and clock timing, used by the benches |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | recorded runs and CPU times |
-| `doc/` | design review, the controller's rules, the layout picture and failure notes |
-| `tests/` | pytest tests of the measurements, the capacitor model and the extraction's reduction, their cases, and the planted faults |
+| `rtl/` | the calibration controller bigilt_ctrl and its edge counter (SystemVerilog) |
+| `doc/` | design review, the controller's design note, the layout picture and failure notes |
+| `tests/` | pytest tests of the measurements, the capacitor model, the extraction's reduction and the logic bench's tables and parsing, their cases (tuning tables among them), and the planted faults |

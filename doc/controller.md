@@ -1,51 +1,183 @@
-# Calibration controller: rules for its design
+# Calibration controller (bigilt_ctrl)
 
-The controller (bigilt_ctrl) is not built yet and stands in `signoff/pending` as `controller`. The
-rules below come from cases worked through the plan, and its design and its logic bench must keep
-them.
+The controller trims the bank code at every power-up and then hands the PO to key. It counts
+both edges of po_div over a window of N ref_div cycles for each trial code, runs seven
+successive-approximation decisions from bit 6 down, and keeps whichever of the last kept and the
+last rejected trial lies nearer the reference. It is clocked by ref_div, so it must stop needing
+a clock once it is done, because raising ready powers the reference prescaler down.
+
+The RTL is in `rtl/bigilt_ctrl.sv`, with the edge counter in `rtl/bigilt_edge_counter.sv`. Both
+are read by Yosys (read_slang) and by Icarus (`iverilog -g2012`), and both carry a timescale so
+that the same files run in ngspice's d_cosim. The decisions follow the calibration model
+(`bigilt/calibration.py`, `search`) exactly, and the logic bench compares the two on every case.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| en | in | low powers down and resets |
+| bias_ok | in | high once the bias has started |
+| key | in | OOK data, acted on only when ready is high |
+| ref_div | in | clock, the reference over 32 (59.4 MHz nominal) |
+| po_div | in | the PO over 32, counted during calibration |
+| code[6:0] | out | trial code during calibration, then the trimmed code, held |
+| ready | out | calibration done |
+| po_on | out | PO foot switches, on through calibration, then equal to key |
+| inj_on | out | injection foot switch, low in calibration, then equal to key |
+| po_ps_on | out | PO prescaler on, in calibration only |
+| ref_ps_on | out | reference prescaler on, en and not ready (combinational) |
+
+pwr does not pass through the controller. It goes straight to the analog pins.
+
+## Parameters
+
+| parameter | default | use |
+|---|---|---|
+| N | 1900 | window in ref_div cycles, so a count of 2N means f0 equals f1 |
+| WAIT | 1500 | ref_div cycles from reset release to the first trial |
+| SETTLE | 16 | ref_div cycles from a trial code to its window |
+| COUNT_WIDTH | clog2(2.5 N + 16), 13 bits at N = 1900 | edge counters and sums, enough for po_div at 1.25 times ref_div |
+
+The read of a count waits until both counters have stood still for four ref_div cycles.
 
 ## Reset and clocks
 
-- The controller is clocked by ref_div and held in reset while en is low or the bias has not
-  started (reset = not (en and bias_ok)), released synchronously. vdd can ramp up with en already
-  high, so a reset taken from en alone leaves the flops at random, ready among them.
-- ref_ps_on = en and not ready, combinational, with the same bias_ok gate on the ready term. A
-  flopped ref_ps_on that resets low never releases reset.
+- Reset is asserted asynchronously while en is low or bias_ok is low, and released through a
+  two-flop synchroniser on ref_div. vdd can ramp up with en already high, so a reset taken from
+  en alone would leave the flops at random, ready among them.
+- ref_ps_on = en and not ready, combinational. ready is cleared by the same reset, so the bias_ok
+  gate reaches it too. A flopped ref_ps_on that resets low would never release reset, because
+  ref_div is the clock.
+- In reset every output is defined: code 0, ready, po_on, inj_on and po_ps_on low, and ref_ps_on
+  equal to en.
+- po_div clocks only the two edge counters. Everything else runs on ref_div.
 
-## Wait before the first window
+For the flow, the po_div domain is asynchronous to ref_div. The counts cross into the ref_div
+domain only while both counters stand still, so those paths need no timing. The running flags
+cross through their own two-flop synchronisers.
 
-While the reference is still starting, the reference prescaler's self-biased input sits near
-mid-rail, where the first TSPC stage can self-oscillate. ref_div can then run fast and early, so a
-first window that opens a fixed number of ref_div edges after reset can open before the reference
-runs. Suppose ref_div runs at 94 MHz for 5 us: a 1900-cycle window is then about 2.9 us short,
-code 64 reads about 170 MHz low and is rejected, and the search ends far from the carrier.
+## Search
 
-- Before the first trial the controller waits a number of ref_div cycles that lasts at least the
-  10 us start-up limit at the fastest ref_div rate a starting reference gives. 1500 cycles cover
-  150 MHz. The startup bench prints that rate as `startup.ref_div_max_mhz` at every corner, but
-  its 50 ps step does not resolve a self-oscillating TSPC stage: during the supply ramp at
-  fast_hot ref_div still toggles at up to 242 MHz at a 5 ps step, where the bench reads 880 MHz
-  (doc/failures/prescaler-start-self-oscillation.md). The wait cannot be sized until that figure
-  is resolved or the toggling is stopped.
-- The worst calibration is then the reference start (10 us), the wait (25.3 us at 59.4 MHz) and
-  eight windows of 32.35 us, about 294 us.
-- The logic bench feeds a burst of early, wrong-rate ref_div edges before the reference settles.
+| state | what it does | leaves when |
+|---|---|---|
+| WAITING | PO and PO prescaler on, counts WAIT cycles | the count ends, with the first trial (64) put out |
+| SETTLING | holds the trial code for SETTLE cycles | the count ends, with the window opened |
+| COUNTING | window open for N cycles | the count ends, with the window closed |
+| DRAINING | waits for both counters to stop, then reads the count and decides | after four quiet cycles |
+| NEXT | puts out the next trial | at once |
+| FINISHING | picks the result, or starts the window of code 0 | at once |
+| DONE | ready high, holds everything | reset only |
+
+A count above 2N keeps the trial bit, because a larger code adds capacitance and lowers f0. After
+the seventh decision the last kept trial (the final code c) and the last rejected trial (c + 1)
+have both been counted. The one whose count lies nearer 2N wins, and a tie keeps c.
+
+- Code 0 is counted in an eighth window only when no bit was kept.
+- When every bit was kept there is no rejected trial, and the answer is 127.
+
+The worst calibration is the reference start (10 us), the wait (25.3 us at 59.4 MHz) and eight
+windows of 32.35 us, about 294 us.
 
 ## Counting po_div
 
 A single enable synchroniser in the po_div domain makes the enabled time a whole number of po_div
-periods, so a count of both edges is always even and its resolution is 1 MHz, not the 0.5 MHz of
-the trim budget (the worst trim error would become 3.1 MHz).
+periods, so a two-edge count would always be even and its resolution 1 MHz instead of the 0.5 MHz
+of the trim budget (the worst trim error would become 3.1 MHz). We therefore count the two edges
+separately.
 
-- Rising and falling po_div edges are counted by two counters, each behind its own two-flop
-  synchroniser on its own edge, and the two counts are added.
-- The sum is read only after both counters have stopped for four ref_div cycles.
-- The logic bench checks odd totals against the calibration model.
+- The rising and the falling edges of po_div are counted by two copies of `bigilt_edge_counter`,
+  one clocked on each edge, each with its own two-flop synchroniser of the window.
+- A counter counts while its synchronised enable is high, and its running flag is that enable.
+  Each flag is brought back to ref_div through two flops.
+- The counters are never cleared. The ref_div side keeps the last sum and takes the difference,
+  so no clear has to cross into the po_div domain. The sum wraps at COUNT_WIDTH bits, which
+  holds any one window.
+- The sum is read only after both returned flags have been low for four ref_div cycles.
 
-## Search
+A window then holds the po_div edges that fall within its N ref_div cycles, 2N f0 / f1 rounded up
+or down by the phase at which it opens, as in the calibration model.
 
-- Seven successive-approximation decisions on windows of 1900 ref_div cycles. A count above 2N
-  keeps the trial bit.
-- The last kept and the last rejected counts are compared, and the one nearer 2N wins. A tie keeps
-  the lower code.
-- Code 0 is counted in an eighth window only when no bit was kept.
+## After ready
+
+ready, the final code and a low po_ps_on are set on the same ref_div edge. From then on every
+flop holds. The reference prescaler powers down, and the ref_div edges that still arrive while it
+does change no state. po_on and inj_on are then both equal to key, through gates driven by
+ready, which no longer moves, so they cannot glitch.
+
+## Registers
+
+| register | width | use |
+|---|---|---|
+| reset_sync | 2 | reset synchroniser |
+| state | 3 | search state |
+| timer | clog2 of the longest of WAIT, N and SETTLE | wait, settle and window counts |
+| window | 1 | window enable, read by both counters |
+| rise_seen, fall_seen | 2 each | running flags of the counters, synchronised to ref_div |
+| quiet | 3 | ref_div cycles with both counters stopped |
+| last_total | COUNT_WIDTH | sum of both counters at the previous read |
+| bit_index | 3 | bit under trial |
+| kept_code | 7 | bits kept so far, the final code c |
+| kept_count, rejected_count | COUNT_WIDTH each | counts of the last kept and last rejected trials |
+| have_kept, have_rejected, zero_trial | 1 each | whether a bit was kept, a bit was rejected, code 0 is being counted |
+| code_out, ready_out, po_cal, po_ps | 7, 1, 1, 1 | output registers |
+
+Each edge counter holds a 2-bit synchroniser and a COUNT_WIDTH count.
+
+## Logic bench
+
+The bench (`benches/rtl.py`, command bench `rtl`) runs the controller in Icarus under cocotb and
+compares it with the calibration model. A small SystemVerilog wrapper makes ref_div only while
+ref_ps_on is high and po_div only while po_on and po_ps_on are both high, with half periods in
+whole femtoseconds set from Python. The bench takes each window's opening phase from the
+simulation and gives it to the model's `search`, so odd totals and window phases are judged
+exactly. It prints `failures` (failed checks) and `reset_unknowns`.
+
+Every calibration is checked for:
+- outputs in reset, ready rising, po_ps_on and ref_ps_on low after ready
+- each window opening SETTLE cycles after its code and lasting N cycles, with no po_div edge on
+  its ends
+- the trial codes, the number of windows and the final code against the model
+- code and ready held after ready, and no state change from the prescaler's last ref_div edges
+- po_on and inj_on following key only after ready, with key toggled during calibration
+
+| build | cases |
+|---|---|
+| N = 1900, WAIT = 1500 | ref_div at 150 MHz for 9.5 us and at 94 MHz for 5 us before the reference settles, the bank bench's tables at typical, slow_cold and fast_hot, two crossings (ss with coil 5% low, ff with coil 5% high), a tie and unequal pairs in both orders at codes 62 and 63, a power-up with random flops |
+| N = 64, WAIT = 100 | ties and unequal pairs in both orders at codes 0, 12, 37 and 90, final codes 0, 1 (from the eighth window) and 127, odd totals at six window phases, twelve model tables at fixed seeds, six power-ups with random flops |
+
+The tables are typed into `tests/cases/`. The three corner tables hold every code of the bank
+bench on the extracted core. The crossing tables stretch the typical table onto each crossing's
+codes 0, 64 and 127, which must then reproduce the crossing's largest and smallest steps within
+0.1 MHz.
+
+A random power-up keeps en high, presets every flop at random (ready high on odd seeds), and then
+holds bias_ok low before raising it. The simulator clears a flop only on an edge of its reset,
+where the cell's clear is a level, so the reset synchroniser is preset either released or
+unknown. A synchroniser preset as already in reset would leave the other flops at their random
+values in the simulation, which the silicon does not do.
+
+The reset test (`benches/rtl/bigilt_ctrl_reset.sv`) starts four copies with every flop unknown
+and key unknown. It holds en low or, with en high, bias_ok low, each with the clocks still and
+running, and counts the output bits that are X or Z.
+
+| figure | result |
+|---|---|
+| rtl.failures | 0 of 546 checks (44 cases) |
+| rtl.reset_unknowns | 0 of 48 output bits (4 cases) |
+
+These come from `signoff sim signoff/bigilt.toml rtl`, which took 12 s of CPU. The logic fault
+(`tests/faults/logic_shared_synchroniser.patch`) gives the falling-edge counter the rising-edge
+counter's synchronised enable, so every total is even. On a patched copy the bench reported 42
+failed checks, in the odd-total, pair and model-table cases.
+
+## Open points
+
+- WAIT = 1500 covers ref_div up to 150 MHz over the 10 us start-up limit. The fastest early
+  ref_div rate is not resolved yet. The startup bench's 50 ps step does not resolve a
+  self-oscillating TSPC stage, and during the supply ramp at fast_hot ref_div still toggles at up
+  to 242 MHz at a 5 ps step (`signoff/pending`, row ref_div_rate). At 242 MHz the wait would last
+  only 6.2 us.
+- A po_div that stops in the middle of a window leaves a counter's running flag high, and the
+  search then waits in DRAINING with ready low.
+- The whole IP with the controller in d_cosim is not built yet, so the function bench still
+  drives the analog pins directly.
