@@ -1,9 +1,3 @@
-"""Tuning tables and clock timing for the controller's logic bench.
-
-The bench runs in whole femtoseconds, so every clock is given by its half period in fs, and the
-model is fed the frequencies that those half periods stand for.
-"""
-
 import math
 from fractions import Fraction
 from pathlib import Path
@@ -14,7 +8,7 @@ from bigilt import bank_model, calibration
 
 CODES = 1 << calibration.BITS
 DIVIDE = calibration.DIVIDE
-FS = 1e15
+FS = 1e15  # the logic bench runs in whole fs, and the model gets the frequencies of those half periods
 MHZ = 1e6
 
 

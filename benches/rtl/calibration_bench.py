@@ -110,8 +110,7 @@ class Bench:
         ctrl = self.dut.ctrl
         for name in FLOPS:
             handle = getattr(ctrl, name)
-            width = len(handle)
-            handle.value = generator.getrandbits(width) if width > 1 else generator.getrandbits(1)
+            handle.value = generator.getrandbits(len(handle))
         ctrl.ready_out.value = seed % 2
         for counter in (ctrl.rise_counter, ctrl.fall_counter):
             for name in COUNTER_FLOPS:
