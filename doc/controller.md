@@ -52,9 +52,16 @@ The read of a count waits until both counters have stood still for four ref_div 
   equal to en.
 - po_div clocks only the two edge counters. Everything else runs on ref_div.
 
-For the flow, the po_div domain is asynchronous to ref_div. The counts cross into the ref_div
-domain only while both counters stand still, so those paths need no timing. The running flags
-cross through their own two-flop synchronisers.
+For the flow, the po_div domain is asynchronous to ref_div, and every crossing has its own scheme.
+
+| signal | from, to | scheme |
+|---|---|---|
+| en and bias_ok | inputs, ref_div | asynchronous assertion, release through reset_sync |
+| window | ref_div, po_div rising and po_div falling | a two-flop synchroniser in each counter |
+| running flags | po_div, ref_div | two flops each (rise_seen, fall_seen) |
+| rise_count and fall_count | po_div, ref_div | read only after both flags have been low for four cycles, so they stand still |
+| reset_n | ref_div, po_div | asynchronous assertion, and at release both counters hold because their synchronisers are low |
+| key | input, po_on and inj_on | combinational, gated by ready, no flop |
 
 ## Search
 
