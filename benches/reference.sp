@@ -1,9 +1,12 @@
 * Reference alone with the loads it sees in the whole transmitter, for the Lm pre-runs.
 * The deck sets: lm, im, inj_gain (injection foot switch) and prescalers (reference prescaler).
+* The injection drains sit on vpo through ammeters, for the model bench's injection current.
 
 xbias vdd 0 en vbp vbn vb_po vb_inj bias
 xpierce vdd 0 xin xout vbp vbn pierce
-xinj vpo vpo 0 vb_inj xin xout foot inj
+xinj injp injn 0 vb_inj xin xout foot inj
+vinjp vpo injp 0
+vinjn vpo injn 0
 xcref xout ref_tap cap_cmim w=3.65u l=3.65u m=1
 xps vdd 0 ps_on ref_tap ref_div prescaler
 cdivr ref_div 0 5f

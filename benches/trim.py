@@ -122,7 +122,7 @@ def sweep(table, f1, shift):
     for scale in COIL_SCALES:
         scaled = table / np.sqrt(scale)
         for label, phases in phase_sequences():
-            found = calibration.search(scaled, f1, calibration.WINDOW, phases)
+            found = calibration.search(scaled, f1, calibration.WINDOW, phases, calibration.OFFSET)
             error = scaled[found.code] - f1 + shift
             if worst is None or abs(error) > abs(worst[0]):
                 worst = (error, scale, label, found.code)
@@ -168,8 +168,10 @@ def main():
           f"in transmit", flush=True)
     post.emit("error_mhz", abs(error) / 1e6)
     post.emit("windows_max", windows)
-    cycles = calibration.cycles_to_ready(windows)
-    post.emit("time_us", (START_LIMIT + cycles * calibration.DIVIDE / f1_cal) * 1e6)
+    cycle = calibration.DIVIDE / f1_cal
+    post.emit("time_us", (START_LIMIT + calibration.cycles_to_ready(windows) * cycle) * 1e6)
+    # The longest search of all, code 0 counted in an eighth window, for comparison
+    post.emit("time_eight_windows_us", (START_LIMIT + calibration.cycles_to_ready(8) * cycle) * 1e6)
     np.savetxt(folder / "table.txt", table / 1e6, fmt="%.4f",
                header="MHz, code 0 to 127, calibration state, settled, capacitor model")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,15 @@
 
 phi is the PO's phase behind the reference, f1 the reference, f0 the PO's free-running frequency
 and f_L the single-sided lock range.
+
+A PO that starts at the keying edge is locked while its swing is still small, where the injection
+weighs more. Its envelope A and phase follow the tank's narrow-band equations, with a van der Pol
+limit to the growth rate sigma of the small-signal negative conductance:
+
+    dA/dt   = sigma A (1 - (A / A_s)^2) + 2 pi f_L A_s cos(phi)
+    dphi/dt = 2 pi (f1 - f0(t)) - 2 pi f_L (A_s / A) sin(phi)
+
+A_s is the free-running swing, at which the second equation is Adler's.
 """
 
 import math
@@ -60,3 +69,26 @@ def settling_time(offset, f_lock, start_phase, tolerance_deg=10.0, stop=1e-6):
     if outside[-1] == len(time) - 1:
         return None
     return float(time[outside[-1] + 1])
+
+
+def envelope_trajectory(offset, f_lock, growth, start_share, stop, drift=None, points=4001):
+    """Swing, as a share of the free-running swing, and phase from the keying edge.
+
+    offset is f1 - f0 with f0 settled, and drift(t) what f0 lies above its settled value at time t.
+    The PO starts at start_share of its free-running swing, in phase with the injection.
+    """
+    if f_lock <= 0 or growth <= 0 or stop <= 0 or not 0 < start_share < 1:
+        raise AdlerError("the lock range, growth rate and stop must be positive, the start share in (0, 1)")
+    drift = drift or (lambda _: 0.0)
+
+    def slope(time, state):
+        share, phi = state
+        return [growth * share * (1 - share ** 2) + 2 * math.pi * f_lock * math.cos(phi),
+                2 * math.pi * (offset - drift(time)) - 2 * math.pi * f_lock * math.sin(phi) / share]
+
+    time = np.linspace(0, stop, points)
+    solution = solve_ivp(slope, (0, stop), [start_share, 0.0], t_eval=time, method="LSODA",
+                         rtol=1e-8, atol=1e-10)
+    if not solution.success:
+        raise AdlerError(solution.message)
+    return time, solution.y[0], solution.y[1]

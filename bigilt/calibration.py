@@ -17,8 +17,13 @@ DIVIDE = 32
 WINDOW = 1900
 WAIT = 1500     # first window only after a starting reference's fast ref_div has passed
 SETTLE = 16     # PO and prescalers settle on a new trial code
-READ = 4        # both counters stopped before their sum is read
+READ = 10       # window end to decision: both synchronisers, four quiet cycles, the next code
 RELEASE = 2     # reset synchroniser
+
+# f0 is trimmed this many half-counts (1.5 MHz) above f1, because the injection pair lowers f0 by
+# 1.1 to 2.9 MHz when it turns on at the key (trim bench, f0_shift_mhz less f1_shift_mhz). Three
+# gave the smallest worst trim error over the three corners.
+OFFSET = 3
 
 
 class CalibrationError(ValueError):
@@ -34,11 +39,11 @@ def edge_count(f0, f1, cycles, phase):
     return max(0, math.ceil(window / half_period - phase))
 
 
-def cycles_to_ready(windows, cycles=WINDOW):
-    """ref_div cycles from reset release to ready for a search that counted this many windows."""
-    if windows < 1 or cycles <= 0:
+def cycles_to_ready(windows, cycles=WINDOW, wait=WAIT):
+    """ref_div cycles from bias_ok to ready, at most, for a search that counted this many windows."""
+    if windows < 1 or cycles <= 0 or wait < 0:
         raise CalibrationError("a search counts at least one window of a positive length")
-    return RELEASE + WAIT + windows * (SETTLE + cycles + READ)
+    return RELEASE + wait + windows * (SETTLE + cycles + READ)
 
 
 @dataclass
@@ -48,16 +53,21 @@ class Search:
     trials: list = field(default_factory=list)  # (code, count, kept)
 
 
-def search(table, f1, cycles, phases):
+def target(cycles, offset=0):
+    return 2 * cycles + offset
+
+
+def search(table, f1, cycles, phases, offset=0):
     """Seven decisions from the top bit, then the nearer of the last kept and last rejected trials.
 
-    table gives f0 for every code, and phases the opening phase of each window in turn.
+    table gives f0 for every code, and phases the opening phase of each window in turn. A count
+    above 2 N + offset keeps the trial bit.
     """
     table = np.asarray(table, float)
     if table.shape != (1 << BITS,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise CalibrationError(f"the tuning table must hold {1 << BITS} positive frequencies")
     phases = iter(phases)
-    target = 2 * cycles
+    aim = target(cycles, offset)
     result = Search(code=0, windows=0)
 
     def count(code):
@@ -72,7 +82,7 @@ def search(table, f1, cycles, phases):
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
         counted = count(trial)
-        keep = counted > target
+        keep = counted > aim
         result.trials.append((trial, counted, keep))
         if keep:
             code, kept = trial, counted
@@ -86,7 +96,7 @@ def search(table, f1, cycles, phases):
     if kept is None:
         kept = count(0)
         result.trials.append((0, kept, True))
-    if abs(rejected - target) < abs(kept - target):
+    if abs(rejected - aim) < abs(kept - aim):
         code += 1
     result.code = code
     return result

@@ -4,7 +4,8 @@
 module bigilt_ctrl #(
     parameter int N = 1900,      // window, ref_div cycles
     parameter int WAIT = 1500,   // ref_div cycles before the first trial
-    parameter int SETTLE = 16    // ref_div cycles from a code to its window
+    parameter int SETTLE = 16,   // ref_div cycles from a code to its window
+    parameter int OFFSET = 3     // half-counts that f0 is trimmed above f1
 ) (
     input  logic       en,
     input  logic       bias_ok,
@@ -25,7 +26,9 @@ module bigilt_ctrl #(
     localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
     localparam int QUIET = 4;    // ref_div cycles both counters must stay stopped before the read
 
-    localparam logic [COUNT_WIDTH-1:0] TARGET = 2 * N;
+    // The injection pair lowers f0 by 1.1 to 2.9 MHz when it turns on at the key, so the search
+    // aims OFFSET half-counts (0.5 MHz each) above 2N.
+    localparam logic [COUNT_WIDTH-1:0] TARGET = 2 * N + OFFSET;
     localparam logic [TIMER_WIDTH-1:0] WAIT_LOAD = WAIT - 1;
     localparam logic [TIMER_WIDTH-1:0] SETTLE_LOAD = SETTLE - 1;
     localparam logic [TIMER_WIDTH-1:0] WINDOW_LOAD = N - 1;

@@ -98,3 +98,31 @@ def test_too_few_window_phases_fail():
 def test_phase_out_of_range_fails():
     with pytest.raises(calibration.CalibrationError):
         calibration.edge_count(F1, F1, N, 1.0)
+
+
+# TRIM OFFSET
+
+def test_offset_trims_f0_above_f1():
+    generator = np.random.default_rng(11)
+    for f1 in generator.uniform(TABLE[120], TABLE[5], 50):
+        plain = calibration.search(TABLE, f1, N, [0.0] * 8)
+        raised = calibration.search(TABLE, f1, N, [0.0] * 8, offset=4)
+        # Four half-counts are 2 MHz at 1.9 GHz, about one step here
+        assert abs(TABLE[raised.code] - (f1 + 2e6)) <= STEP / 2 + 0.5e6
+        assert raised.code <= plain.code
+
+
+def test_offset_moves_the_tie():
+    table = TABLE.copy()
+    table[62] = frequency_for(2 * N + 6)
+    table[63] = frequency_for(2 * N + 2)
+    assert calibration.search(table, F1, N, [0.0] * 8, offset=4).code == 62
+    assert calibration.search(table, F1, N, [0.0] * 8).code == 63
+
+
+def test_cycles_to_ready():
+    # Release, wait, and seven windows of settle, count and read
+    assert calibration.cycles_to_ready(7) == 2 + 1500 + 7 * (16 + 1900 + 10)
+    assert calibration.cycles_to_ready(8, 64, 100) - calibration.cycles_to_ready(7, 64, 100) == 16 + 64 + 10
+    with pytest.raises(calibration.CalibrationError):
+        calibration.cycles_to_ready(0)

@@ -224,6 +224,7 @@ class Bench:
             settled = now()
             await Timer(run.bias_delay, unit="fs")
             dut.bias_ok.value = 1
+            released = int(dut.ref_rises.value.to_unsigned())
         else:
             dut.en.value = 1
             if run.burst is not None:
@@ -238,6 +239,7 @@ class Bench:
             tasks = self.watch(run, observed)
             await Timer(run.bias_delay - NS, unit="fs")
             dut.bias_ok.value = 1
+            released = int(dut.ref_rises.value.to_unsigned())
             if run.burst is not None:
                 remaining = run.burst[1] - run.bias_delay - 2 * NS
                 if remaining > 0:
@@ -267,6 +269,10 @@ class Bench:
         final = self.outputs()
         rises = int(dut.ref_rises.value.to_unsigned())
         self.check(case, "ready rises", True)
+        # The trim bench's calibration time counts these cycles.
+        used, bound = rises - released, calibration.cycles_to_ready(len(observed.windows), self.cycles, self.wait)
+        self.check(case, "ref_div cycles from bias_ok to ready within the calibration model's",
+                   used <= bound, f"{used} cycles against {bound}")
         self.check(case, "prescalers off after ready",
                    final["po_ps_on"] == "0" and final["ref_ps_on"] == "0", final)
         for task in tasks[6:]:
@@ -327,7 +333,7 @@ class Bench:
         f0 = [logic_cases.frequency(half) for half in run.halves]
         f1 = logic_cases.frequency(run.reference)
         try:
-            model = calibration.search(f0, f1, self.cycles, phases)
+            model = calibration.search(f0, f1, self.cycles, phases, calibration.OFFSET)
         except calibration.CalibrationError as error:
             self.check(case, "model search", False, error)
             return None
@@ -345,8 +351,8 @@ class Bench:
 
 # PREMISES
 def final_pair(model, cycles):
-    """Counts of the last kept and last rejected trials, as offsets from 2N."""
-    target = 2 * cycles
+    """Counts of the last kept and last rejected trials, as offsets from 2N + OFFSET."""
+    target = calibration.target(cycles, calibration.OFFSET)
     kept = [count for code, count, keep in model.trials if keep]
     rejected = [count for code, count, keep in model.trials if not keep]
     return (kept[-1] - target if kept else None), (rejected[-1] - target if rejected else None)
@@ -355,7 +361,7 @@ def final_pair(model, cycles):
 def pair_premise(kept_offset, rejected_offset):
     def premise(model, cycles):
         pair = final_pair(model, cycles)
-        return pair == (kept_offset, rejected_offset), f"kept and rejected counts from 2N {pair}"
+        return pair == (kept_offset, rejected_offset), f"kept and rejected counts from the target {pair}"
     return premise
 
 

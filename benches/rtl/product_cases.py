@@ -1,6 +1,6 @@
 import cocotb
 
-from bigilt import logic_cases
+from bigilt import calibration, logic_cases
 from calibration_bench import CASES, F1, NS, Bench, Run, halves_of, pair_premise, typical_table
 
 REFERENCE = logic_cases.half_period(F1)
@@ -53,12 +53,12 @@ PAIRS = {"tie_62": (2, -2), "kept_nearer_62": (2, -3), "rejected_nearer_62": (3,
 @cocotb.test()
 @cocotb.parametrize(case=list(PAIRS))
 async def typical_pair(dut, case):
-    """Codes 62 and 63 moved to whole counts either side of 2N; f1 lies between them."""
+    """Codes 62 and 63 moved to whole counts either side of 2N + OFFSET; f1 lies between them."""
     kept, rejected = PAIRS[case]
     cycles = int(dut.N.value.to_unsigned())
     halves = corner("typical")
-    halves[62] = logic_cases.counted_half(REFERENCE, cycles, 2 * cycles + kept)
-    halves[63] = logic_cases.counted_half(REFERENCE, cycles, 2 * cycles + rejected)
+    halves[62] = logic_cases.counted_half(REFERENCE, cycles, calibration.target(cycles, calibration.OFFSET) + kept)
+    halves[63] = logic_cases.counted_half(REFERENCE, cycles, calibration.target(cycles, calibration.OFFSET) + rejected)
     await calibrate(dut, case, Run(halves=halves, premise=pair_premise(kept, rejected)))
 
 

@@ -2,17 +2,17 @@ import random
 
 import cocotb
 
-from bigilt import logic_cases
+from bigilt import calibration, logic_cases
 from calibration_bench import F1, NS, Bench, Run, halves_of, odd_premise, pair_premise, typical_table
 
 REFERENCE = logic_cases.half_period(F1)
 
 
 def counted(cycles, code, kept_offset, rejected_offset):
-    """Half periods whose counts step by one edge a code, kept_offset above 2N at code and
-    rejected_offset from 2N at code + 1, within po_div of 0.8 to 1.25 times ref_div.
+    """Half periods whose counts step by one edge a code, kept_offset above 2N + OFFSET at code and
+    rejected_offset from 2N + OFFSET at code + 1, within po_div of 0.8 to 1.25 times ref_div.
     """
-    target = 2 * cycles
+    target = calibration.target(cycles, calibration.OFFSET)
     halves = []
     for index in range(logic_cases.CODES):
         if index <= code:
@@ -73,7 +73,7 @@ async def every_bit_kept(dut):
 @cocotb.test()
 @cocotb.parametrize(seed=[1, 2, 3, 4, 5, 6])
 async def odd_totals(dut, seed):
-    """2N + 1/2 edges at code 57: the window's phase decides between 2N + 1, kept, and 2N."""
+    """2N + OFFSET + 1/2 edges at code 57: the window's phase decides between one above the target, kept, and the target."""
     cycles = int(dut.N.value.to_unsigned())
     generator = random.Random(seed)
     run = Run(halves=counted(cycles, 57, 0.5, -0.5), reference=REFERENCE,
