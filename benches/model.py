@@ -134,15 +134,47 @@ def phasor(time, value, frequency, window):
     return 2 * np.trapezoid(samples * np.exp(-2j * math.pi * frequency * grid), grid) / (stop - start)
 
 
-def injection(folder, lm, current):
-    """Injection current into the tank, amplitude and phase against v(xin, xout), drains held on vpo."""
+def injection_run(folder, name, lm, current, drive=None):
+    """Reference with the injection foot on, its drains on vpo or swung as the tank swings them.
+
+    drive is the differential swing, its frequency and its phase in radians. Returns f1 and the
+    phasors of v(xin, xout) and of the injection pair's current into the tank.
+    """
+    fixture = transmit.BENCHES_DIR / "reference.sp"
+    if drive is not None:
+        swing, frequency, phase = drive
+        text = fixture.read_text()
+        # v(injp) = vpo + swing / 2 cos(w t + phase), injn opposite
+        for node, shift in (("injp", 270.0), ("injn", 90.0)):
+            line = f"vinj{node[-1]} vpo {node} 0"
+            if line not in text:
+                raise measure.MeasureError(f"{fixture} has no line '{line}'")
+            text = text.replace(line, f"vinj{node[-1]} vpo {node} sin(0 {swing / 2:.6g} {frequency:.9g} 0 0 "
+                                      f"{math.degrees(phase) + shift:.6g})")
+        fixture = folder / f"{name}_fixture.sp"
+        fixture.write_text(text)
     parameters = {"lm": lm, "im": current, "inj_gain": 1, "prescalers": 0}
-    wave = transmit.simulate(folder, "injection", "reference.sp", parameters, INJECTION_STOP,
+    wave = transmit.simulate(folder, name, str(fixture), parameters, INJECTION_STOP,
                              {"saves": ["v(xin)", "v(xout)", "vinjp#branch", "vinjn#branch"],
                               "vectors": {"vr": "v(xin) - v(xout)", "iinj": "(vinjn#branch - vinjp#branch) / 2"}})
-    f1 = measure.frequency(wave["time"], wave["vr"], *INJECTION_WINDOW)
-    reference = phasor(wave["time"], wave["vr"], f1, INJECTION_WINDOW)
-    current = phasor(wave["time"], wave["iinj"], f1, INJECTION_WINDOW)
+    f1 = drive[1] if drive is not None else measure.frequency(wave["time"], wave["vr"], *INJECTION_WINDOW)
+    return (f1, phasor(wave["time"], wave["vr"], f1, INJECTION_WINDOW),
+            phasor(wave["time"], wave["iinj"], f1, INJECTION_WINDOW))
+
+
+def injection(folder, lm, current, swing):
+    """Injection current into the tank, amplitude and phase against v(xin, xout).
+
+    The drains swing as in the locked tank, in phase with the injection, because a conducting device
+    enters triode at each trough. What the drain swing alone draws, with the reference at rest, is
+    taken out.
+    """
+    f1, reference, held = injection_run(folder, "injection_held", lm, current)
+    drive = (swing, f1, float(np.angle(held)))
+    _, _, swung = injection_run(folder, "injection_swung", lm, current, drive)
+    _, _, drains = injection_run(folder, "injection_drains", lm, 0.0, drive)
+    current = swung - drains
+    post.emit("injection_held_ma", abs(held) * 1e3)
     return abs(current), math.degrees(np.angle(current / reference))
 
 
@@ -195,7 +227,7 @@ def main():
     readings, swing = free_run(folder)
     f0, drift = drift_of(readings)
     lm, current = transmit.tune_reference(folder, f0 + offset)
-    injected, angle = injection(folder, lm, current)
+    injected, angle = injection(folder, lm, current, swing)
     oscillator = swing / tank_figures["resistance"]
     loaded_q = 2 * math.pi * f0 * tank_figures["capacitance"] * tank_figures["resistance"]
     f_lock = adler.lock_range(f0, loaded_q, injected / oscillator)

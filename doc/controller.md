@@ -36,6 +36,7 @@ pwr does not pass through the controller. It goes straight to the analog pins.
 | N | 1900 | window in ref_div cycles, so a count of 2N means f0 equals f1 |
 | WAIT | 1500 | ref_div cycles from reset release to the first trial |
 | SETTLE | 16 | ref_div cycles from a trial code to its window |
+| OFFSET | 3 | half-counts that the search aims above 2N, so f0 is trimmed 1.5 MHz above f1 |
 | COUNT_WIDTH | clog2(2.5 N + 16), 13 bits at N = 1900 | edge counters and sums, enough for po_div at 1.25 times ref_div |
 
 The read of a count waits until both counters have stood still for four ref_div cycles.
@@ -75,15 +76,22 @@ For the flow, the po_div domain is asynchronous to ref_div, and every crossing h
 | FINISHING | picks the result, or starts the window of code 0 | at once |
 | DONE | ready high, holds everything | reset only |
 
-A count above 2N keeps the trial bit, because a larger code adds capacitance and lowers f0. After
-the seventh decision the last kept trial (the final code c) and the last rejected trial (c + 1)
-have both been counted. The one whose count lies nearer 2N wins, and a tie keeps c.
+A count above the target 2N + OFFSET keeps the trial bit, because a larger code adds capacitance
+and lowers f0. After the seventh decision the last kept trial (the final code c) and the last
+rejected trial (c + 1) have both been counted. The one whose count lies nearer the target wins,
+and a tie keeps c.
+
+The target lies OFFSET half-counts above 2N because the injection pair, off through calibration,
+lowers f0 by 1.1 to 2.9 MHz when it turns on at the key (failure note "Trim missed 3 MHz from the
+injection pair's shift").
+The calibration model, the logic bench and the trim bench use the same value.
 
 - Code 0 is counted in an eighth window only when no bit was kept.
 - When every bit was kept there is no rejected trial, and the answer is 127.
 
-The worst calibration is the reference start (10 us), the wait (25.3 us at 59.4 MHz) and eight
-windows of 32.35 us, about 294 us.
+From bias_ok to ready a search takes at most 2 + WAIT + W (SETTLE + N + 10) ref_div cycles for W
+windows; the logic bench checks every case against this bound, and the trim bench adds the 10 us
+reference start to it. Seven windows give 261.9 us and the code 0 case, eight windows, 294.3 us.
 
 ## Counting po_div
 
