@@ -1,10 +1,10 @@
 """Model bench: the PO's lock after the keying edge from block figures on transistors, against the
 whole transmitter's own keyed run at the same corner, code and offset.
 
-Block figures: the tank's capacitance, resistance and loaded Q and the PO's small-signal growth rate
-from two .ac runs of the core, the free-running swing and the settling of f0 from a free-running run
-in the transmit state, and the injection current and its phase from the reference with the
-injection pair on. The model is Adler's equation with the PO's envelope (bigilt/adler.py).
+Block figures: the tank's capacitance, resistance and loaded Q from two .ac runs of the core; the
+growth rate and small-signal frequency of a starting PO, its free-running swing and the settling of
+f0 from a free-running run in the transmit state; and the injection current and its phase from the
+reference with the injection pair on. The model is Adler's equation with the PO's envelope (bigilt/adler.py).
 """
 
 import math
@@ -29,6 +29,7 @@ KICK = 2e-9  # the transmitter's kick, which starts the PO
 FREE_STOP = 72e-9
 FREE_WINDOWS = ((12e-9, 27e-9), (27e-9, 42e-9), (42e-9, 57e-9), (57e-9, 72e-9))
 SWING_WINDOW = 10e-9
+GROWING = (0.05, 0.5)
 
 # Injection current, reference alone with the injection foot on
 INJECTION_STOP = 100e-9
@@ -93,6 +94,11 @@ def tank(folder, vdd):
 
 
 def free_run(folder):
+    """f0 over the four windows, the swing at the end, and the frequency and growth rate while it grows.
+
+    A PO that grows from a small swing runs at its small-signal frequency, which lies tens of MHz
+    below the large-signal f0. The growing cycles are those between 5% and 50% of the final swing.
+    """
     parameters = transmit.transmitter(CODE, transmit.lm_for(DETUNED), 0.0, [0.5e-9], 1, 0, 200e-6)
     wave = transmit.simulate(folder, "free", "transmitter.sp", parameters, FREE_STOP,
                              {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}})
@@ -102,23 +108,39 @@ def free_run(folder):
     late = crossings[:-1] >= FREE_STOP - SWING_WINDOW
     if not np.any(late):
         raise measure.MeasureError("free-running run has no cycles at its end")
+    swing = float(np.mean(amplitude[late]))
+    growing = np.nonzero((amplitude >= GROWING[0] * swing) & (amplitude <= GROWING[1] * swing))[0]
+    if growing.size < 2 or np.any(np.diff(growing) != 1):
+        raise measure.MeasureError(f"{growing.size} growing cycles, at least two in a row needed")
+    start_frequency = measure.trapezoidal_corrected(
+        growing.size / (crossings[growing[-1] + 1] - crossings[growing[0]]), transmit.STEP)
+    middles = (crossings[growing] + crossings[growing + 1]) / 2
+    growth = float(np.polyfit(middles, np.log(amplitude[growing]), 1)[0])
     print("# free running, transmit state: f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
           + " MHz over " + ", ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f}" for a, b in FREE_WINDOWS) + " ns", flush=True)
-    return readings, float(np.mean(amplitude[late]))
+    return readings, swing, start_frequency, growth
 
 
-def drift_of(readings):
-    """f0 above its settled value against time from the PO's start, geometric past the last window."""
+def drift_of(readings, start_frequency):
+    """f0 above its settled value against time from the PO's start and the share of its swing.
+
+    The large-signal f0 settles geometrically past the last window. While the PO grows, f0 moves
+    from the small-signal frequency to the large-signal one with the square of the swing.
+    """
     settled = trim.settled(readings[-3:])
     centres = np.array([(a + b) / 2 - KICK for a, b in FREE_WINDOWS])
     above = np.array(readings) - settled
     ratio = (readings[-1] - readings[-2]) / (readings[-2] - readings[-3]) if readings[-2] != readings[-3] else 0.0
     width = centres[-1] - centres[-2]
 
-    def drift(time):
+    def large(time):
         if time <= centres[-1]:
             return float(np.interp(time, centres, above))
         return float(above[-1] * ratio ** ((time - centres[-1]) / width))
+
+    def drift(time, share):
+        grown = min(share, 1.0) ** 2
+        return (1 - grown) * (start_frequency - settled) + grown * large(time)
     return settled, drift
 
 
@@ -162,20 +184,19 @@ def injection_run(folder, name, lm, current, drive=None):
             phasor(wave["time"], wave["iinj"], f1, INJECTION_WINDOW))
 
 
-def injection(folder, lm, current, swing):
+def injection(folder, lm, current, swing, lag):
     """Injection current into the tank, amplitude and phase against v(xin, xout).
 
-    The drains swing as in the locked tank, in phase with the injection, because a conducting device
-    enters triode at each trough. What the drain swing alone draws, with the reference at rest, is
-    taken out.
+    The drains swing as in the locked tank, lag radians behind the injection, because a conducting
+    device enters triode at each trough. What the drain swing alone draws, with the reference at
+    rest, is taken out.
     """
     f1, reference, held = injection_run(folder, "injection_held", lm, current)
-    drive = (swing, f1, float(np.angle(held)))
+    drive = (swing, f1, float(np.angle(held)) - lag)
     _, _, swung = injection_run(folder, "injection_swung", lm, current, drive)
     _, _, drains = injection_run(folder, "injection_drains", lm, 0.0, drive)
     current = swung - drains
-    post.emit("injection_held_ma", abs(held) * 1e3)
-    return abs(current), math.degrees(np.angle(current / reference))
+    return abs(held), abs(current), math.degrees(np.angle(current / reference))
 
 
 # TRANSISTORS' OWN LOCK
@@ -224,17 +245,27 @@ def main():
 
     # Block figures
     tank_figures = tank(folder, vdd)
-    readings, swing = free_run(folder)
-    f0, drift = drift_of(readings)
+    readings, swing, start_frequency, growth = free_run(folder)
+    f0, drift = drift_of(readings, start_frequency)
     lm, current = transmit.tune_reference(folder, f0 + offset)
-    injected, angle = injection(folder, lm, current, swing)
     oscillator = swing / tank_figures["resistance"]
     loaded_q = 2 * math.pi * f0 * tank_figures["capacitance"] * tank_figures["resistance"]
-    f_lock = adler.lock_range(f0, loaded_q, injected / oscillator)
+
+    # The drains swing at the locked phase, which the injection current itself sets: once with the
+    # swing in phase with the injection, then at the phase that gives.
+    lag = 0.0
+    for _ in range(2):
+        held, injected, angle = injection(folder, lm, current, swing, lag)
+        f_lock = adler.lock_range(f0, loaded_q, injected / oscillator)
+        lag = adler.locked_phase(offset, f_lock)
+        if lag is None:
+            raise measure.MeasureError(f"offset {offset / 1e6} MHz outside the model's lock range {f_lock / 1e6:.2f} MHz")
+    post.emit("injection_held_ma", held * 1e3)
     for name, value in (("tank_resistance_ohm", tank_figures["resistance"]),
                         ("tank_capacitance_pf", tank_figures["capacitance"] * 1e12),
-                        ("loaded_q", loaded_q), ("growth_per_ns", tank_figures["growth"] * 1e-9),
-                        ("swing_v", swing), ("f0_mhz", f0 / 1e6), ("f0_drift_at_start_mhz", drift(0.0) / 1e6),
+                        ("loaded_q", loaded_q), ("growth_ac_per_ns", tank_figures["growth"] * 1e-9),
+                        ("growth_per_ns", growth * 1e-9), ("swing_v", swing), ("f0_mhz", f0 / 1e6),
+                        ("f0_start_mhz", start_frequency / 1e6), ("f0_drift_at_start_mhz", drift(0.0, 1.0) / 1e6),
                         ("injection_ratio", injected / oscillator), ("injection_phase_deg", angle),
                         ("lock_range_mhz", f_lock / 1e6)):
         post.emit(name, value)
@@ -249,8 +280,8 @@ def main():
     lock, final, wrapped = lock_of(times, phase, KEYED)
 
     # The model's, on the same cycles
-    model_time, share, model_phase = adler.envelope_trajectory(before - f0, f_lock, tank_figures["growth"],
-                                                               START_SHARE, KEYED, drift)
+    model_time, share, model_phase = adler.envelope_trajectory(before - f0, f_lock, growth, START_SHARE, KEYED,
+                                                               drift)
     model_phase = np.degrees(model_phase)
     started = model_time >= model_time[np.argmax(share >= share[-1] / 2)]
     model_lock, model_final, model_wrapped = lock_of(model_time[started], model_phase[started], KEYED)

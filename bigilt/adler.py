@@ -10,9 +10,10 @@ weighs more. Its envelope A and phase follow the tank's narrow-band equations, w
 limit to the growth rate sigma of the small-signal negative conductance:
 
     dA/dt   = sigma A (1 - (A / A_s)^2) + 2 pi f_L A_s cos(phi)
-    dphi/dt = 2 pi (f1 - f0(t)) - 2 pi f_L (A_s / A) sin(phi)
+    dphi/dt = 2 pi (f1 - f0(t, A)) - 2 pi f_L (A_s / A) sin(phi)
 
-A_s is the free-running swing, at which the second equation is Adler's.
+A_s is the free-running swing, at which the second equation is Adler's. f0 depends on the swing,
+because a PO that is still growing runs at its small-signal frequency.
 """
 
 import math
@@ -74,17 +75,18 @@ def settling_time(offset, f_lock, start_phase, tolerance_deg=10.0, stop=1e-6):
 def envelope_trajectory(offset, f_lock, growth, start_share, stop, drift=None, points=4001):
     """Swing, as a share of the free-running swing, and phase from the keying edge.
 
-    offset is f1 - f0 with f0 settled, and drift(t) what f0 lies above its settled value at time t.
-    The PO starts at start_share of its free-running swing, in phase with the injection.
+    offset is f1 - f0 with f0 settled, and drift(t, share) what f0 lies above its settled value at
+    time t and that share of the free-running swing. The PO starts at start_share of its
+    free-running swing, in phase with the injection.
     """
     if f_lock <= 0 or growth <= 0 or stop <= 0 or not 0 < start_share < 1:
         raise AdlerError("the lock range, growth rate and stop must be positive, the start share in (0, 1)")
-    drift = drift or (lambda _: 0.0)
+    drift = drift or (lambda _, __: 0.0)
 
     def slope(time, state):
         share, phi = state
         return [growth * share * (1 - share ** 2) + 2 * math.pi * f_lock * math.cos(phi),
-                2 * math.pi * (offset - drift(time)) - 2 * math.pi * f_lock * math.sin(phi) / share]
+                2 * math.pi * (offset - drift(time, share)) - 2 * math.pi * f_lock * math.sin(phi) / share]
 
     time = np.linspace(0, stop, points)
     solution = solve_ivp(slope, (0, stop), [start_share, 0.0], t_eval=time, method="LSODA",

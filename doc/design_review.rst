@@ -64,8 +64,11 @@ the row names that part, and the part stands in ``signoff/pending``.
      - Count error, tank shift and reference pull made the trim budget 3.0 to 3.6 MHz against
        3 MHz.
      - high
-     - Both edges of po_div counted; shifts budgeted and measured with sign.
-     - Comes with the trim bench and the calibration model; pending.
+     - Both edges of po_div counted; shifts measured with sign. The injection pair alone moved f0
+       by 1.1 to 2.9 MHz, so the search aims 1.5 MHz above f1 (``OFFSET`` in the controller).
+     - ``trim_error`` at every corner (worst 2.61 MHz at fast_hot), with ``trim.f0_shift_mhz``
+       and ``trim.f1_shift_mhz`` printed; ``tests/test_calibration.py`` (known table, tie,
+       unequal pair in both orders, offset).
    * - R7
      - A reference current of (vdd - VGS)/R spans 0.5x to 2x, so at slow_cold the Pierce start
        margin and the lock range collapse.
@@ -235,7 +238,8 @@ Review of the revised plan
        bench measuring only injection off and on cannot see.
      - medium
      - f0 and f1 are measured in the calibration and transmit states.
-     - Not built yet: comes with the trim bench (``signoff/pending``).
+     - The trim bench at every corner: f0 on the core in both states, f1 on the reference in
+       both states, each shift printed with its sign.
    * - N4
      - Once the core has its layout key, a fault that patches a core schematic reaches no bench.
      - medium

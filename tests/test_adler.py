@@ -83,7 +83,7 @@ def test_started_po_settles_at_adlers_phase(offset):
 def test_drift_of_f0_moves_the_phase_on_the_way():
     still = adler.envelope_trajectory(6e6, F_LOCK, 3e8, 0.01, 200e-9)
     # f0 starting 3 MHz high reads as a larger offset early, which settles out
-    drifting = adler.envelope_trajectory(6e6, F_LOCK, 3e8, 0.01, 200e-9, drift=lambda t: 3e6 * math.exp(-t / 30e-9))
+    drifting = adler.envelope_trajectory(6e6, F_LOCK, 3e8, 0.01, 200e-9, drift=lambda t, _: 3e6 * math.exp(-t / 30e-9))
     early = np.searchsorted(still[0], 20e-9)
     assert drifting[2][early] < still[2][early] - math.radians(5)
     assert drifting[2][-1] == pytest.approx(still[2][-1], abs=math.radians(0.5))
@@ -94,3 +94,13 @@ def test_drift_of_f0_moves_the_phase_on_the_way():
 def test_envelope_rejects_bad_figures(arguments):
     with pytest.raises(adler.AdlerError):
         adler.envelope_trajectory(*arguments)
+
+
+def test_small_signal_frequency_while_growing():
+    # f0 20 MHz low until the swing grows: the phase runs behind early, then settles as before
+    still = adler.envelope_trajectory(6e6, F_LOCK, 1e9, 1e-4, 200e-9)
+    growing = adler.envelope_trajectory(6e6, F_LOCK, 1e9, 1e-4, 200e-9,
+                                        drift=lambda _, share: -20e6 * (1 - min(share, 1.0) ** 2))
+    started = np.argmax(growing[1] >= 0.5)
+    assert growing[2][started] > still[2][started] + math.radians(3)
+    assert growing[2][-1] == pytest.approx(still[2][-1], abs=math.radians(0.5))
