@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
-	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
+	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record trim-record model-record
 
 all: netlists
 
@@ -179,3 +179,10 @@ l1-free-record: netlists layout
 
 ratings-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
+
+# The trim bench's coil sweep and the model bench's trajectories, for the datasheet's plots
+trim-record: netlists layout
+	$(call parallel_runs,signoff/bigilt.toml,trim.txt,trim:typical: trim:slow_cold: trim:fast_hot:)
+
+model-record: netlists layout
+	$(call parallel_runs,signoff/bigilt.toml,model_lock.txt,model:typical:offset_mhz=6 model:typical:offset_mhz=-6)

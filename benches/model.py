@@ -37,8 +37,8 @@ INJECTION_WINDOW = (60e-9, 100e-9)
 
 # Keyed run
 PREROLL = transmit.PREROLL
-KEYED = 150e-9
-FINAL_WINDOW = 40e-9
+KEYED = 110e-9
+FINAL_WINDOW = 30e-9
 START_SHARE = 1e-4
 LOCK_FLOOR = 1e-9  # two reference cycles: a per-cycle phase is quantised to 0.53 ns
 DRIFT_FLOOR = 10.0  # degrees
@@ -184,19 +184,20 @@ def injection_run(folder, name, lm, current, drive=None):
             phasor(wave["time"], wave["iinj"], f1, INJECTION_WINDOW))
 
 
-def injection(folder, lm, current, swing, lag):
+def injection(folder, lm, current, swing, held, lag):
     """Injection current into the tank, amplitude and phase against v(xin, xout).
 
     The drains swing as in the locked tank, lag radians behind the injection, because a conducting
     device enters triode at each trough. What the drain swing alone draws, with the reference at
-    rest, is taken out.
+    rest, is taken out. held is injection_run's result with the drains on vpo.
     """
-    f1, reference, held = injection_run(folder, "injection_held", lm, current)
-    drive = (swing, f1, float(np.angle(held)) - lag)
-    _, _, swung = injection_run(folder, "injection_swung", lm, current, drive)
-    _, _, drains = injection_run(folder, "injection_drains", lm, 0.0, drive)
+    f1, reference, held_current = held
+    drive = (swing, f1, float(np.angle(held_current)) - lag)
+    name = f"{round(math.degrees(lag))}".replace("-", "m")
+    _, _, swung = injection_run(folder, f"injection_swung_{name}", lm, current, drive)
+    _, _, drains = injection_run(folder, f"injection_drains_{name}", lm, 0.0, drive)
     current = swung - drains
-    return abs(held), abs(current), math.degrees(np.angle(current / reference))
+    return abs(current), math.degrees(np.angle(current / reference))
 
 
 # TRANSISTORS' OWN LOCK
@@ -253,14 +254,15 @@ def main():
 
     # The drains swing at the locked phase, which the injection current itself sets: once with the
     # swing in phase with the injection, then at the phase that gives.
+    held = injection_run(folder, "injection_held", lm, current)
     lag = 0.0
     for _ in range(2):
-        held, injected, angle = injection(folder, lm, current, swing, lag)
+        injected, angle = injection(folder, lm, current, swing, held, lag)
         f_lock = adler.lock_range(f0, loaded_q, injected / oscillator)
         lag = adler.locked_phase(offset, f_lock)
         if lag is None:
             raise measure.MeasureError(f"offset {offset / 1e6} MHz outside the model's lock range {f_lock / 1e6:.2f} MHz")
-    post.emit("injection_held_ma", held * 1e3)
+    post.emit("injection_held_ma", abs(held[2]) * 1e3)
     for name, value in (("tank_resistance_ohm", tank_figures["resistance"]),
                         ("tank_capacitance_pf", tank_figures["capacitance"] * 1e12),
                         ("loaded_q", loaded_q), ("growth_ac_per_ns", tank_figures["growth"] * 1e-9),

@@ -50,8 +50,8 @@ PRERUN_TOLERANCE = 0.1e6
 # after the key, where the phase has settled within 0.1 degree.
 PREROLL = 40e-9
 BEFORE_KEY = 25e-9
-TX_KEYED = 300e-9
-FINAL_WINDOW = 100e-9
+TX_KEYED = 260e-9
+FINAL_WINDOW = 60e-9
 # Function bursts are shorter, so that one run stays within 20 CPU minutes, and their phase is
 # read from 70 ns after each key.
 BURSTS = ((40e-9, 190e-9), (230e-9, 380e-9))

@@ -18,8 +18,8 @@ TARGET = 1.9e9
 
 # Core runs at one code in each state, read over three equal windows. The PO's f0 still falls
 # slowly at 100 ns, so the settled value is the geometric limit of the three readings.
-STATE_STOP = 70e-9
-STATE_WINDOWS = ((10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 70e-9))
+STATE_STOP = 55e-9
+STATE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
 SETTLED = 0.02e6  # readings this close need no extrapolation
 
 # Reference runs: the first from a guessed motional current, the second from where it ended. The
@@ -113,19 +113,19 @@ def phase_sequences():
 
 
 def sweep(table, f1, shift):
-    """Worst trim error and the longest search over coil inductance and window phase.
+    """Worst trim error at each coil scale, over the window phases, and the longest search.
 
     The coil sets the whole tank's 1/f^2, so a coil scale s moves every code by 1/sqrt(s). shift is
     f0's calibration-to-transmit shift less f1's.
     """
-    worst, longest = None, 0
+    worst, longest = {}, 0
     for scale in COIL_SCALES:
         scaled = table / np.sqrt(scale)
         for label, phases in phase_sequences():
             found = calibration.search(scaled, f1, calibration.WINDOW, phases, calibration.OFFSET)
             error = scaled[found.code] - f1 + shift
-            if worst is None or abs(error) > abs(worst[0]):
-                worst = (error, scale, label, found.code)
+            if scale not in worst or abs(error) > abs(worst[scale][0]):
+                worst[scale] = (error, label, found.code)
             longest = max(longest, found.windows)
     return worst, longest
 
@@ -163,7 +163,13 @@ def main():
     post.emit("f1_shift_mhz", f1_shift / 1e6)
 
     # Calibration model over coil inductance and window phase
-    (error, scale, label, found), windows = sweep(table, f1_cal, f0_shift - f1_shift)
+    worst, windows = sweep(table, f1_cal, f0_shift - f1_shift)
+    print("# coil scale  worst f0 - f1 in transmit (MHz)  code  window phases", flush=True)
+    for scale in COIL_SCALES[::10]:
+        error, label, found = worst[scale]
+        print(f"# {scale:.3f}  {error / 1e6:+7.3f}  {found:3d}  {label}", flush=True)
+    scale = max(worst, key=lambda key: abs(worst[key][0]))
+    error, label, found = worst[scale]
     print(f"# worst at coil scale {scale:.4f}, window phases {label}: code {found}, f0 - f1 {error / 1e6:+.3f} MHz "
           f"in transmit", flush=True)
     post.emit("error_mhz", abs(error) / 1e6)
