@@ -1,0 +1,117 @@
+# Controller through the stock OpenROAD flow
+
+The controller bigilt_ctrl is taken from rtl/*.sv through OpenROAD-flow-scripts' stock flow for
+ihp-sg13g2: Yosys synthesis, floorplan, placement, clock tree, global and detailed routing, fill and
+the final report with OpenRCX extraction. The design's own files are in `flow/`. The platform is
+used where it is installed ($FLOW_HOME), and nothing of it is copied into the repository.
+
+`benches/flow.py` runs the flow with NUM_CORES=2 in $SIGNOFF_DIR, or in build/flow when it is run
+by hand, and prints three figures for the rows logic_routed, logic_setup_slack and
+logic_hold_slack. It exits with an error and prints no figure when the flow fails or a report it
+reads is missing or cannot be parsed.
+
+| figure | source |
+|---|---|
+| violations | the detailed router's remaining DRC errors plus the nets that still break the antenna rule after the router's antenna repair (5_2_route.json), with the DRC count checked against 5_route_drc.rpt |
+| setup_slack_ns | worst setup slack over the slow and fast corners after routing, from `flow/slack.tcl` in the final report, checked against the flow's own worst slack |
+| hold_slack_ns | worst hold slack over the same corners |
+
+## Floorplan
+
+| item | value |
+|---|---|
+| die | 227.7 x 227.7 um (51,845 um2) |
+| core | 192.0 x 189.0 um (36,288 um2), 50 rows, at (17.76, 18.90) um |
+| target utilisation | 40% of the core from the synthesised area, placement density 0.60 |
+| final utilisation | 45.7% (16,569 um2 of cells before fill) |
+| pins | top and bottom edges only |
+
+The margin of 17.5 um around the core holds the platform's power ring on TopMetal1 and TopMetal2.
+The left and right edges carry the via stacks from the Metal1 rails up to the ring, and a Metal3
+pin beside them kept a spacing error through most of the detailed router's iterations, so the pins
+are placed on the other two edges.
+
+We also replace the platform's routing tracks. Its tracks on Metal1 to Metal5 do not follow the
+cells' pin grid of 0.48 um across and 0.42 um up. On a smaller trial module, pin access found 393
+unique instance patterns with the platform's tracks against 57 with the cells' grid, and global
+routing ran more than five times longer. Global routing leaves 30% of every layer to the detailed
+router instead of the platform's 5%. The clock tree uses clusters of 8 sinks and buffers every
+100 um, because Liberty's fanout limit of 8 holds on the clock nets as well.
+
+## Clocks and constraints
+
+| clock | port | period | reason |
+|---|---|---|---|
+| ref_div | ref_div | 4.0 ns | 59.4 MHz in operation, up to about 250 MHz from the prescaler while the reference starts |
+| po_div | po_div | 14 ns | the PO over 32, at most about 70 MHz, counted on both edges |
+
+The two clocks are asynchronous. We do not group them, because a clock group would leave the
+crossings without any bound. Instead each direction has a data-path bound that ignores clock
+latency, and its hold check is removed:
+
+- From ref_div to po_div within 4.0 ns, for the window enable into each counter's two-flop
+  synchroniser and for the reset release into the counters.
+- From po_div to ref_div within 16 ns, for the counts, which are read only after both counters
+  have stopped for four ref_div cycles, and for the counters' running flags into their
+  synchronisers.
+
+The inputs en, bias_ok and key are driven by an sg13g2_buf_2 and arrive 0 to 1.0 ns after ref_div
+(a quarter of its period). Every output carries 40 fF and is given an output delay of 0 to 1.0 ns
+against ref_div. The heaviest real loads are po_on, which drives the 16x foot-switch buffer and
+three 2-input gates, and code[6], which drives the bank's 8x buffer and inverter, about 30 fF with
+the wire.
+
+## Corners and derate
+
+The flow times and repairs both corners in every session (CORNERS = slow fast):
+
+| corner | Liberty |
+|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C |
+
+The SDC derates cell and net delays by 5%, late by 1.05 and early by 0.95, so setup and hold are
+both judged with it. Hold is repaired with a margin of 0.05 ns. After routing, the parasitics come
+from OpenRCX with the platform's rules. Read again without the derate, the same routed design
+gives 0.389 ns of setup slack at the slow corner instead of 0.194 ns.
+
+## Results
+
+The last run was `signoff sim signoff/bigilt.toml flow` from the project's root, on bigilt_ctrl.sv
+and bigilt_edge_counter.sv of the controller's first synthesisable cut (commit f9b2b7e) placed in
+rtl/. Running `PYTHONPATH=. python3 benches/flow.py` by hand gave the same three figures.
+
+| figure | value | limit | worst at |
+|---|---|---|---|
+| violations | 0 | at most 0 | |
+| setup_slack_ns | 0.1944 ns | at least 0 | slow |
+| hold_slack_ns | 0.1133 ns | at least 0 | fast |
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow | 0.1944 ns | 0.2687 ns |
+| fast | 1.7652 ns | 0.1133 ns |
+
+The worst setup path starts at kept_count[1] and ends at code_out[5], through the comparison of
+the kept and rejected counts against 2N and the increment of the kept code (4.19 ns of arrival
+against 4.39 ns required). The worst hold path is the falling-edge counter's window synchroniser,
+from its first flop to its second. The detailed router cleared its last violation in its fourth
+iteration, and no net breaks the antenna rule.
+
+Synthesis gave 981 cells (14,852 um2). After the flow the block holds 1117 cells:
+
+| class | count |
+|---|---|
+| flip-flops | 119 |
+| logic gates | 726 |
+| inverters | 51 |
+| clock buffers and inverters | 55 |
+| timing repair buffers | 166 |
+
+A further 2123 filler and decap cells fill the rows. The run took 6 min 37 s on two threads and
+about 9.8 CPU minutes in all. The detailed router took 5.3 CPU minutes of it with its pin access,
+and global routing 1.8.
+
+The setup margin at the slow corner is small and moves with the floorplan. Trial runs at a target
+utilisation of 30% (density 0.50) and 55% (density 0.70) met setup by only 0.038 ns and 0.021 ns,
+and both routed without violations.
