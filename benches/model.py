@@ -127,7 +127,7 @@ def drift_of(readings, start_frequency):
     The large-signal f0 settles geometrically past the last window. While the PO grows, f0 moves
     from the small-signal frequency to the large-signal one with the square of the swing.
     """
-    settled = trim.settled(readings[-3:])
+    settled = measure.geometric_limit(readings[-3:], trim.SETTLED)
     centres = np.array([(a + b) / 2 - KICK for a, b in FREE_WINDOWS])
     above = np.array(readings) - settled
     ratio = (readings[-1] - readings[-2]) / (readings[-2] - readings[-3]) if readings[-2] != readings[-3] else 0.0

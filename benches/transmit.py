@@ -26,12 +26,13 @@ CM = 26e-15
 FAR = (1.0, 2.0, 3.0, 4.0)
 
 # Free-running runs: after a start the PO's frequency falls by about 2 MHz over 80 ns as its gate
-# bias settles, so f0 at the chosen code is read late in a longer run than the search's.
+# bias settles, so f0 at the chosen code is the geometric limit of three windows of a longer run
+# than the search's.
 SEARCH_STOP = 12e-9
 SEARCH_WINDOW = (6e-9, 12e-9)
-FREE_STOP = 100e-9
-FREE_WINDOW = (70e-9, 100e-9)
-FREE_EARLIER = (40e-9, 70e-9)
+FREE_STOP = 70e-9
+FREE_WINDOWS = ((10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 70e-9))
+SETTLED = 0.02e6
 METHOD_STOP = 50e-9
 METHOD_WINDOW = (30e-9, 50e-9)
 SEARCH_LIMIT = 6
@@ -213,7 +214,10 @@ def settled_code(folder):
     second long run.
     """
     code, measured = operating_code(folder)
-    earlier, settled = free_running(folder, f"free_{code}", code, FREE_STOP, [FREE_EARLIER, FREE_WINDOW])
+    readings = free_running(folder, f"free_{code}", code, FREE_STOP, FREE_WINDOWS)
+    print("# code {}: f0 {} MHz over three windows".format(code, ", ".join(f"{value / 1e6:.3f}" for value in readings)),
+          flush=True)
+    settled = measure.geometric_limit(readings, SETTLED)
     shift = settled - measured[code]
 
     # The shift can exceed a step, so both neighbours are read, each in one more short run if needed.
@@ -230,7 +234,7 @@ def settled_code(folder):
     post.emit("f0_mhz", f0 / 1e6)
     post.emit("f0_remainder_mhz", extra / 1e6)
     post.emit("f0_shift_mhz", shift / 1e6)
-    post.emit("f0_drift_mhz", (settled - earlier) / 1e6)
+    post.emit("f0_drift_mhz", (readings[-1] - readings[0]) / 1e6)
     return code, f0
 
 
@@ -355,7 +359,7 @@ def ratings_bench(folder, vdd, vpo):
     if "SIGNOFF_CODE" not in os.environ:
         raise measure.MeasureError("SIGNOFF_CODE is not set")
     code = int(float(os.environ["SIGNOFF_CODE"]))
-    f0 = free_running(folder, "free", code, FREE_STOP, [FREE_WINDOW])[0]
+    f0 = measure.geometric_limit(free_running(folder, "free", code, FREE_STOP, FREE_WINDOWS), SETTLED)
     lm, current = tune_reference(folder, f0)
     nodes = sorted({name for device in DEVICES for name in device[1:] if name != "0"})
     vectors = {f"n{index}": node(name) for index, name in enumerate(nodes)}

@@ -53,14 +53,7 @@ def state_deck(code, vdd, step, prescaler, injection):
 
 
 def settled(readings):
-    """Limit of three readings over equal windows that approach it geometrically."""
-    first, second, third = readings
-    change, later = second - first, third - second
-    if abs(change) < SETTLED and abs(later) < SETTLED:
-        return third
-    if change == 0 or not 0 < later / change < 0.9:
-        raise measure.MeasureError(f"f0 does not settle geometrically: {np.array(readings) / 1e6} MHz")
-    return third + later * (later / change) / (1 - later / change)
+    return measure.geometric_limit(readings, SETTLED)
 
 
 def state_frequency(folder, name, code, vdd, step, prescaler, injection, extra):

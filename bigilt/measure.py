@@ -70,6 +70,23 @@ def frequency(time, value, start=None, stop=None, level=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def geometric_limit(readings, settled_within):
+    """Limit of three readings over equal windows that approach it geometrically.
+
+    Readings that already agree within settled_within need no extrapolation.
+    """
+    if len(readings) != 3 or not all(math.isfinite(value) for value in readings):
+        raise MeasureError("three finite readings needed")
+    first, second, third = readings
+    change, later = second - first, third - second
+    if abs(change) < settled_within and abs(later) < settled_within:
+        return third
+    if change == 0 or not 0 < later / change < 0.9:
+        raise MeasureError(f"readings do not settle geometrically: {list(readings)}")
+    ratio = later / change
+    return third + later * ratio / (1 - ratio)
+
+
 def trapezoidal_corrected(frequency_sim, step):
     """True frequency of an oscillation integrated by the trapezoidal rule at a fixed step.
 

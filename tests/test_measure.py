@@ -161,3 +161,22 @@ def test_read_wrdata_missing_file(tmp_path):
 def test_mean_of_a_ramp():
     time = uneven_time(10e-9)
     assert measure.mean(time, time * 1e9, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-9)
+
+
+# GEOMETRIC LIMIT
+
+def test_geometric_limit_of_a_known_sequence():
+    # 100 + 8 r^k with r = 0.5: 108, 104, 102 approach 100
+    assert measure.geometric_limit([108.0, 104.0, 102.0], 0.01) == pytest.approx(100.0)
+    assert measure.geometric_limit([92.0, 96.0, 98.0], 0.01) == pytest.approx(100.0)
+
+
+def test_geometric_limit_of_settled_readings_is_the_last():
+    assert measure.geometric_limit([100.004, 100.002, 100.001], 0.01) == 100.001
+
+
+@pytest.mark.parametrize("readings", [[100.0, 104.0, 102.0], [100.0, 101.0, 102.0], [100.0, 104.0],
+                                      [108.0, float("nan"), 102.0]])
+def test_geometric_limit_fails_unless_settling(readings):
+    with pytest.raises(measure.MeasureError):
+        measure.geometric_limit(readings, 0.01)
