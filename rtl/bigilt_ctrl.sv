@@ -40,6 +40,7 @@ module bigilt_ctrl #(
     localparam logic [2:0] NEXT = 3'd4;
     localparam logic [2:0] FINISHING = 3'd5;
     localparam logic [2:0] DONE = 3'd6;
+    localparam logic [2:0] COMPARING = 3'd7;
 
     logic [2:0] state;
 
@@ -103,17 +104,18 @@ module bigilt_ctrl #(
     logic [2:0] bit_index;
     logic [6:0] kept_code, trial, nearer;
     logic [COUNT_WIDTH-1:0] kept_count, rejected_count;
-    logic have_kept, have_rejected, zero_trial;
+    logic have_kept, have_rejected, zero_trial, rejected_nearer;
     logic [6:0] code_out;
     logic ready_out, po_cal, po_ps;
 
     assign trial = kept_code | (7'd1 << bit_index);
 
-    // Nearer of c and c + 1 to 2N; a tie keeps c
+    // Nearer of c and c + 1 to the target; a tie keeps c. The comparison is registered in its own
+    // state, because with the +1 after it the path missed the 4 ns clock at the slow corner.
     logic [COUNT_WIDTH:0] kept_error, rejected_error;
     assign kept_error = (kept_count > TARGET) ? kept_count - TARGET : TARGET - kept_count;
     assign rejected_error = (rejected_count > TARGET) ? rejected_count - TARGET : TARGET - rejected_count;
-    assign nearer = (rejected_error < kept_error) ? kept_code + 7'd1 : kept_code;
+    assign nearer = rejected_nearer ? kept_code + 7'd1 : kept_code;
 
     always_ff @(posedge ref_div or negedge reset_n) begin
         if (!reset_n) begin
@@ -129,6 +131,7 @@ module bigilt_ctrl #(
             have_kept <= 1'b0;
             have_rejected <= 1'b0;
             zero_trial <= 1'b0;
+            rejected_nearer <= 1'b0;
             code_out <= '0;
             ready_out <= 1'b0;
             po_cal <= 1'b0;
@@ -174,7 +177,7 @@ module bigilt_ctrl #(
                         if (zero_trial) begin
                             kept_count <= measured;
                             have_kept <= 1'b1;
-                            state <= FINISHING;
+                            state <= COMPARING;
                         end else begin
                             if (measured > TARGET) begin
                                 kept_code <= trial;
@@ -185,13 +188,18 @@ module bigilt_ctrl #(
                                 have_rejected <= 1'b1;
                             end
                             if (bit_index == 0)
-                                state <= FINISHING;
+                                state <= COMPARING;
                             else begin
                                 bit_index <= bit_index - 1'b1;
                                 state <= NEXT;
                             end
                         end
                     end
+                end
+
+                COMPARING: begin
+                    rejected_nearer <= rejected_error < kept_error;
+                    state <= FINISHING;
                 end
 
                 NEXT: begin

@@ -71,8 +71,9 @@ For the flow, the po_div domain is asynchronous to ref_div, and every crossing h
 | WAITING | PO and PO prescaler on, counts WAIT cycles | the count ends, with the first trial (64) put out |
 | SETTLING | holds the trial code for SETTLE cycles | the count ends, with the window opened |
 | COUNTING | window open for N cycles | the count ends, with the window closed |
-| DRAINING | waits for both counters to stop, then reads the count and decides | after four quiet cycles |
+| DRAINING | waits for both counters to stop, then reads the count and decides | after four quiet cycles, to NEXT or, after the last decision, to COMPARING |
 | NEXT | puts out the next trial | at once |
+| COMPARING | registers whether the last rejected count lies nearer the target than the last kept one | at once |
 | FINISHING | picks the result, or starts the window of code 0 | at once |
 | DONE | ready high, holds everything | reset only |
 
