@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
-	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
+	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record phase-noise-record
 
 all: netlists
 
@@ -179,3 +179,20 @@ l1-free-record: netlists layout
 
 ratings-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
+
+# Phase noise estimate: both decks at three corners, two runs at a time, then the estimate of each
+# corner from their figures (runs/phase_noise.txt, and runs/phase_noise.csv for the plot). The PO
+# runs at each corner's operating code in the tx bench.
+PHASE_NOISE_CODES = typical:63 slow_cold:42 fast_hot:90
+PHASE_NOISE_RUNS = $(foreach pair,$(subst :,@,$(PHASE_NOISE_CODES)),\
+	phase_noise_po:$(word 1,$(subst @, ,$(pair))):code=$(word 2,$(subst @, ,$(pair))) \
+	phase_noise_reference:$(word 1,$(subst @, ,$(pair))):)
+
+phase-noise-record: netlists layout
+	@mkdir -p runs build/records
+	rm -rf build/signoff/records.phase_noise_* build/records/phase_noise_*
+	printf '%s\n' $(PHASE_NOISE_RUNS) | xargs -P 2 -I RUN sh -c 'set -- $$(echo RUN | tr : " "); \
+	  signoff sim benches/records.toml $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
+	    --out build/signoff/records.$$1.$$2$${3:+.$$3} > build/records/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
+	PYTHONPATH=. $(PYTHON) benches/phase_noise_record.py runs/phase_noise.txt runs/phase_noise.csv \
+	  $(PHASE_NOISE_CODES); status=$$?; cat runs/phase_noise.txt; exit $$status
