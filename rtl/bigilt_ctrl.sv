@@ -96,7 +96,16 @@ module bigilt_ctrl #(
     end
 
     assign total = rise_count + fall_count;
-    assign measured = total - last_total;
+
+    // The window's count is registered on every edge, because the add, the subtract and the
+    // decision missed the 4 ns clock in one cycle. The counts stand still for four quiet cycles
+    // before the decision, so it is up to date by then.
+    always_ff @(posedge ref_div or negedge reset_n) begin
+        if (!reset_n)
+            measured <= '0;
+        else if (state != DONE)
+            measured <= total - last_total;
+    end
 
     // SEARCH
     logic [TIMER_WIDTH-1:0] timer;

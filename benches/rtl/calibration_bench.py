@@ -19,8 +19,8 @@ NS = 1_000_000  # fs
 
 # The controller's flops, preset at power-up; the reset synchroniser is handled on its own.
 FLOPS = ("state", "timer", "quiet", "window", "last_total", "bit_index", "kept_code", "kept_count",
-         "rejected_count", "have_kept", "have_rejected", "zero_trial", "rejected_nearer", "code_out", "ready_out",
-         "po_cal", "po_ps", "rise_seen", "fall_seen")
+         "rejected_count", "measured", "have_kept", "have_rejected", "zero_trial", "rejected_nearer", "code_out",
+         "ready_out", "po_cal", "po_ps", "rise_seen", "fall_seen")
 COUNTER_FLOPS = ("window_sync", "count")
 
 # Signals that key or the clocks move after ready without any flop changing
