@@ -123,6 +123,10 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | by hand (bank_fault_copy.txt) | the bank bench at typical on a copy with the bank fault's drawn bank | step_min -159.4 MHz at the 63 to 64 carry, so the fault is seen |
 | `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml, extracted core | every crossing meets the bank's rows; the smallest span is 301.5 MHz (ff, coil 5% high) and the largest step 3.73 MHz (ss, coil 5% low) |
 | `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.42 us, bias loop gain -5.64 dB at worst (ss, bcs), prescaler phase margin 105.4 degrees at worst, division by exactly 32 at 1.9 GHz |
+| `trim-record` (trim.txt) | the trim bench at every corner with its coil sweep printed | worst trim error 1.83, 2.32 and 2.61 MHz at typical, slow_cold and fast_hot; calibration within 262.8 us (295.3 us for the eight-window search) |
+| `model-record` (model_lock.txt) | the model bench at typical at both offsets | -6 MHz: agreement within 18.2% (lock 8.50 against 9.13 ns); +6 MHz: 39.8%, the transistors settle 29.6 degrees behind the injection against the model's 17.3 |
+| by hand (model_lock_attempts.txt) | the model bench's three attempts at typical | see the pending row model_lock_agreement |
+| `phase-noise-record` (phase_noise.txt) | the phase noise estimate from .noise at each corner (`doc/phase_noise.md`) | locked output -143.3 to -139.6 dBc/Hz at 1 MHz offset over the corners, an estimate |
 | `crossings-tx` (crossings_tx.txt) | tx at the two supply crossings, both offsets, extracted core | every run locks (1.4 to 44.4 ns) with 1.73 to 3.87 dBm and at least 27.8% efficiency; the reference amplitude at the key misses 2% at ff, low supply, -6 MHz (2.58%) |
 
 ## CI time
@@ -205,6 +209,9 @@ Until the whole IP is built, bigilt_analog exposes the controller's side of the 
 | stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
+| flow | the controller through the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a 5% derate, ref_div at 4.0 ns and po_div at 14 ns (`doc/controller_flow.md`); routing and DRC violations and the worst setup and hold slack |
+| trim | the bank bench's 18 codes and its capacitor model for the tuning table, moved by the settling seen at the code nearest 1.9 GHz; f0 on the core in the calibration state (PO prescaler on, injection off) and the transmit state (prescaler off, injection on), and f1 on the reference in the same two states; then the calibration model over coil inductance 0.95 to 1.05 in steps of 0.0005 and 48 sets of window phases; the worst f0 - f1 in transmit and the time from enable to ready (the reference's 10 us start-up limit, then the controller's cycles) |
+| model | block figures at code 64: the tank's capacitance, resistance and loaded Q from .ac runs of the core, the starting PO's small-signal frequency and growth rate, its swing and the settling of f0 from a free-running run in the transmit state, and the injection current and its phase from the reference with the injection drains swung at the locked phase; the Adler model with the PO's envelope (`bigilt/adler.py`) against the whole transmitter's own keyed run, compared on lock time, locked phase and the drift from the first started cycle to the end |
 | core_power (`signoff/core.toml`) | the extracted core alone with the coil, the bias block and the 200 ohm load, free-running at pwr 7 and the code nearest 1.9 GHz |
 
 Every frequency that is compared across runs comes from one method: a fixed trapezoidal step
@@ -260,5 +267,6 @@ all four are used, cocotb for the controller's logic bench in Icarus.
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | recorded runs and CPU times |
 | `rtl/` | the calibration controller bigilt_ctrl and its edge counter (SystemVerilog) |
+| `flow/` | the controller's design configuration, constraints and scripts for the stock OpenROAD flow |
 | `doc/` | design review, the controller's design note, the layout picture and failure notes |
 | `tests/` | pytest tests of the measurements, the capacitor model, the extraction's reduction and the logic bench's tables and parsing, their cases (tuning tables among them), and the planted faults |
