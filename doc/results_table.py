@@ -1,6 +1,7 @@
 """Results table of the README from a sign-off run's spec/values.csv and the limits it judged."""
 
 import csv
+import math
 import sys
 import tomllib
 from collections import defaultdict
@@ -43,13 +44,37 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
+class ValuesError(ValueError):
+    """A values.csv that cannot be read into rows and corners."""
+
+
+def read_values(values_csv):
+    """Every value of each row at each corner, samples and parameters of a corner together."""
+    found = defaultdict(lambda: defaultdict(list))
+    try:
+        with open(values_csv, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+                raise ValuesError(f"{values_csv}: no row, where and value columns")
+            for line, record in enumerate(reader, 2):
+                try:
+                    corner = record["where"].split()[0].split("_sample")[0]
+                    value = float(record["value"])
+                except (AttributeError, IndexError, TypeError, ValueError) as error:
+                    raise ValuesError(f"{values_csv}, line {line}: cannot read {record}") from error
+                if not record["row"] or not math.isfinite(value):
+                    raise ValuesError(f"{values_csv}, line {line}: no row or no finite value")
+                found[record["row"]][corner].append(value)
+    except OSError as error:
+        raise ValuesError(f"cannot read {values_csv}: {error}") from error
+    if not found:
+        raise ValuesError(f"{values_csv}: no values")
+    return found
+
+
 def main(values_csv, *limit_files):
     specs = limits(limit_files)
-    found = defaultdict(lambda: defaultdict(list))
-    with open(values_csv) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split("_sample")[0]
-            found[record["row"]][corner].append(float(record["value"]))
+    found = read_values(values_csv)
 
     print("| row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |")
     print("|---|---|---|---|---|---|")
