@@ -52,6 +52,12 @@ build/extracted/core_sim.spice: build/layout/core.gds build/netlist/core.spice l
 layout-plot: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png 900 900
 
+# The datasheet's plots, from the records in runs/ only
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -147,7 +153,8 @@ crossings-bank: netlists layout
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),startup:$(corner): stability:$(corner): prescaler:$(corner):)
 CROSSING_TX = $(foreach corner,cross_ss_high_supply cross_ff_low_supply,tx:$(corner):offset_mhz=-6 tx:$(corner):offset_mhz=6)
 
-# $(1) configuration, $(2) record file, $(3) runs as BENCH:CORNER:AT, JOBS at a time
+# $(1) configuration, $(2) record file, $(3) runs as BENCH:CORNER:AT, JOBS at a time; a fourth
+# argument keeps the benches' comment lines, where the tables are
 JOBS ?= 2
 
 define parallel_runs
@@ -157,7 +164,7 @@ define parallel_runs
 	    --out build/signoff/records.$$1.$$2$${3:+.$$3} > build/records/$$1.$$2$${3:+.$$3}.txt 2>&1 || true'
 	{ echo "# signoff sim $(1) BENCH --corner NAME --samples 0 [--at ...], $$(date -u +%F)"; \
 	  for run in $(3); do set -- $$(echo $$run | tr : " "); cat build/records/$$1.$$2$${3:+.$$3}.txt; \
-	    grep -v '^#' build/signoff/records.$$1.$$2$${3:+.$$3}/spec/$$1/*/command.log 2>/dev/null || true; done; } > runs/$(2)
+	    $(if $(4),cat,grep -v '^#') build/signoff/records.$$1.$$2$${3:+.$$3}/spec/$$1/*/command.log 2>/dev/null || true; done; } > runs/$(2)
 	cat runs/$(2)
 endef
 
@@ -180,9 +187,21 @@ l1-free-record: netlists layout
 ratings-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
 
+# One keyed run at typical, +6 MHz, and its supply currents over each reference cycle
+SUPPLY_OUT = build/signoff/records.supply
+.PHONY: supply-record
+
+supply-record: netlists layout
+	@mkdir -p runs
+	{ echo "# $(RECORD) supply --corner typical --samples 0 --at offset_mhz=6, $$(date -u +%F)"; \
+	  $(RECORD) supply --corner typical --samples 0 --at offset_mhz=6 --out $(SUPPLY_OUT); \
+	  cat $(SUPPLY_OUT)/spec/supply/typical*/command.log; \
+	  cat $(SUPPLY_OUT)/spec/supply/typical*/supply_table.txt; } > runs/supply.txt 2>&1 || true
+	cat runs/supply.txt
+
 # The trim bench's coil sweep and the model bench's trajectories, for the datasheet's plots
 trim-record: netlists layout
-	$(call parallel_runs,signoff/bigilt.toml,trim.txt,trim:typical: trim:slow_cold: trim:fast_hot:)
+	$(call parallel_runs,signoff/bigilt.toml,trim.txt,trim:typical: trim:slow_cold: trim:fast_hot:,comments)
 
 model-record: netlists layout
-	$(call parallel_runs,signoff/bigilt.toml,model_lock.txt,model:typical:offset_mhz=6 model:typical:offset_mhz=-6)
+	$(call parallel_runs,signoff/bigilt.toml,model_lock.txt,model:typical:offset_mhz=6 model:typical:offset_mhz=-6,comments)
