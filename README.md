@@ -8,6 +8,9 @@ frequency as soon as it is keyed. A 7-bit capacitor bank keeps the PO's free-run
 within a few MHz of the reference. It is trimmed at every power-up by counting two divide-by-32
 prescalers.
 
+The [datasheet](doc/datasheet.md) gives the IP's ports, its operating conditions, every result with
+the run and netlist that gave it, and plots from the recorded runs.
+
 ```
   vdd 1.2 V                                                  vpo 0.5 V
      |                                                           |
@@ -152,7 +155,7 @@ are judged by LVS, in seconds.
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
 built yet: the whole IP with the controller in d_cosim, the trim bench, the model bench on
-transistors, the phase noise estimate, the controller's flow, the model fault and the datasheet.
+transistors, the phase noise estimate, the controller's flow and the model fault.
 The Adler equation, the calibration model and the controller with its logic bench are built,
 with their tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
 0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at

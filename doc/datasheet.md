@@ -1,0 +1,255 @@
+# bigilt datasheet
+
+bigilt is an injection-locked on-off-keying transmitter IP at 1.9 GHz for IHP SG13G2. A tail-less
+cross-coupled LC power oscillator (PO) on its own 0.5 V rail drives the 200 ohm differential load of
+a 1:4 balun directly. An injection pair locks the PO to a Pierce reference oscillator built around
+an off-chip Butterworth-Van Dyke resonator, so the output starts on the reference's frequency as
+soon as it is keyed. A 7-bit capacitor bank keeps the PO's free-running frequency f0 within a few
+MHz of the reference frequency f1. The controller bigilt_ctrl trims the bank at every power-up by
+counting two divide-by-32 prescalers, one on the PO and one on the reference, and then hands the
+PO to key.
+
+The IP is made of two blocks. bigilt_analog holds the bias, the Pierce, the drawn core (PO,
+injection pair and bank), the two prescalers, the foot-switch drivers and the IP's decoupling.
+bigilt_ctrl is the calibration controller in SystemVerilog. The two are not yet joined into one
+cell, so every bench of the analog block drives its controller-side pins directly.
+
+## Operation
+
+- With en high, the constant-gm bias and the reference start. The reference reaches 90% of its
+  amplitude within 2.42 us at every corner.
+- The controller leaves reset once the bias has started and waits 1500 ref_div cycles. It then
+  runs seven successive-approximation trials from bit 6 down. Each trial counts both edges of
+  po_div over 1900 ref_div cycles, and the search aims f0 1.5 MHz above f1, because the injection
+  pair lowers f0 when it turns on at the key.
+- ready rises at most 263 us after en in the calibration model, over the trim bench's sweep of
+  coil and window phase. A search that ends at code 0 needs an eighth window and 295 us. From
+  then on the code holds, both prescalers are off, and po_on and inj_on both follow key.
+- When key rises, the PO starts and locks to the reference within 36 ns at every corner. The output
+  power is set by pwr[2:0], and every figure below is at pwr 7.
+
+ref_div runs at 59.4 MHz during calibration. en low powers the bias, the reference and
+the PO's gate biases down and resets the controller.
+
+## Ports
+
+The ports of the whole IP are those of the two blocks that no other block drives.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | bias, reference, prescalers, drivers and controller |
+| vpo | supply | 0.45 to 0.55 V | coil centre tap |
+| vss | ground | | |
+| rfp, rfn | out | RF | tank nodes, to the 200 ohm differential load of the balun |
+| xin, xout | analog | vdd | resonator terminals |
+| en | in | vdd | enable, low powers down and resets the controller |
+| key | in | vdd | OOK data, acted on only while ready is high |
+| pwr[2:0] | in | vdd | power pairs, 7 is the maximum |
+| ready | out | vdd | calibration done |
+
+The nets between the blocks are:
+
+| net | from | to | function |
+|---|---|---|---|
+| code[6:0] | controller | bank | trial code during calibration, then the trimmed code, held |
+| po_on | controller | PO foot switches | on through calibration, then equal to key |
+| inj_on | controller | injection foot switch | low in calibration, then equal to key |
+| po_ps_on | controller | PO prescaler | on in calibration only |
+| ref_ps_on | controller | reference prescaler | en and not ready (combinational) |
+| po_div, ref_div | prescalers | controller | the PO and the reference over 32 |
+| bias_ok | bias | controller | high once the bias has started (not yet brought out of bigilt_analog) |
+
+## Operating conditions
+
+| quantity | minimum | typical | maximum |
+|---|---|---|---|
+| vdd | 1.08 V | 1.2 V | 1.32 V |
+| vpo | 0.45 V | 0.5 V | 0.55 V |
+| temperature | 0 C | 27 C | 85 C |
+| coil inductance | 4.75 nH | 5 nH | 5.25 nH |
+
+The load is 200 ohm differential across rfp and rfn. The coil is centre-tapped and not drawn. It is
+simulated as a lumped model with a Q of 15 at 1.9 GHz. The resonator is simulated with C0 of 0.5 pF,
+Cm of 26 fF, Rm of 3.2 ohm and Lm set for the wanted f1 (about 279 nH). Both supplies reach the IP
+through 1 nH and 0.1 ohm in the keyed benches.
+
+Every row is judged at three corners.
+
+| corner | devices | vdd | vpo | temperature | resistors, capacitors, HBTs |
+|---|---|---|---|---|---|
+| typical | tt | 1.2 V | 0.5 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | 0.45 V | 0 C | wcs |
+| fast_hot | ff | 1.32 V | 0.55 V | 85 C | bcs |
+
+The recorded crossing runs also pair the slow and fast devices with the other supply extreme, the
+other passive corner and the coil 5% low and high (runs/crossings_bank.txt,
+runs/crossings_blocks.txt and runs/crossings_tx.txt).
+
+## Results
+
+Each figure is tagged with the netlist it was simulated on:
+
+- extracted: the core from its layout extraction, every other block on its schematic (tx,
+  function, divide, bank and, for the core alone, core_power)
+- schematic: blocks that hold no part of the core (startup, stability, prescaler)
+- model: the calibration model or the Adler model on each corner's own transistor figures (trim,
+  model)
+- Icarus: the controller's RTL under its logic bench (rtl)
+- routed: the controller after the stock OpenROAD flow (flow)
+
+<!-- results table: generated by doc/datasheet.py, do not edit by hand -->
+
+Generated by `doc/datasheet.py` from spec/values.csv of the CI run of 2026-12-21 on a fresh clone of commit b2db914.
+
+| row | figure | limit | typical | slow_cold | fast_hot | margin at the worst corner | basis | status |
+|---|---|---|---|---|---|---|---|---|
+| output_power | tx.pout_dbm | at least -3 dBm | 3.063 to 3.093 | 0.7947 to 0.8624 | 4.301 to 4.314 | 3.79 dBm at slow_cold | extracted | met |
+| efficiency | tx.efficiency_pct | at least 22 % | 38.26 to 38.45 | 33.67 to 34.03 | 33.92 to 34.03 | 11.7 % at slow_cold | extracted | met |
+| efficiency_typical | tx.efficiency_pct | at least 30 % | 38.26 to 38.45 |  |  | 8.26 % at typical | extracted | met (stretch) |
+| lock_time | tx.lock_ns | at most 1000 ns | 8.426 to 23.41 | 7.583 to 35.51 | 0.8709 to 11.54 | 964 ns at slow_cold | extracted | met |
+| transmit_power | tx.power_mw | at most 6 mW | 5.292 to 5.301 |  |  | 0.699 mW at typical | extracted | met |
+| bank_step_max | bank.step_max_mhz | at most 4 MHz | 3.377 | 3.633 | 3.18 | 0.367 MHz at slow_cold | extracted | met |
+| bank_step_min | bank.step_min_mhz | at least 0 MHz | 2.008 | 2.083 | 1.918 | 1.92 MHz at fast_hot | extracted | met |
+| bank_span | bank.span_mhz | at least 300 MHz | 327.8 | 347.7 | 309.3 | 9.31 MHz at fast_hot | extracted | met |
+| bank_step_max_mismatch | bank.step_max_mhz | at most 4 MHz | 3.309 to 3.394 |  |  | 0.606 MHz at typical | extracted | met |
+| bank_step_min_mismatch | bank.step_min_mhz | at least 0 MHz | 1.962 to 2.009 |  |  | 1.96 MHz at typical | extracted | met |
+| bank_span_mismatch | bank.span_mhz | at least 300 MHz | 325 to 327.9 |  |  | 25 MHz at typical | extracted | met |
+| trim_error | trim.error_mhz | at most 3 MHz |  |  |  |  | model | not in this run |
+| calibration_time | trim.time_us | at most 300 us |  |  |  |  | model | not in this run |
+| calibration_time_stretch | trim.time_us | at most 150 us |  |  |  |  | model | not in this run (stretch) |
+| model_lock_agreement | model.lock_error_pct | at most 25 % |  |  |  |  | model | not in this run, pending |
+| reference_startup | startup.time_us | at most 10 us | 2.089 | 2.293 | 2.422 | 7.58 us at fast_hot | schematic | met |
+| bias_loop_stability | stability.bias_loop_gain_db | at most -3 dB | -6.059 | -5.862 | -6.04 | 2.86 dB at slow_cold | schematic | met |
+| prescaler_input_stability | stability.prescaler_phase_margin_deg | at least 60 deg | 107.6 | 113 | 105.4 | 45.4 deg at fast_hot | schematic | met |
+| function_typical | function.bursts_locked | at least 2 | 2 |  |  | 0 at typical | extracted | met |
+| function_corners | function.bursts_locked | at least 2 | 2 | 2 | 2 | 0 at fast_hot | extracted | met |
+| logic_bench | rtl.failures | at most 0 |  |  |  |  | Icarus | not in this run |
+| logic_reset | rtl.reset_unknowns | at most 0 |  |  |  |  | Icarus | not in this run |
+| logic_routed | flow.violations | at most 0 |  |  |  |  | routed | not in this run |
+| logic_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  | routed | not in this run |
+| logic_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  | routed | not in this run |
+| offset_guard_low | tx.offset_mhz | at least -6.2 and at most -5.8 MHz | -6.063 | -6.089 | -6.075 | 0.111 MHz at slow_cold | extracted | met |
+| offset_guard_high | tx.offset_mhz | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.922 | 0.109 MHz at slow_cold | extracted | met |
+| reference_amplitude_at_key | tx.ref_amplitude_error_pct | at most 2 % | 1.103 to 1.488 | 0.6406 to 1.203 | 2.304 to 3.754 | -1.75 % at fast_hot | extracted | missed, pending |
+| po_prescaler_in_place | divide.po_ratio | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.0059 at slow_cold | extracted | met |
+| reference_prescaler_in_place | divide.ref_ratio | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.0081 at fast_hot | extracted | met |
+| prescaler_ratio | prescaler.ratio | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.0097 at slow_cold | schematic | met |
+| prescaler_off_current | prescaler.idd_off_ua | at most 1 uA | 0.001428 | 2.508e-05 | 0.07692 | 0.923 uA at fast_hot | schematic | met |
+| prescaler_input_shift | prescaler.cin_shift_ff | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical | schematic | met |
+| output_power (core alone) | core_power.pout_dbm | at least -3 dBm | 2.97 | 0.5527 | 4.279 | 3.55 dBm at slow_cold | extracted | met |
+
+<!-- end of the results table -->
+
+Commit b2db914 changes only records, notes and record targets from d0e2ee9, whose CI run the
+README names, and its figures agree with the README's table in every printed digit. The table
+is rewritten from a run's values.csv by
+
+    python3 doc/datasheet.py --run "NAME OF THE RUN" --core build/signoff/core/spec/values.csv \
+      build/signoff/bigilt/spec/values.csv
+
+The rows that this run did not hold were run on their own, and their figures are given below. The
+final CI run will hold every row, and the table will then be rewritten from it.
+
+| row (figure) | limit | typical | slow_cold | fast_hot | basis | run |
+|---|---|---|---|---|---|---|
+| trim_error (trim.error_mhz) | at most 3 MHz | 1.832 | 2.323 | 2.605 | model | `make trim-record` (runs/trim.txt) |
+| calibration_time (trim.time_us) | at most 300 us | 262.69 | 262.80 | 262.57 | model | `make trim-record` |
+| calibration_time_stretch (trim.time_us) | at most 150 us | 262.69 | 262.80 | 262.57 | model | `make trim-record`, missed (stretch) |
+| model_lock_agreement (model.lock_error_pct) | at most 25 % | 91.4 at +6 MHz, 18.6 at -6 MHz | | | model | third attempt (runs/model_lock_attempts.txt), missed, pending |
+| logic_bench (rtl.failures) | at most 0 | 0 of 546 checks | | | Icarus | `signoff sim signoff/bigilt.toml rtl` |
+| logic_reset (rtl.reset_unknowns) | at most 0 | 0 of 48 output bits | | | Icarus | `signoff sim signoff/bigilt.toml rtl` |
+| logic_routed (flow.violations) | at most 0 | 0 | | | routed | `signoff sim signoff/bigilt.toml flow`, controller of commit f9b2b7e |
+| logic_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.1944 at the slow corner | | | routed | the same flow run |
+| logic_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1133 at the fast corner | | | routed | the same flow run |
+
+The trim bench runs the calibration model over the coil's 5% tolerance and every window phase on
+each corner's transistor table, so its figure is a worst case over 201 coil values. The flow times
+its own slow and fast Liberty corners, and the logic bench has no corner, so their figures stand in
+the typical column.
+
+### Not met
+
+- reference_amplitude_at_key misses at fast_hot (2.30% at +6 MHz and 3.75% at -6 MHz against 2%),
+  because the Pierce's amplitude rises by about 3% when the injection foot switches on. It stands
+  in `signoff/pending`.
+- model_lock_agreement misses at +6 MHz. In the third attempt the transistors settle 30.5 degrees
+  behind the injection against the model's 18.0, so the model's lock time is 1.3 ns against
+  15.3 ns. At -6 MHz the model agrees within 18.6%. The row stands in `signoff/pending`.
+- calibration_time_stretch, a stretch goal of 150 us, is missed by every corner (263 us).
+- The off PO prescaler's input device sees 1.677 V at fast_hot, over the kit's 1.65 V rating
+  (runs/l3_ratings.txt). This is not a row of the table. It stands in `signoff/pending`.
+- The keyed benches read f0 within 0.13 MHz of a 2 ps run against the 0.1 MHz aimed at
+  (runs/l1_free_method.txt), and the fastest ref_div rate while the reference starts is not
+  resolved. Both stand in `signoff/pending`.
+
+## Plots
+
+All plots are made by `make datasheet-plots` (`doc/plot_datasheet.py`) from the records in
+`runs/`, and each names its record.
+
+### Lock after the key
+
+![phase after the key](datasheet_phase.png)
+
+The output's phase against the injection current after the key, on transistors and in the Adler
+model, at typical and both offsets. The model bench's record of the finished bench
+(runs/model_lock.txt) does not exist yet, so the plot shows the third of the recorded attempts.
+At -6 MHz the two settle alike. At +6 MHz the transistors settle about 12 degrees further behind.
+
+### Free-running frequency over the code
+
+![f0 over the code](datasheet_bank.png)
+
+f0 of all 128 codes at each corner, from the bank bench on the extracted core with the PO
+prescaler's tap in place and injection off (runs/bank_model.txt). The dotted line is 1.9 GHz. The
+operating codes of the tx bench are 63, 42 and 90 at typical, slow_cold and fast_hot.
+
+### Trim error over the coil
+
+runs/trim.txt holds the trim bench's figures at each corner but not its coil sweep, so this plot
+is not made yet. The bench prints the worst f0 - f1 in transmit at every tenth of its 201 coil
+values, and `make trim-record` keeps those lines, so its next record gives the plot
+(doc/datasheet_trim.png). The worst errors over the whole sweep are in the table above.
+
+### Supply current while keyed
+
+![supply currents](datasheet_supply.png)
+
+One keyed run of the whole transmitter at typical, code 63 and +6 MHz, keyed 40 ns in, with both
+supplies fed through 1 nH and 0.1 ohm (`make supply-record`, runs/supply.txt). Each point is the
+mean over one reference cycle.
+
+| figure | before the key | over the last 60 ns |
+|---|---|---|
+| i_vdd | 0.448 mA | 0.451 mA |
+| i_vpo | 0.05 uA | 9.57 mA |
+| power from both supplies | 0.538 mW | 5.33 mW |
+
+Before the key only vdd carries current, for the bias, the reference and the drivers. At the key
+i_vpo peaks at 12.7 mA and then settles within 5% of its final value in 16.6 ns. Both rails ring
+at the package's resonance with the IP's decoupling, vpo's 1 nH with 101 pF near 0.5 GHz and vdd's
+1 nH with 19 pF near 1.1 GHz. The cycle means show the vpo ring as it is and the vdd ring aliased. The output over the last 60 ns
+was 3.12 dBm. The run took 785 s of CPU.
+
+### Layout of the core
+
+![core layout](core_layout.png)
+
+The drawn core (PO, injection pair and bank) measures 94,003 um2 (core.area_um2) and passed DRC and
+LVS in the same CI run. The controller was placed and routed on a 227.7 by 227.7 um die.
+
+## Phase noise
+
+The phase noise is an estimate, not a simulated figure. The noise current into each oscillator's
+tank comes from .noise at its DC operating point, which is not its large-signal state, and Leeson's
+formula turns it into phase noise. The locked output follows the reference inside the Adler
+model's corner at a 6 MHz offset and the PO outside it (the note "Phase noise estimate",
+`make phase-noise-record`, runs/phase_noise.txt).
+
+| corner | locked output at 100 kHz | at 1 MHz | at 10 MHz |
+|---|---|---|---|
+| typical | -129.6 dBc/Hz | -142.9 dBc/Hz | -144.7 dBc/Hz |
+| slow_cold | -131.6 dBc/Hz | -143.3 dBc/Hz | -144.7 dBc/Hz |
+| fast_hot | -125.1 dBc/Hz | -139.6 dBc/Hz | -142.2 dBc/Hz |
+
+![phase noise estimate](phase_noise.png)
