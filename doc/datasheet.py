@@ -38,7 +38,7 @@ def basis(figure):
 def cell(values):
     if not values:
         return ""
-    low, high = f"{min(values):.5g}", f"{max(values):.5g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
     return low if low == high else f"{low} to {high}"
 
 

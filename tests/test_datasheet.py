@@ -30,7 +30,7 @@ def test_known_values_give_their_cells_margins_and_basis():
     assert table["output_power"] == ["output_power", "tx.pout_dbm", "at least -3 dBm", "2.9 to 3.1", "0.5 to 0.8",
                                      "4.2 to 4.3", "3.5 dBm at slow_cold", "extracted", "met"]
     assert table["offset_guard_high"][6] == "0.03 MHz at fast_hot"
-    assert table["prescaler_ratio"][3:8] == ["32", "31.997", "", "0.007 at slow_cold", "schematic"]
+    assert table["prescaler_ratio"][3:8] == ["32", "32", "", "0.007 at slow_cold", "schematic"]
 
 
 def test_a_missed_row_in_the_pending_list_says_both():
