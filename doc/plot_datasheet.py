@@ -151,12 +151,19 @@ def finish(figure, source, name):
     return DOC / name
 
 
+def lock_record():
+    """The model bench's record when it holds both trajectories, else its last recorded attempt."""
+    record = RUNS / "model_lock.txt"
+    if record.exists():
+        try:
+            return trajectories(record)
+        except RecordError as error:
+            print(f"{error}; the last attempt is plotted instead", file=sys.stderr)
+    return trajectories(RUNS / "model_lock_attempts.txt")
+
+
 def plot_phase():
-    # The finished record when it holds both trajectories, else the last recorded attempt
-    path = RUNS / "model_lock.txt"
-    if not path.exists():
-        path = RUNS / "model_lock_attempts.txt"
-    found, label = trajectories(path)
+    found, label = lock_record()
     figure, axes = plt.subplots(figsize=SIZE)
     for offset in sorted(found, reverse=True):
         time, transistors, model = found[offset]

@@ -90,3 +90,26 @@ def test_a_garbled_supply_table_fails(tmp_path, change):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(plot_datasheet.RecordError):
         plot_datasheet.supply_table(tmp_path / "supply.txt")
+
+
+def test_the_bench_record_is_taken_when_it_holds_both_trajectories(tmp_path, monkeypatch):
+    attempts = (CASES / "model_attempts.txt").read_text()
+    (tmp_path / "model_lock_attempts.txt").write_text(attempts)
+    (tmp_path / "model_lock.txt").write_text(attempts.replace("# Attempt ", "# attempt "))
+    monkeypatch.setattr(plot_datasheet, "RUNS", tmp_path)
+    found, label = plot_datasheet.lock_record()
+    assert label == "model_lock.txt" and sorted(found) == [-6.06, 5.9, 5.94]
+
+
+def test_a_bench_record_without_trajectories_falls_back_to_the_last_attempt(tmp_path, monkeypatch):
+    (tmp_path / "model_lock_attempts.txt").write_text((CASES / "model_attempts.txt").read_text())
+    (tmp_path / "model_lock.txt").write_text("offset_mhz = 5.93\nlock_error_pct = 39.75\n")
+    monkeypatch.setattr(plot_datasheet, "RUNS", tmp_path)
+    found, label = plot_datasheet.lock_record()
+    assert label == "model_lock_attempts.txt, attempt 2" and sorted(found) == [-6.06, 5.94]
+
+
+def test_no_lock_record_at_all_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plot_datasheet, "RUNS", tmp_path)
+    with pytest.raises(plot_datasheet.RecordError):
+        plot_datasheet.lock_record()
