@@ -103,4 +103,4 @@ At 1 MHz the locked output lies 3 to 6 dB above the free-running reference, beca
 `make phase-noise-record` runs both decks at typical, slow_cold and fast_hot, two at a time with one
 ngspice thread each (520 s of ngspice CPU in the last record), and writes runs/phase_noise.txt and
 runs/phase_noise.csv. `PYTHONPATH=. python3 doc/plot_phase_noise.py` draws this page's figure from
-the latter, with matplotlib from `doc/requirements.txt`. The record is not part of CI.
+the latter, with matplotlib from requirements.txt. The record is not part of CI.
