@@ -157,16 +157,17 @@ are judged by LVS, in seconds.
 ## Open items
 
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
-SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
-built yet: the whole IP with the controller in d_cosim, the trim bench, the model bench on
-transistors, the phase noise estimate, the controller's flow and the model fault.
-The Adler equation, the calibration model and the controller with its logic bench are built,
-with their tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
-0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
-fast_hot, and a trustworthy figure for ref_div's fastest rate while the reference starts.
+SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off.
 
-The startup bench loads the reference with the injection pair's schematic, which has carried
-no wire estimates since the core is simulated extracted.
+- The model's lock agreement is met at -6 MHz and missed at +6 MHz at typical (39.8% against
+  25%), after three recorded attempts.
+- The reference amplitude at the key misses 2% at fast_hot.
+- The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
+- The off PO prescaler's input device passes the kit's 1.65 V gate rating at fast_hot, code 0.
+- ref_div's fastest rate while the reference starts has no trustworthy figure, so the controller's
+  wait of 1500 cycles covers a starting reference up to 150 MHz only.
+- The startup bench loads the reference with the injection pair's schematic, which has carried
+  no wire estimates since the core is simulated extracted.
 
 ## Blocks
 
