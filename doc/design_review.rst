@@ -96,9 +96,13 @@ the row names that part, and the part stands in ``signoff/pending``.
      - The lock time is 5 to 15 ns of Adler settling plus start-up, so 25% is a few ns and a
        per-cycle phase is quantised to 0.53 ns.
      - medium
-     - Lock time interpolated between cycles in ``bigilt.measure``.
-     - ``tests/test_measure.py`` (known exponential settling). The Adler model and
-       ``model_lock_agreement`` come with the model; pending.
+     - Lock time interpolated between cycles in ``bigilt.measure``. The model bench predicts the
+       start from the starting PO's growth rate and small-signal frequency (its free run), then
+       Adler's phase from the injection current, the tank and the swing.
+     - ``tests/test_measure.py`` (known exponential settling), ``tests/test_adler.py`` (the
+       known lock range, settling within 10 degrees in 300 ns, the envelope's growth and
+       limit). ``model_lock_agreement`` at both offsets and every corner: met at -6 MHz at
+       typical (18.2%), missed at +6 MHz (39.8%) after three attempts (``signoff/pending``).
    * - R11
      - An eighth count window wastes 32 us.
      - low
@@ -202,8 +206,12 @@ Review of the first landing
        gate bias and amplitude settle, so the lock time sits on the edge of the 10 degree
        window and a model compared only on it could agree by chance.
      - medium
-     - The model will compare the phase trajectory after the key, not only the crossing time.
-     - Not built yet: ``model_lock_agreement`` comes with the model (``signoff/pending``).
+     - The model bench compares lock time, the locked phase (as a lock range) and the drift
+       from the first started cycle to the end, and prints the trajectories side by side.
+     - ``model_lock_agreement`` (``runs/model_lock.txt``). At +6 MHz the transistors' phase dips
+       to within 10.0 degrees of its final value 14 ns after the key, so their lock time moved
+       from 15.3 to 1.5 ns when the final window moved by 40 ns; the locked phase decides the
+       miss.
 
 Review of the revised plan
 --------------------------
