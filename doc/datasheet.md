@@ -193,11 +193,9 @@ All plots are made by `make datasheet-plots` (`doc/plot_datasheet.py`) from the 
 ![phase after the key](datasheet_phase.png)
 
 The output's phase against the injection current after the key, on transistors and in the Adler
-model, at typical and both offsets. runs/model_lock.txt holds the bench's figures at both offsets
-but not its trajectories, so the plot shows the last of the recorded attempts
-(runs/model_lock_attempts.txt, attempt 3, commit 12a64b2). Its final phases lie within 1 degree of
-the record's. `make model-record` keeps the trajectories, so its next record gives the plot. At
--6 MHz the two settle alike. At +6 MHz the transistors settle about 12 degrees further behind.
+model, at typical and both offsets (`make model-record`, runs/model_lock.txt). At -6 MHz the two
+settle alike, within 2.6 degrees. At +6 MHz the transistors settle about 12 degrees further
+behind than the model, and the model's agreement row is not met there.
 
 ### Free-running frequency over the code
 
@@ -209,10 +207,11 @@ operating codes of the tx bench are 63, 42 and 90 at typical, slow_cold and fast
 
 ### Trim error over the coil
 
-runs/trim.txt holds the trim bench's figures at each corner but not its coil sweep, so this plot
-is not made yet. The bench prints the worst f0 - f1 in transmit at every tenth of its 201 coil
-values, and `make trim-record` keeps those lines, so its next record gives the plot
-(doc/datasheet_trim.png). The worst errors over the whole sweep are in the table above.
+![trim error over the coil](datasheet_trim.png)
+
+The worst f0 - f1 in transmit after calibration, over the window phases, at every tenth of the
+trim bench's 201 coil values (`make trim-record`, runs/trim.txt). The dotted lines are the 3 MHz
+limit. The worst errors over the whole sweep are in the table above.
 
 ### Supply current while keyed
 
