@@ -3,7 +3,7 @@
 * drives the code nodes c0s to c6s.
 
 xcore vdd 0 rfp rfn vb_po vb_inj xin xout fm f1 f2 f4 fi c6 c5 c4 c3 c2 c1 c0 po_tap core
-xbias vdd 0 en vbp vbn vb_po vb_inj bias
+xbias vdd 0 en vbp vbn vb_po vb_inj bias_ok bias
 xps vdd 0 ps_on po_tap po_div prescaler
 xcoil rfp rfn vpo coil lscale={lscale}
 rload rfp rfn 200

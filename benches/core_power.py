@@ -20,7 +20,7 @@ def circuit(code, vdd, vpo):
     bits = [vdd if code >> bit & 1 else 0.0 for bit in range(7)]
     lines = [
         "xcore vdd 0 rfp rfn vb_po vb_inj xin xout fm f1 f2 f4 fi c6 c5 c4 c3 c2 c1 c0 po_tap core",
-        "xbias vdd 0 en vbp vbn vb_po vb_inj bias",
+        "xbias vdd 0 en vbp vbn vb_po vb_inj bias_ok bias",
         "xcoil rfp rfn vpo coil lscale=1",
         f"rload rfp rfn {LOAD_OHM:g}",
         # The prescaler is not part of this bench; its tap gets a DC path only.

@@ -4,7 +4,7 @@ vgm vddgm 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 10k
 vpo vpo 0 {vpo}
-xbias vdd 0 en vbp vbn vb_po vb_inj bias
+xbias vdd 0 en vbp vbn vb_po vb_inj bias_ok bias
 
 * CIRCUIT SEEN BY THE MOTIONAL BRANCH
 xref vdd 0 xin xout vbp vbn pierce

@@ -2,7 +2,7 @@
 * The deck sets: lm, im, inj_gain (injection foot switch) and prescalers (reference prescaler).
 * The injection drains sit on vpo through ammeters, for the model bench's injection current.
 
-xbias vdd 0 en vbp vbn vb_po vb_inj bias
+xbias vdd 0 en vbp vbn vb_po vb_inj bias_ok bias
 xpierce vdd 0 xin xout vbp vbn pierce
 xinj injp injn 0 vb_inj xin xout foot inj
 vinjp vpo injp 0

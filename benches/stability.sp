@@ -11,7 +11,7 @@ ren en_source en 10k
 vpo vpo 0 {vpo}
 
 * BIAS, LOOP OPENED AT THE GATE OF THE K = 4 DEVICE
-xbias vdd 0 en vbp vbn vb_po vb_inj vbn_gate bias_core
+xbias vdd 0 en vbp vbn vb_po vb_inj vbn_gate bias_ok bias_core
 lbias vbn vbn_gate 1e9
 cbias vbn_gate bias_test 1
 vbias_test bias_test 0 dc 0 ac 1
@@ -35,7 +35,7 @@ vps_test ps_test 0 dc 0 ac 0
 * NETLISTS OF THE OPENED CORES
 * signoff supplies only the cells that a deck instantiates, and bias_core and prescaler_core come
 * with bias and prescaler, so one disabled copy of each stands here.
-xbias_netlist vdd 0 0 spare_vbp spare_vbn spare_vb_po spare_vb_inj bias
+xbias_netlist vdd 0 0 spare_vbp spare_vbn spare_vb_po spare_vb_inj spare_bias_ok bias
 xprescaler_netlist vdd 0 0 0 spare_div prescaler
 
 .control

@@ -20,7 +20,7 @@ ren en_source en 10k
 vpo vpo 0 {vpo}
 
 * REFERENCE
-xbias vdd_bias 0 en vbp vbn vb_po vb_inj bias
+xbias vdd_bias 0 en vbp vbn vb_po vb_inj bias_ok bias
 xref vdd_pierce 0 xin xout vbp vbn pierce
 
 * RESONATOR
@@ -42,7 +42,7 @@ cdiv ref_div 0 5f
 .option method=trap trtol=1000
 .control
 set num_threads=1
-save v(vdd) v(en) v(xout) v(ref_div) v(vbn) v(vbp) i(vdd) i(vbias_meas) i(vpierce_meas)
+save v(vdd) v(en) v(xout) v(ref_div) v(vbn) v(vbp) v(bias_ok) i(vdd) i(vbias_meas) i(vpierce_meas)
 
 * Each run is paused every 25 ns and stops once the amplitude of the last chunk is within 0.5%
 * of the one before, so the final amplitude is a settled one without a fixed long run.
@@ -99,6 +99,14 @@ while case <= 2
     meas tran vbn_at_on find v(vbn) at=$&tstart
     meas tran vbp_at_on find v(vbp) at=$&tstart
   end
+
+  * BIAS_OK RISE, FROM THE START OF THE RAMP OR THE ENABLE EDGE
+  let ok_at_start = 0
+  if case eq 2
+    meas tran ok_at_start find v(bias_ok) at=$&tstart
+  end
+  meas tran tok when v(bias_ok)=$&half rise=1 from=$&tstart
+  let ok_us = (tok - tstart)*1e6
 
   * FINAL AMPLITUDE AND CURRENTS
   meas tran vtop max v(xout) from=$&tfinal to=$&tstop
@@ -185,6 +193,7 @@ while case <= 2
     set ramp_amp_v = "$&amp_final"
     set ramp_settled = "$&settled"
     set ramp_run_us = "$&run_us"
+    set ramp_bias_ok_us = "$&ok_us"
   else
     let idd_ua = -ivdd*1e6
     let ibias_ua = iunit*1e6
@@ -196,6 +205,8 @@ while case <= 2
     set amp_v = "$&amp_final"
     set enable_settled = "$&settled"
     set enable_run_us = "$&run_us"
+    set enable_bias_ok_us = "$&ok_us"
+    set bias_ok_at_enable_v = "$&ok_at_start"
     set idd_ua = "$&idd_ua"
     set ibias_ua = "$&ibias_ua"
     set ibias_block_ua = "$&ibias_block_ua"
@@ -209,6 +220,11 @@ end
 let time_us = $ramp_us
 if $enable_us > time_us
   let time_us = $enable_us
+end
+
+let bias_ok_us = $ramp_bias_ok_us
+if $enable_bias_ok_us > bias_ok_us
+  let bias_ok_us = $enable_bias_ok_us
 end
 
 * A run that never settled prints no time_us, so the row fails.
@@ -230,6 +246,10 @@ echo "idd_ua = $idd_ua"
 echo "vbn_off_mv = $vbn_off_mv"
 echo "vbp_off_mv = $vbp_off_mv"
 echo "ref_div_max_mhz = $worst_div_mhz"
+echo "bias_ok_us = $&bias_ok_us"
+echo "ramp_bias_ok_us = $ramp_bias_ok_us"
+echo "enable_bias_ok_us = $enable_bias_ok_us"
+echo "bias_ok_at_enable_v = $bias_ok_at_enable_v"
 * ngspice substitutes every $ in a shell line, so the run's CPU time is read from /proc in python.
 shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc

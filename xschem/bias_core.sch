@@ -12,6 +12,7 @@ C {opin.sym} -400 -280 0 0 {name=p5 lab=vbn}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=vb_po}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=vb_inj}
 C {ipin.sym} -400 -190 0 0 {name=p200 lab=vbn_gate}
+C {opin.sym} -400 -160 0 0 {name=p205 lab=bias_ok}
 T {CONSTANT GM CORE} -400 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=p8 sig_type=std_logic lab=vdd}
@@ -148,3 +149,29 @@ C {sg13g2_pr/rppd.sym} 600 450 0 0 {name=RS6 w=0.5u l=5.5u model=rppd body=vss s
 C {lab_pin.sym} 600 420 0 0 {name=p203 sig_type=std_logic lab=vb_inj}
 C {lab_pin.sym} 600 480 0 0 {name=p204 sig_type=std_logic lab=dinj}
 T {3 kohm, as RS5} 630 440 0 0 0.3 0.3 {}
+T {BIAS DETECTOR} 2100 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MP7 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 0 {name=p206 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -270 0 0 {name=p207 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 2080 -300 0 0 {name=p208 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 -300 0 0 {name=p209 sig_type=std_logic lab=vdd}
+T {2 units, twice what MN7 sinks, so nok rises once the loop runs} 2140 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=MN7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -180 0 0 {name=p210 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 2120 -120 0 0 {name=p211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 -150 0 0 {name=p212 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2120 -150 0 0 {name=p213 sig_type=std_logic lab=vss}
+T {1 unit, so nok stays low unless vbp carries over half of the current of vbn} 2140 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RB1 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2100 -30 0 0 {name=p214 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 2100 30 0 0 {name=p215 sig_type=std_logic lab=vss}
+T {always-on pull-down, 0.43 to 0.86 Mohm over corners, 1.2 to 2.8 uA with nok high,
+under a third of a unit. A resistor holds nok low from the start of a supply
+ramp, where a pull-down gated by vdd is still off and nok follows vdd.} 2130 -10 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 -300 0 0 {name=X2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2360 -300 0 0 {name=p218 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 2440 -300 0 0 {name=p219 sig_type=std_logic lab=okb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 -300 0 0 {name=X3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2560 -300 0 0 {name=p220 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2640 -300 0 0 {name=p221 sig_type=std_logic lab=bias_ok}
+T {kit inverters square up the slow edge of nok} 2400 -260 0 0 0.3 0.3 {}

@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 
-B 4 -80 -20 80 80 {}
+B 4 -80 -20 80 100 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
@@ -33,5 +33,8 @@ B 5 97.5 57.5 102.5 62.5 {name=vb_inj dir=out}
 L 4 -100 60 -80 60 {}
 T {vbn_gate} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbn_gate dir=in}
+L 4 80 80 100 80 {}
+T {bias_ok} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=bias_ok dir=out}
 T {@symname} -40 -40 0 0 0.25 0.25 {}
-T {@name} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 105 0 0 0.2 0.2 {}
