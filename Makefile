@@ -8,18 +8,32 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
+.PHONY: all netlists cosim test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
 	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record
 
 all: netlists
 
-netlists: $(NETLISTS) build/netlist/bigilt_analog.spice
+netlists: $(NETLISTS) build/netlist/bigilt_analog.spice build/netlist/bigilt.spice cosim
 
-# The top level is SPICE over the blocks, which signoff supplies as cells, so the core
+# The top levels are SPICE over the blocks, which signoff supplies as cells, so the core
 # comes extracted.
-build/netlist/bigilt_analog.spice: spice/bigilt_analog.spice
+build/netlist/bigilt_analog.spice build/netlist/bigilt.spice: build/netlist/%.spice: spice/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
+
+# CONTROLLER IN D_COSIM
+# Icarus builds of the controller and of the function bench's post-trim wrapper, for ngspice's ivlng.
+RTL := rtl/bigilt_edge_counter.sv rtl/bigilt_ctrl.sv
+
+cosim: build/cosim/bigilt_ctrl.vvp build/cosim/bigilt_ctrl_trimmed.vvp
+
+build/cosim/bigilt_ctrl.vvp: $(RTL)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s bigilt_ctrl -o $@ $(RTL)
+
+build/cosim/bigilt_ctrl_trimmed.vvp: $(RTL) benches/cosim/bigilt_ctrl_trimmed.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s bigilt_ctrl_trimmed -o $@ $(RTL) benches/cosim/bigilt_ctrl_trimmed.sv
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@mkdir -p build/netlist $(HOME)/.xschem
