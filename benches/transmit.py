@@ -1,8 +1,9 @@
 """Command benches on the whole of bigilt_analog, and their records.
 
 Python only chooses parameters and reads results. The circuit is benches/transmitter.sp (the
-whole transmitter with its package and load) or benches/reference.sp (the reference alone with
-its loads), each with benches/resonator.sp.
+whole transmitter with its package and load), benches/transmitter_ip.sp (the same around the whole
+IP, keyed through the controller) or benches/reference.sp (the reference alone with its loads),
+each with benches/resonator.sp.
 """
 
 import argparse
@@ -16,6 +17,7 @@ import numpy as np
 from bigilt import fixed_step, measure, post
 
 BENCHES_DIR = Path(__file__).resolve().parent
+TRIMMED_BUILD = BENCHES_DIR.parent / "build" / "cosim" / "bigilt_ctrl_trimmed.vvp"
 STEP = 20e-12
 # The reference, nearly linear, reads within 0.01 MHz of a 2 ps run at 20 ps once corrected. The
 # PO's residual is larger, so it runs at 14 ps, and what is left is taken out with the chosen
@@ -63,16 +65,22 @@ DIVIDE_WINDOW = (40e-9, 110e-9)
 
 # DECKS
 
-def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP):
-    """Run one deck on a fixed trapezoidal step and return the waveforms it wrote."""
+def simulate(folder, name, fixture, parameters, stop, outputs, step=STEP, models=()):
+    """Run one deck on a fixed trapezoidal step and return the waveforms it wrote.
+
+    models come before the cells, so that they replace the cells' own models of the same name.
+    """
     # A stop on a whole number of steps can leave a last step of 1e-23 s, which ngspice rejects,
     # and steps that short beside an edge print as equal times unless numdgt is raised.
     stop = (round(stop / step) + 0.5) * step
-    lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+    lines = [f"bigilt {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', *models,
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              *[f".param {key}={value:.9g}" for key, value in parameters.items()],
              f'.include "{BENCHES_DIR / fixture}"', f'.include "{BENCHES_DIR / "resonator.sp"}"',
              ".option klu method=trap trtol=1000 reltol=1e-4", ".control", "set num_threads=1",
+             # ngspice cuts trtol to 1 in a circuit with XSPICE devices (the controller's bridges),
+             # and the step would then shrink below the fixed one that the corrections assume.
+             "set xtrtol=1000",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {' '.join(sorted(outputs['saves']))}",
              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
              *[f"let {vector} = {expression}" for vector, expression in outputs["vectors"].items()],
@@ -183,6 +191,47 @@ def keyed(folder, code, lm, current, edges, stop):
     return simulate(folder, "keyed", "transmitter.sp", parameters, stop, outputs)
 
 
+def keyed_ip(folder, code, lm, current, edges, stop, vdd):
+    """The keyed run of the whole IP, its controller started after a trim at the code.
+
+    Returns the waveforms and the code that the controller drives onto the IP's code pins.
+    """
+    if not TRIMMED_BUILD.exists():
+        raise measure.MeasureError(f"{TRIMMED_BUILD} is missing: run make cosim")
+    # ngspice lowers the case of a path in sim_args, so the build is linked here.
+    build = folder / "bigilt_ctrl_trimmed.vvp"
+    build.unlink(missing_ok=True)
+    build.symlink_to(TRIMMED_BUILD)
+    model = (f'.model bigilt_ctrl_logic d_cosim simulation="ivlng" '
+             f'sim_args=["./{build.name}" "+code={code}"] delay=10p')
+    times = list(edges) + list(FAR[len(edges):])
+    parameters = {"lm": lm, "im": current, "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
+                  **{f"key_t{index + 1}": time for index, time in enumerate(times)}}
+    pins = [f"c{bit}" for bit in range(7)] + ["ready"]
+    outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch",
+                         *(f"v({pin})" for pin in pins)],
+               "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
+                           "ivdd": "-vdd#branch", "ivpo": "-vpo#branch", **{pin: f"v({pin})" for pin in pins}}}
+    wave = simulate(folder, "keyed", "transmitter_ip.sp", parameters, stop, outputs, models=[model])
+    log = (folder / "keyed.log").read_text(errors="replace")
+    if f"trimmed start: code {code} " not in log or "mismatched XSPICE/co-simulator" in log:
+        raise measure.MeasureError(f"the controller did not start trimmed at code {code}, see {folder / 'keyed.log'}")
+    if "Reducing trtol" in log:
+        raise measure.MeasureError("ngspice cut trtol for the XSPICE devices, so the step was not fixed")
+    return wave, held_code(wave, stop, vdd)
+
+
+def held_code(wave, stop, vdd):
+    """The code on the IP's code pins over the last nanosecond, with ready high."""
+    late = wave["time"] >= stop - 1e-9
+    levels = {pin: float(np.mean(wave[pin][late])) for pin in [f"c{bit}" for bit in range(7)] + ["ready"]}
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels.values()):
+        raise measure.MeasureError(f"a code or ready pin sits between the rails: {levels}")
+    if levels["ready"] < vdd / 2:
+        raise measure.MeasureError("ready is low at the end of the keyed run")
+    return sum(1 << bit for bit in range(7) if levels[f"c{bit}"] > vdd / 2)
+
+
 def reference_amplitude_error(wave, key, stop):
     crossings = measure.rising_crossings(wave["time"], wave["vr"])
     amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
@@ -277,10 +326,14 @@ def tx_bench(folder, vdd, vpo):
 
 
 def function_bench(folder, vdd, vpo):
+    """Two bursts keyed through the controller, which starts at the operating code as after a trim."""
     code, f0, lm, current = prepare(folder, 3e6, settled=False)
     stop = BURSTS[-1][1]
     edges = [edge for start, end in BURSTS for edge in (start, end)]
-    wave = keyed(folder, code, lm, current, edges[:-1], stop)
+    wave, held = keyed_ip(folder, code, lm, current, edges[:-1], stop, vdd)
+    post.emit("held_code", held)
+    if held != code:
+        raise measure.MeasureError(f"the controller holds code {held}, not {code}")
     post.emit("offset_from_early_f0_mhz",
               (corrected(wave["time"], wave["vr"], (BURSTS[0][0] - BEFORE_KEY, BURSTS[0][0])) - f0) / 1e6)
     time = wave["time"]

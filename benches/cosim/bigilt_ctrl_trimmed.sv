@@ -1,0 +1,41 @@
+// The controller as it stands after a trim, holding the code given by +code=N.
+`timescale 1ns / 1ps
+
+module bigilt_ctrl_trimmed (
+    input  logic       en,
+    input  logic       bias_ok,
+    input  logic       key,
+    input  logic       ref_div,
+    input  logic       po_div,
+    output logic [6:0] code,
+    output logic       ready,
+    output logic       po_on,
+    output logic       inj_on,
+    output logic       po_ps_on,
+    output logic       ref_ps_on
+);
+
+    bigilt_ctrl controller (.*);
+
+    int trimmed;
+
+    // The registers are set once en and bias_ok have reached the controller, because the inputs
+    // start low in d_cosim and their first rise would otherwise reset them again.
+    initial begin
+        if (!$value$plusargs("code=%d", trimmed) || trimmed < 0 || trimmed > 127) begin
+            $display("trimmed start: no code in 0 to 127 given");
+            $finish;
+        end
+        wait (en === 1'b1 && bias_ok === 1'b1);
+        controller.reset_sync = 2'b11;
+        controller.state = controller.DONE;
+        controller.code_out = trimmed[6:0];
+        controller.kept_code = trimmed[6:0];
+        controller.po_cal = 1'b1;
+        controller.po_ps = 1'b0;
+        controller.window = 1'b0;
+        controller.ready_out = 1'b1;
+        $display("trimmed start: code %0d at %0t", trimmed, $time);
+    end
+
+endmodule
