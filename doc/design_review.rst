@@ -46,10 +46,12 @@ the row names that part, and the part stands in ``signoff/pending``.
    * - R4
      - With the controller in the loop key is ignored for 236 to 268 us, far beyond a 3 us run.
      - high
-     - The function bench will start the controller in its post-trim state in d_cosim; a make
-       target runs the whole calibration once with N = 475.
-     - Comes with the controller. Until then the function bench drives the analog pins of
-       bigilt_analog directly, through 1 kohm with 50 ps edges.
+     - The function bench starts the controller in d_cosim in its post-trim state at the operating
+       code, so key reaches the foot switches through the controller; a make target runs the
+       whole calibration once with N = 475.
+     - ``function_typical`` and ``function_corners`` on the whole IP (bigilt), which print the
+       code that the controller holds. The N = 475 calibration is not built yet
+       (``signoff/pending``, row controller).
    * - R5
      - The rhigh-biased switch nodes of the bank settle with tau of 6 to 63 ns, so a stepped
        sweep reads codes around a carry 1 to 7 MHz off.
@@ -221,7 +223,9 @@ Review of the revised plan
      - Reset while en is low or the bias has not started, released synchronously
        (``doc/controller.md``).
      - ``logic_bench`` (power-ups with en high, bias_ok late and every flop at random) and
-       ``logic_reset`` (outputs unknown after reset with bias_ok low).
+       ``logic_reset`` (outputs unknown after reset with bias_ok low). bias_ok comes from a
+       detector of the bias loop's current, and the startup bench prints when it rises after the
+       supply ramp and after en (startup.bias_ok_us).
    * - N2
      - The reference's pre-run had the injection pair on while the keyed run read it before the
        key with it off, so the printed offset moved by the pull.

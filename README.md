@@ -68,7 +68,10 @@ stability and prescaler hold no part of it and ran on the schematics. reference_
 model rows and the controller's flow rows have no bench yet and stand there too. The
 controller's logic rows came later than that run and were run on their own by
 `signoff sim signoff/bigilt.toml rtl`: logic_bench 0 failed checks of 546 and logic_reset 0
-unknown output bits, both against at most 0.
+unknown output bits, both against at most 0. The function bench has since been moved onto
+the whole IP, keyed through the controller in d_cosim, and `signoff sim signoff/bigilt.toml
+function` gave bursts_locked 2 at each corner on its own (the controller's design note, In
+ngspice).
 
 The tx and function benches run at each corner's operating code, the code whose free-running
 frequency f0 lies nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot in tx. f0 is
@@ -151,12 +154,13 @@ are judged by LVS, in seconds.
 
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off. Not
-built yet: the whole IP with the controller in d_cosim, the trim bench, the model bench on
-transistors, the phase noise estimate, the controller's flow, the model fault and the datasheet.
-The Adler equation, the calibration model and the controller with its logic bench are built,
-with their tests. Not met yet: the keyed benches' f0 method (within 0.13 MHz of a 2 ps run against
-0.1 MHz), the reference amplitude at the key at fast_hot, the off prescaler's gate rating at
-fast_hot, and a trustworthy figure for ref_div's fastest rate while the reference starts.
+built yet: the trim bench, the model bench on transistors, the whole calibration on transistors,
+the phase noise estimate, the controller's flow, the model fault and the datasheet. The Adler
+equation, the calibration model, the controller with its logic bench and the whole IP with the
+controller in d_cosim are built, with their tests. Not met yet: the keyed benches' f0 method
+(within 0.13 MHz of a 2 ps run against 0.1 MHz), the reference amplitude at the key at fast_hot,
+the off prescaler's gate rating at fast_hot, and a trustworthy figure for ref_div's fastest rate
+while the reference starts.
 
 The startup bench loads the reference with the injection pair's schematic, which has carried
 no wire estimates since the core is simulated extracted.
@@ -169,15 +173,17 @@ no wire estimates since the core is simulated extracted.
 | inj | injection pair, drains on rfp and rfn, gates AC-coupled to xin and xout, own foot switch |
 | bank | 127 unit slices (cap_cmim pair, differential switch, rhigh bias), bit k is 2^k slices, kit standard-cell drivers, and vbank, the off-state bias of the switch nodes (0.65 to 0.92 V over the corners) from a diode-connected follower on vdd |
 | core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn; drawn in `layout/` |
-| bias | constant-gm reference on rppd with start-up (bias_core inside a wrapper of the same ports), the Pierce's mirror biases and the PO and injection gate biases |
+| bias | constant-gm reference on rppd with start-up (bias_core inside a wrapper of the same ports), the Pierce's mirror biases, the PO and injection gate biases, and bias_ok, high once the loop carries its current |
 | pierce | current-reuse complementary inverter starved from the bias, gates AC-coupled to xin and held a fixed drop from xout, C1 and C2 |
 | prescaler | AC-coupled two-stage input amplifier whose rest level parks ck1 low, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
 | bigilt_analog | every block above, the coil model, the foot-switch drivers and the IP's decoupling: 101 pF of MIM on vpo and 19 pF on vdd (SPICE) |
 | bigilt_ctrl | calibration controller on ref_div: reset synchroniser, wait, two po_div edge counters, successive approximation and the nearer of the last two trials (`rtl/`) |
+| bigilt | the whole IP: bigilt_analog with bigilt_ctrl in ngspice's d_cosim, behind bridges and kit buffers that stand for its cells (SPICE, `doc/controller.md`) |
 
 ## Ports of bigilt_analog
 
-Until the whole IP is built, bigilt_analog exposes the controller's side of the blocks.
+bigilt_analog exposes the controller's side of the blocks. The whole IP's ports are listed in
+the controller's design note.
 
 | port | direction | domain | function |
 |---|---|---|---|
@@ -192,16 +198,17 @@ Until the whole IP is built, bigilt_analog exposes the controller's side of the 
 | po_on, inj_on | in | vdd | foot switches of the PO pairs and of the injection pair (both follow key) |
 | po_ps_on, ref_ps_on | in | vdd | prescaler enables |
 | po_div, ref_div | out | vdd | divided PO and reference clocks |
+| bias_ok | out | vdd | the bias has started |
 
 ## Benches
 
 | bench | what it runs |
 |---|---|
 | tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency |
-| function | the same set-up with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0) and two 150 ns bursts 40 ns apart; a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down |
+| function | the same search and pre-run with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0), then the whole IP (`benches/transmitter_ip.sp`) keyed through the controller in d_cosim, which starts in its post-trim state at the operating code; two 150 ns bursts 40 ns apart, and a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down; it prints the code that the controller holds |
 | divide | bigilt_analog in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the PO's and the reference's frequency over po_div and ref_div |
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
-| startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude |
+| startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude, and when bias_ok rises in each case |
 | stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
@@ -252,13 +259,13 @@ all four are used, cocotb for the controller's logic bench in Icarus.
 | folder | contents |
 |---|---|
 | `xschem/` | one schematic per block, with symbols; netlisted by `make` with the kit's xschemrc |
-| `spice/` | `bigilt_analog`, the SPICE level above the blocks |
+| `spice/` | `bigilt_analog`, the SPICE level above the blocks, and `bigilt`, the whole IP with the controller in d_cosim |
 | `layout/` | the core's Magic script and its helpers, the resistor marks, the extraction and its reduction, and the layout picture |
 | `models/` | the lumped coil model |
-| `benches/` | ngspice decks and fixtures, the Python drivers of the command benches, the post scripts, and the configurations of the block, record and crossing runs |
+| `benches/` | ngspice decks and fixtures, the Python drivers of the command benches, the post scripts, the controller's post-trim wrapper for d_cosim, and the configurations of the block, record and crossing runs |
 | `bigilt/` | frequency, phase, lock and power measurements, the bank's capacitor model, the calibration and Adler models, and the logic bench's tables and clock timing, used by the benches |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | recorded runs and CPU times |
 | `rtl/` | the calibration controller bigilt_ctrl and its edge counter (SystemVerilog) |
 | `doc/` | design review, the controller's design note, the layout picture and failure notes |
-| `tests/` | pytest tests of the measurements, the capacitor model, the extraction's reduction and the logic bench's tables and parsing, their cases (tuning tables among them), and the planted faults |
+| `tests/` | pytest tests of the measurements, the capacitor model, the extraction's reduction, the logic bench's tables and parsing and the read-back of the held code, their cases (tuning tables among them), and the planted faults |

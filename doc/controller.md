@@ -185,6 +185,78 @@ These come from `signoff sim signoff/bigilt.toml rtl`, which took 12 s of CPU. T
 counter's synchronised enable, so every total is even. On a patched copy the bench reported 42
 failed checks, in the odd-total, pair and model-table cases.
 
+## In ngspice
+
+The whole IP, `bigilt` in `spice/bigilt.spice`, places bigilt_analog and runs the controller in
+Icarus through ngspice's d_cosim (simulation "ivlng"). The d_cosim instance has one input vector
+(en, bias_ok, key, ref_div, po_div) and one output vector (code[6:0], ready, po_on, inj_on,
+po_ps_on, ref_ps_on), both in the order of the module's ports. pwr goes straight to
+bigilt_analog, and bias_ok comes from the bias block. `make cosim` builds the controller with
+iverilog into build/cosim/bigilt_ctrl.vvp, which the model bigilt_ctrl_logic at the end of the
+file expects in the simulation's folder.
+
+| port of bigilt | direction | function |
+|---|---|---|
+| vdd, vpo, vss | supply | as bigilt_analog |
+| rfp, rfn, xin, xout | analog | as bigilt_analog |
+| en | in | bias, reference and the controller's reset |
+| key | in | OOK data, through the controller |
+| pwr[2:0] | in | power pairs, straight to bigilt_analog |
+| ready, code[6:0] | out | the controller's outputs, buffered |
+
+Each bridge stands for a kit cell of the controller.
+
+| part | setting | stands for |
+|---|---|---|
+| adc_bridge bigilt_read | threshold at vsupply / 2, 50 ps after the crossing on both edges | an input cell |
+| d_cosim bigilt_ctrl_logic | each output 10 ps after the logic's event | the last gate's delay |
+| dac_bridge bigilt_drive into a sg13g2_buf_1 | 0 to vsupply with 50 ps rise and fall, buffered from the IP's vdd and vss | an output cell and its drive |
+
+vsupply is a parameter of bigilt (1.2 V by default), which a testbench sets to its vdd. po_div and
+ref_div each carry 5 fF for the controller's input and its wire.
+
+- d_cosim holds every output low in the operating point and starts the logic only at the first
+  time step, so the Verilog's levels reach the pins about 0.1 ns into a run.
+- d_cosim starts every input low, so a run whose operating point already has en and bias_ok high
+  never resets the controller, and its flops stay unknown (a scratch run in Icarus under ngspice).
+  The IP's own runs therefore start with en low or from a supply ramp. With en low for the first
+  5 ns at typical, ref_ps_on followed en 0.16 ns after it, ref_div started, and code, ready,
+  po_on, inj_on and po_ps_on stayed low over 30 ns (a scratch run, not kept).
+- A deck that defines bigilt_ctrl_logic before it includes the IP runs its own build, because
+  ngspice keeps the first model of a name.
+- ngspice lowers the case of a path in sim_args, so a testbench links the build into its run
+  folder.
+- ngspice cuts trtol to 1 in a circuit with XSPICE devices, so a testbench on a fixed step sets
+  xtrtol to its own trtol (failure note "Function bench on the whole IP read the reference 6.9 MHz
+  high").
+
+### Post-trim start
+
+A whole calibration takes about 260 us, far too long for a transistor run, so the function bench
+starts the controller as it stands after a trim. Its wrapper, `benches/cosim/bigilt_ctrl_trimmed.sv`
+(built by `make cosim` into build/cosim/bigilt_ctrl_trimmed.vvp), has the controller's ports and
+holds the controller. It takes the code from the plusarg +code=N, waits until en and bias_ok have
+reached the controller, and then sets reset_sync released, state DONE, code_out and kept_code to
+the code, po_cal high, po_ps and window low, and ready_out high. It waits because d_cosim starts
+every input low, and that low would reset any register set before it. From then on key reaches
+po_on and inj_on through the controller's own gates, and ref_ps_on is low.
+
+The bench reads the code back from the IP's code pins at the end of its keyed run
+(function.held_code) and fails unless it is the chosen code with ready high. The code reaches the
+bank about 0.1 ns into the run from code 0 in the operating point. Every bit then turns on, and
+an on switch settles within nanoseconds: in a scratch run at typical, code 63 applied 60 ps into
+the run read within 0.024 MHz of the same code held from the operating point over every window
+from 10 to 100 ns.
+
+| corner | held code | offset from the early f0 (MHz) | lock, bursts 1 and 2 (ns) | output, bursts 1 and 2 (dBm) | gap (dB) | bursts_locked | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typical | 64 | 2.93 | 1.50, 1.70 | 2.99, 3.05 | 53.9 | 2 | 469 |
+| slow_cold | 43 | 2.91 | 27.6, 7.32 | 0.77, 0.79 | 50.6 | 2 | 507 |
+| fast_hot | 91 | 2.92 | 1.47, 1.47 | 4.29, 4.30 | 58.5 | 2 | 513 |
+
+These come from `signoff sim signoff/bigilt.toml function --corner NAME`, run one corner at a time
+at typical and two at once for the others, with the core extracted.
+
 ## Open points
 
 - WAIT = 1500 covers ref_div up to 150 MHz over the 10 us start-up limit. The fastest early
@@ -194,5 +266,6 @@ failed checks, in the odd-total, pair and model-table cases.
   only 6.2 us.
 - A po_div that stops in the middle of a window leaves a counter's running flag high, and the
   search then waits in DRAINING with ready low.
-- The whole IP with the controller in d_cosim is not built yet, so the function bench still
-  drives the analog pins directly.
+- The whole calibration has not run on transistors. Neither the make target that runs it once
+  with N = 475 nor a supply-ramp run of bias, reference prescaler and controller up to the first
+  window is built yet.
