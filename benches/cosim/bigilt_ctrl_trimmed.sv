@@ -19,8 +19,8 @@ module bigilt_ctrl_trimmed (
 
     int trimmed;
 
-    // The registers are set once en and bias_ok have reached the controller, because the inputs
-    // start low in d_cosim and their first rise would otherwise reset them again.
+    // Wait for en and bias_ok to reach the controller, because d_cosim starts every input low and
+    // that low would reset any register set before it.
     initial begin
         if (!$value$plusargs("code=%d", trimmed) || trimmed < 0 || trimmed > 127) begin
             $display("trimmed start: no code in 0 to 127 given");
