@@ -47,7 +47,7 @@ the row names that part, and the part stands in ``signoff/pending``.
      - With the controller in the loop key is ignored for 236 to 268 us, far beyond a 3 us run.
      - high
      - The function bench starts the controller in d_cosim in its post-trim state at the operating
-       code, so key reaches the foot switches through the controller; a make target runs the
+       code, so key reaches the foot switches through the controller; a make target will run the
        whole calibration once with N = 475.
      - ``function_typical`` and ``function_corners`` on the whole IP (bigilt), which print the
        code that the controller holds. The N = 475 calibration is not built yet
