@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 .PHONY: all netlists cosim test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
 	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record \
-	trim-record model-record phase-noise-record
+	trim-record model-record phase-noise-record power-up-record
 
 all: netlists
 
@@ -213,6 +213,11 @@ supply-record: netlists layout
 	  cat $(SUPPLY_OUT)/spec/supply/typical*/command.log; \
 	  cat $(SUPPLY_OUT)/spec/supply/typical*/supply_table.txt; } > runs/supply.txt 2>&1 || true
 	cat runs/supply.txt
+
+# Bias, reference prescaler and controller (d_cosim) from a supply ramp with en high, to the first
+# trial code, at the two ends of the corners
+power-up-record: netlists layout
+	$(call parallel_runs,benches/records.toml,power_up.txt,power_up:slow_cold: power_up:fast_hot:)
 
 # The trim bench's coil sweep and the model bench's trajectories, for the datasheet's plots
 trim-record: netlists layout

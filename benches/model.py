@@ -26,8 +26,8 @@ AC_START, AC_STOP, AC_POINTS = 1.5e9, 2.4e9, 1801
 # pair that conducts would otherwise ring it up near f0 and pull the PO.
 DETUNED = 1.7e9
 KICK = 2e-9  # the transmitter's kick, which starts the PO
-FREE_STOP = 72e-9
-FREE_WINDOWS = ((12e-9, 27e-9), (27e-9, 42e-9), (42e-9, 57e-9), (57e-9, 72e-9))
+FREE_STOP = 57e-9
+FREE_WINDOWS = ((12e-9, 27e-9), (27e-9, 42e-9), (42e-9, 57e-9))
 SWING_WINDOW = 10e-9
 GROWING = (0.05, 0.5)
 
@@ -37,8 +37,8 @@ INJECTION_WINDOW = (60e-9, 100e-9)
 
 # Keyed run
 PREROLL = transmit.PREROLL
-KEYED = 110e-9
-FINAL_WINDOW = 30e-9
+KEYED = 90e-9
+FINAL_WINDOW = 25e-9
 START_SHARE = 1e-4
 LOCK_FLOOR = 1e-9  # two reference cycles: a per-cycle phase is quantised to 0.53 ns
 DRIFT_FLOOR = 10.0  # degrees

@@ -32,8 +32,8 @@ FAR = (1.0, 2.0, 3.0, 4.0)
 # than the search's.
 SEARCH_STOP = 12e-9
 SEARCH_WINDOW = (6e-9, 12e-9)
-FREE_STOP = 70e-9
-FREE_WINDOWS = ((10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 70e-9))
+FREE_STOP = 55e-9
+FREE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
 SETTLED = 0.02e6
 METHOD_STOP = 50e-9
 METHOD_WINDOW = (30e-9, 50e-9)
@@ -55,10 +55,9 @@ PREROLL = 40e-9
 BEFORE_KEY = 25e-9
 TX_KEYED = 260e-9
 FINAL_WINDOW = 60e-9
-# Function bursts are shorter, so that one run stays within 20 CPU minutes, and their phase is
-# read from 70 ns after each key.
-BURSTS = ((40e-9, 190e-9), (230e-9, 380e-9))
-BURST_FINAL_WINDOW = 80e-9
+# Function bursts are shorter, to save CPU, and their phase is read from 50 ns after each key.
+BURSTS = ((40e-9, 150e-9), (190e-9, 300e-9))
+BURST_FINAL_WINDOW = 60e-9
 GAP_START = 20e-9
 DIVIDE_STOP = 110e-9
 DIVIDE_WINDOW = (40e-9, 110e-9)

@@ -77,41 +77,25 @@ gives 0.389 ns of setup slack at the slow corner instead of 0.194 ns.
 
 ## Results
 
-The last run was `signoff sim signoff/bigilt.toml flow` from the project's root, on bigilt_ctrl.sv
-and bigilt_edge_counter.sv of the controller's first synthesisable cut (commit f9b2b7e) placed in
-rtl/. Running `PYTHONPATH=. python3 benches/flow.py` by hand gave the same three figures.
+The last run was `signoff sim signoff/bigilt.toml flow` from the project's root on commit 423b020,
+the controller with the window's count registered before the decision and the nearer-count
+comparison in a state of its own (failure note "Controller missed setup at the slow corner").
 
 | figure | value | limit | worst at |
 |---|---|---|---|
 | violations | 0 | at most 0 | |
-| setup_slack_ns | 0.1944 ns | at least 0 | slow |
-| hold_slack_ns | 0.1133 ns | at least 0 | fast |
+| setup_slack_ns | 0.3446 ns | at least 0 | slow |
+| hold_slack_ns | 0.1177 ns | at least 0 | fast |
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow | 0.1944 ns | 0.2687 ns |
-| fast | 1.7652 ns | 0.1133 ns |
+| slow | 0.3446 ns | 0.2777 ns |
+| fast | 1.7681 ns | 0.1177 ns |
 
-The worst setup path starts at kept_count[1] and ends at code_out[5], through the comparison of
-the kept and rejected counts against 2N and the increment of the kept code (4.19 ns of arrival
-against 4.39 ns required). The worst hold path is the falling-edge counter's window synchroniser,
-from its first flop to its second. The detailed router cleared its last violation in its fourth
-iteration, and no net breaks the antenna rule.
+The worst setup path runs from last_total[0] to measured[12], through the sum of the two counts
+and the subtraction of the last total. Synthesis gave 875 cells (14,009 um2), 134 of them
+flip-flops. The run takes about 10 CPU minutes, most of it in the detailed router.
 
-Synthesis gave 981 cells (14,852 um2). After the flow the block holds 1117 cells:
-
-| class | count |
-|---|---|
-| flip-flops | 119 |
-| logic gates | 726 |
-| inverters | 51 |
-| clock buffers and inverters | 55 |
-| timing repair buffers | 166 |
-
-A further 2123 filler and decap cells fill the rows. The run took 6 min 37 s on two threads and
-about 9.8 CPU minutes in all. The detailed router took 5.3 CPU minutes of it with its pin access,
-and global routing 1.8.
-
-The setup margin at the slow corner is small and moves with the floorplan. Trial runs at a target
-utilisation of 30% (density 0.50) and 55% (density 0.70) met setup by only 0.038 ns and 0.021 ns,
-and both routed without violations.
+The setup margin at the slow corner moves with the floorplan. With the first cut, trial runs at a
+target utilisation of 30% (density 0.50) and 55% (density 0.70) met setup by only 0.038 ns and
+0.021 ns, and both routed without violations.
