@@ -24,10 +24,10 @@ SETTLED = 0.02e6  # readings this close need no extrapolation
 
 # Reference runs: the first from a guessed motional current, the second from where it ended. The
 # frequency follows a change of load at once, while the amplitude settles over 168 ns.
-REFERENCE_STOP = 200e-9
-REFERENCE_WINDOW = (100e-9, 200e-9)
-REFERENCE_SHORT = 100e-9
-REFERENCE_SHORT_WINDOW = (40e-9, 100e-9)
+REFERENCE_STOP = 300e-9
+REFERENCE_WINDOW = (150e-9, 300e-9)
+REFERENCE_SHORT = 150e-9
+REFERENCE_SHORT_WINDOW = (50e-9, 150e-9)
 
 # Calibration model sweep
 COIL_SCALES = np.round(np.linspace(0.95, 1.05, 201), 6)
