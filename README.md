@@ -34,54 +34,62 @@ from its layout and every other block on its schematic (transistors, junction ar
 kit's model, estimated wire loads). signoff reports such a row as met "on the schematic",
 because the other blocks are not drawn. The drawn core is also judged alone by
 `signoff run signoff/core.toml`. Both ran whole in one run of `.ci/run` on a fresh clone of
-commit d0e2ee9 (2026-12-21), and every figure below comes from that run unless another run is
+commit 64be4de (2026-12-21), and every figure below comes from that run unless another run is
 named (the table is written by `doc/results_table.py` from the run's spec/values.csv). The
 corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo 0.45 V,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (tx.pout_dbm) | at least -3 dBm | 3.063 to 3.093 | 0.7947 to 0.8624 | 4.301 to 4.314 | 3.79 dBm at slow_cold |
-| efficiency (tx.efficiency_pct) | at least 22 % | 38.26 to 38.45 | 33.67 to 34.03 | 33.92 to 34.03 | 11.7 % at slow_cold |
-| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 38.26 to 38.45 |  |  | 8.26 % at typical |
-| lock_time (tx.lock_ns) | at most 1000 ns | 8.426 to 23.41 | 7.583 to 35.51 | 0.8709 to 11.54 | 964 ns at slow_cold |
-| transmit_power (tx.power_mw) | at most 6 mW | 5.292 to 5.301 |  |  | 0.699 mW at typical |
-| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.377 | 3.633 | 3.18 | 0.367 MHz at slow_cold |
+| output_power (tx.pout_dbm) | at least -3 dBm | 3.054 to 3.087 | 0.7768 to 0.8528 | 4.299 to 4.312 | 3.78 dBm at slow_cold |
+| efficiency (tx.efficiency_pct) | at least 22 % | 38.13 to 38.37 | 33.52 to 33.94 | 33.85 to 33.96 | 11.5 % at slow_cold |
+| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 38.13 to 38.37 |  |  | 8.13 % at typical |
+| lock_time (tx.lock_ns) | at most 1000 ns | 8.589 to 22.41 | 8.175 to 35.08 | 0.8712 to 11.56 | 965 ns at slow_cold |
+| transmit_power (tx.power_mw) | at most 6 mW | 5.299 to 5.306 |  |  | 0.694 mW at typical |
+| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.377 | 3.633 | 3.181 | 0.367 MHz at slow_cold |
 | bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.008 | 2.083 | 1.918 | 1.92 MHz at fast_hot |
 | bank_span (bank.span_mhz) | at least 300 MHz | 327.8 | 347.7 | 309.3 | 9.31 MHz at fast_hot |
 | bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.309 to 3.394 |  |  | 0.606 MHz at typical |
 | bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.962 to 2.009 |  |  | 1.96 MHz at typical |
 | bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 325 to 327.9 |  |  | 25 MHz at typical |
-| reference_startup (startup.time_us) | at most 10 us | 2.089 | 2.293 | 2.422 | 7.58 us at fast_hot |
-| bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.862 to -5.862 | -6.04 to -6.04 | 2.86 dB at slow_cold |
+| trim_error (trim.error_mhz) | at most 3 MHz | 1.832 | 2.323 | 2.605 | 0.395 MHz at fast_hot |
+| calibration_time (trim.time_us) | at most 300 us | 262.7 | 262.8 | 262.6 | 37.2 us at slow_cold |
+| calibration_time_stretch (stretch) (trim.time_us) | at most 150 us | 262.7 | 262.8 | 262.6 | -113 us at slow_cold |
+| model_lock_agreement (model.lock_error_pct) | at most 25 % | 18.16 to 40.52 | 43.94 to 47.35 | 18.99 to 86.38 | -61.4 % at fast_hot |
+| reference_startup (startup.time_us) | at most 10 us | 2.09 | 2.298 | 2.421 | 7.58 us at fast_hot |
+| bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.863 to -5.863 | -6.04 to -6.04 | 2.86 dB at slow_cold |
 | prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 107.6 | 113 | 105.4 | 45.4 deg at fast_hot |
 | function_typical (function.bursts_locked) | at least 2 | 2 |  |  | 0  at typical |
 | function_corners (function.bursts_locked) | at least 2 | 2 | 2 | 2 | 0  at fast_hot |
-| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.089 | -6.075 | 0.111 MHz at slow_cold |
-| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.922 | 0.109 MHz at slow_cold |
-| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 1.103 to 1.488 | 0.6406 to 1.203 | 2.304 to 3.754 | -1.75 % at fast_hot |
+| logic_bench (rtl.failures) | at most 0 | 0 |  |  | 0  at typical |
+| logic_reset (rtl.reset_unknowns) | at most 0 | 0 |  |  | 0  at typical |
+| logic_routed (flow.violations) | at most 0 | 0 |  |  | 0  at typical |
+| logic_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.3446 |  |  | 0.345 ns at typical |
+| logic_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1177 |  |  | 0.118 ns at typical |
+| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.062 | -6.089 | -6.075 | 0.111 MHz at slow_cold |
+| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.936 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
+| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 1.036 to 1.547 | 0.7366 to 1.086 | 2.235 to 3.739 | -1.74 % at fast_hot |
 | po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0059  at slow_cold |
 | reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0081  at fast_hot |
 | prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 | 0.0097  at slow_cold |
 | prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.001428 | 2.508e-05 | 0.07692 | 0.923 uA at fast_hot |
 | prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical |
 
-The benches that hold the core (tx, function, divide and bank) ran it extracted; startup,
-stability and prescaler hold no part of it and ran on the schematics. reference_amplitude_at_key misses at fast_hot and stands in `signoff/pending`; the trim and
-model rows and the controller's flow rows have no bench yet and stand there too. The
-controller's logic rows came later than that run and were run on their own by
-`signoff sim signoff/bigilt.toml rtl`: logic_bench 0 failed checks of 546 and logic_reset 0
-unknown output bits, both against at most 0. The function bench has since been moved onto
-the whole IP, keyed through the controller in d_cosim, and `signoff sim signoff/bigilt.toml
-function` gave bursts_locked 2 at each corner on its own (the controller's design note, In
-ngspice).
+The benches that hold the core (tx, function, divide, bank, trim and model) ran it extracted;
+startup, stability and prescaler hold no part of it and ran on the schematics. trim and model
+are the calibration and Adler models on each corner's own transistor figures, rtl is the
+controller in Icarus and flow the routed controller. Two rows miss and stand in
+`signoff/pending`: model_lock_agreement, met only at -6 MHz at typical and fast_hot, and
+reference_amplitude_at_key at fast_hot. calibration_time_stretch is a stretch row and gates
+nothing. The [datasheet](doc/datasheet.md) tags every figure with its netlist.
 
-The tx and function benches run at each corner's operating code, the code whose free-running
-frequency f0 lies nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot in tx. f0 is
-read 70 to 100 ns after the PO starts, where it still falls by 0.29 to 0.76 MHz for every 30 ns
-(tx.f0_drift_mhz), because the PO's gate bias settles slowly after a start. After the key the
-reference is pulled by the injection gates by -0.07 to -0.34 MHz (tx.pull_mhz), and the final
-phase is read 200 to 300 ns after the key, where the phase has settled within 0.1 degree.
+The tx bench runs at each corner's operating code, the code whose free-running frequency f0 lies
+nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot. f0 is the geometric limit of
+three 15 ns windows of a 55 ns run, because the PO's gate bias settles slowly after a start.
+After the key the reference is pulled by the injection gates by -0.07 to -0.34 MHz
+(tx.pull_mhz), and the final phase is read 200 to 260 ns after the key. The function bench keys
+the whole IP through the controller in d_cosim, started after a trim at the code its search
+found.
 
 ## Drawn core
 
@@ -137,33 +145,35 @@ Outside CI, each written to `runs/` by a make target, failures too.
 
 ## CI time
 
-The last `.ci/run` on a fresh clone of d0e2ee9 took 2143 s on this machine's 8 cores, of which
-`make signoff` took 2121 s, against CI's limit of 45 minutes and the 30 aimed at. One
-single-thread record ran beside it. Its runs add up to 246 CPU minutes (`runs/cpu.csv`, made by
-`make cpu-record`), so 60 more CPU minutes for the trim, model and logic benches would bring it
-to about 43 minutes at the same packing. A whole-transmitter transient costs well over 1 s of
-CPU per simulated ns at a fixed 20 ps step (a 20 ns run took 36 s at fast_hot with the extracted
-core, doc/failures/extracted-core-cpu.md), because every bank slice and both prescalers are
-evaluated at every step, so every run is cut to what its rows need:
-- tx keys 40 ns into its run and reads its final window 200 to 300 ns after the key; function
-  keys two bursts of 150 ns, 40 ns apart, from the search's early f0;
-- the code search runs 12 ns a code, f0 is read from one 100 ns run at the chosen code, and the
-  remainder from its search run repeated at 7 ps;
-- the bank bench runs 18 codes, 2.1 ns each from its own operating point;
-- the startup bench stops once the reference's envelope has settled.
+The last `.ci/run` on a fresh clone of 64be4de took 2852 s on this machine's 8 cores, of which
+`make signoff` took 2828 s: over CI's limit of 45 minutes, and well over the 30 aimed at. The
+transmitter's spec phase took 2437 s and its planted faults 389 s after it, of which the bias
+fault's three trim runs took nearly all. Its runs add up to 299 CPU minutes (`runs/cpu.csv`, made
+by `make cpu-record`; the rtl and flow commands print no CPU figure, so they are not in it). The
+largest shares are tx (95 CPU minutes over six runs), model (56), function (36), divide (31) and
+trim (25). Every run shares the machine with all the others (`-j 48`), which adds 10 to 15% to
+each run's CPU against the same run alone. No run takes more than 20 CPU minutes (tx, the
+longest, took 985 s).
 
-No run takes more than 20 CPU minutes (tx, the longest, took 1078 to 1150 s). Both
-configurations run at once and every run of the transmitter's starts at once (`-j 48`), so that
-the longest runs share the machine from the start instead of starting last. The planted faults
-are judged by LVS, in seconds.
+A whole-transmitter transient costs well over 1 s of CPU per simulated ns at a fixed 20 ps step,
+because every bank slice and both prescalers are evaluated at every step, so every run is cut to
+what its rows need:
+- tx keys 40 ns into its run and reads its final window 200 to 260 ns after the key; function
+  keys two bursts of 110 ns, 40 ns apart, from the search's early f0;
+- the code search runs 12 ns a code, f0 is the limit of three windows of one 55 ns run at the
+  chosen code, and the remainder comes from its search run repeated at 7 ps;
+- the bank bench runs 18 codes, 2.1 ns each from its own operating point, and trim reuses them;
+- the model bench keys at code 64 for 90 ns;
+- the startup bench stops once the reference's envelope has settled.
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off.
 
-- The model's lock agreement is met at -6 MHz and missed at +6 MHz at typical (39.8% against
-  25%), after three recorded attempts.
+- CI took 47.5 minutes, over its limit of 45.
+- The model's lock agreement is met at -6 MHz at typical and fast_hot and missed elsewhere (up to
+  86.4% at fast_hot, +6 MHz, against 25%), after three recorded attempts at typical.
 - Not built yet: the whole calibration on transistors with N = 475, and the run of bias, reference
   prescaler and controller from a supply ramp with en high to the first window.
 - The reference amplitude at the key misses 2% at fast_hot.
