@@ -13,8 +13,8 @@ import resource
 
 import numpy as np
 
-from benches import settling, transmit, trim
-from bigilt import adler, fixed_step, measure, post
+from benches import settling, transmit
+from bigilt import adler, measure, post
 
 CODE = 64
 BITS = 7
@@ -127,7 +127,7 @@ def drift_of(readings, start_frequency):
     The large-signal f0 settles geometrically past the last window. While the PO grows, f0 moves
     from the small-signal frequency to the large-signal one with the square of the swing.
     """
-    settled = measure.geometric_limit(readings[-3:], trim.SETTLED)
+    settled = measure.geometric_limit(readings[-3:], transmit.SETTLED)
     centres = np.array([(a + b) / 2 - KICK for a, b in FREE_WINDOWS])
     above = np.array(readings) - settled
     ratio = (readings[-1] - readings[-2]) / (readings[-2] - readings[-3]) if readings[-2] != readings[-3] else 0.0

@@ -34,7 +34,7 @@ SEARCH_STOP = 12e-9
 SEARCH_WINDOW = (6e-9, 12e-9)
 FREE_STOP = 55e-9
 FREE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
-SETTLED = 0.02e6
+SETTLED = 0.02e6  # three readings this close need no extrapolation
 METHOD_STOP = 50e-9
 METHOD_WINDOW = (30e-9, 50e-9)
 SEARCH_LIMIT = 6
@@ -156,9 +156,9 @@ def operating_code(folder):
 
 # REFERENCE
 
-def reference_run(folder, name, lm, im, prescalers, stop=PRERUN_STOP, window=PRERUN_WINDOW):
+def reference_run(folder, name, lm, im, prescalers, stop=PRERUN_STOP, window=PRERUN_WINDOW, inj_gain=0):
     """The reference alone, injection foot and prescaler as before the key unless told."""
-    parameters = {"lm": lm, "im": im, "inj_gain": 0, "prescalers": prescalers}
+    parameters = {"lm": lm, "im": im, "inj_gain": inj_gain, "prescalers": prescalers}
     wave = simulate(folder, name, "reference.sp", parameters, stop,
                     {"saves": ["v(xin)", "v(xout)", "lmres#branch"],
                      "vectors": {"vr": "v(xin) - v(xout)", "im": "lmres#branch"}})

@@ -20,7 +20,6 @@ TARGET = 1.9e9
 # slowly at 100 ns, so the settled value is the geometric limit of the three readings.
 STATE_STOP = 55e-9
 STATE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
-SETTLED = 0.02e6  # readings this close need no extrapolation
 
 # Reference runs: the first from a guessed motional current, the second from where it ended. The
 # frequency follows a change of load at once, while the amplitude settles over 168 ns.
@@ -52,10 +51,6 @@ def state_deck(code, vdd, step, prescaler, injection):
     return text
 
 
-def settled(readings):
-    return measure.geometric_limit(readings, SETTLED)
-
-
 def state_frequency(folder, name, code, vdd, step, prescaler, injection, extra):
     place = folder / name
     place.mkdir(exist_ok=True)
@@ -71,25 +66,16 @@ def state_frequency(folder, name, code, vdd, step, prescaler, injection, extra):
 
 # REFERENCE IN BOTH STATES
 
-def reference_frequency(folder, name, lm, current, prescalers, injection, stop, window):
-    parameters = {"lm": lm, "im": current, "inj_gain": injection, "prescalers": prescalers}
-    wave = transmit.simulate(folder, name, "reference.sp", parameters, stop,
-                             {"saves": ["v(xin)", "v(xout)", "lmres#branch"],
-                              "vectors": {"vr": "v(xin) - v(xout)", "im": "lmres#branch"}})
-    late = wave["time"] >= stop - 50e-9
-    return transmit.corrected(wave["time"], wave["vr"], window), float(np.max(np.abs(wave["im"][late])))
-
-
 def reference_states(folder):
     """The reference near 1.9 GHz in the calibration state, then the same resonator in the transmit state.
 
     f1 need not sit on 1.9 GHz, because the coil sweep moves the table across it by far more.
     """
     lm = transmit.lm_for(TARGET)
-    f1, current = reference_frequency(folder, "reference_cal", lm, transmit.MOTIONAL_GUESS, 1, 0,
-                                      REFERENCE_STOP, REFERENCE_WINDOW)
-    transmit_f1, _ = reference_frequency(folder, "reference_tx", lm, current, 0, 1,
-                                         REFERENCE_SHORT, REFERENCE_SHORT_WINDOW)
+    f1, current = transmit.reference_run(folder, "reference_cal", lm, transmit.MOTIONAL_GUESS, 1,
+                                         REFERENCE_STOP, REFERENCE_WINDOW)
+    transmit_f1, _ = transmit.reference_run(folder, "reference_tx", lm, current, 0,
+                                            REFERENCE_SHORT, REFERENCE_SHORT_WINDOW, inj_gain=1)
     print(f"# reference: f1 {f1 / 1e6:.4f} MHz in the calibration state, {transmit_f1 / 1e6:.4f} MHz in the "
           "transmit state", flush=True)
     return f1, transmit_f1
@@ -142,7 +128,8 @@ def main():
     extra = float(remainder(folder / "bank", [code])[0])
     calibrating = state_frequency(folder, "core_cal", code, vdd, step, 1, 0, extra)
     transmitting = state_frequency(folder, "core_tx", code, vdd, step, 0, 1, extra)
-    f0_cal, f0_tx = settled(calibrating), settled(transmitting)
+    f0_cal = measure.geometric_limit(calibrating, transmit.SETTLED)
+    f0_tx = measure.geometric_limit(transmitting, transmit.SETTLED)
     settling_shift = f0_cal - table[code]
     table = table + settling_shift
     f1_cal, f1_tx = reference_states(folder)
