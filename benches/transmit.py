@@ -61,6 +61,7 @@ BURST_FINAL_WINDOW = 60e-9
 GAP_START = 20e-9
 DIVIDE_STOP = 110e-9
 DIVIDE_WINDOW = (40e-9, 110e-9)
+POWER_CODE = [7]  # pwr[2:0], set once from the command line
 
 
 # DECKS
@@ -96,7 +97,8 @@ def lm_for(frequency):
 
 def transmitter(code, lm, im, edges, inj_gain, prescalers, kick):
     times = list(edges) + list(FAR[len(edges):])
-    return {"code": code, "lm": lm, "im": im, "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
+    return {"code": code, "pwr": POWER_CODE[0], "lm": lm, "im": im,
+            "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
             "inj_gain": inj_gain, "prescalers": prescalers, "kick": kick,
             **{f"po_t{index + 1}": time for index, time in enumerate(times)}}
 
@@ -475,10 +477,14 @@ BENCHES = {"tx": tx_bench, "function": function_bench, "divide": divide_bench, "
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
-    bench = parser.parse_args().bench
+    parser.add_argument("--pwr", type=int, choices=range(8), default=7)
+    arguments = parser.parse_args()
+    bench = arguments.bench
+    POWER_CODE[0] = arguments.pwr
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:
+        post.emit("pwr", POWER_CODE[0])
         BENCHES[bench](folder, vdd, vpo)
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
