@@ -97,7 +97,7 @@ def lm_for(frequency):
 
 def transmitter(code, lm, im, edges, inj_gain, prescalers, kick):
     times = list(edges) + list(FAR[len(edges):])
-    return {"code": code, "pwr": POWER_CODE[0], "lm": lm, "im": im,
+    return {"code": code, "power_code": POWER_CODE[0], "lm": lm, "im": im,
             "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
             "inj_gain": inj_gain, "prescalers": prescalers, "kick": kick,
             **{f"po_t{index + 1}": time for index, time in enumerate(times)}}

@@ -1,5 +1,5 @@
 * Whole transmitter with its resonator, package and load, shared by the keyed benches.
-* The deck sets: lm, im (motional current released at t = 0), code, pwr, coil_scale, kick,
+* The deck sets: lm, im (motional current released at t = 0), code, power_code, coil_scale, kick,
 * prescalers, inj_gain and the four foot-switch edge times po_t1 to po_t4.
 
 xdut vdd_ip vpo_ip 0 rfp rfn xin xout en c6 c5 c4 c3 c2 c1 c0 p2 p1 p0
@@ -19,11 +19,11 @@ rvpo vpo_bond vpo_ip 0.1
 * CONTROLS, 1 kohm and 50 ps edges
 ven ens 0 {vdd}
 ren ens en 1k
-vp0 p0s 0 {vdd*(floor(pwr/1)-2*floor(pwr/2))}
+vp0 p0s 0 {vdd*(floor(power_code/1)-2*floor(power_code/2))}
 rp0 p0s p0 1k
-vp1 p1s 0 {vdd*(floor(pwr/2)-2*floor(pwr/4))}
+vp1 p1s 0 {vdd*(floor(power_code/2)-2*floor(power_code/4))}
 rp1 p1s p1 1k
-vp2 p2s 0 {vdd*(floor(pwr/4)-2*floor(pwr/8))}
+vp2 p2s 0 {vdd*(floor(power_code/4)-2*floor(power_code/8))}
 rp2 p2s p2 1k
 vc0 c0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
 rc0 c0s c0 1k
