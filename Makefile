@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 .PHONY: all netlists cosim test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
 	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record \
-	trim-record model-record phase-noise-record power-up-record
+	trim-record model-record phase-noise-record power-up-record power-record crossings-divide
 
 all: netlists
 
@@ -200,7 +200,20 @@ l1-free-record: netlists layout
 	  free_method:typical: free_method:slow_cold: free_method:fast_hot:)
 
 ratings-record: netlists layout
-	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127)
+	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127 \
+	  ratings_low:fast_hot:code=0 ratings_low:fast_hot:code=127)
+
+# Output power, efficiency and lock at every power code, +6 MHz, three corners
+POWER_RUNS = $(foreach corner,typical slow_cold fast_hot,$(foreach code,0 1 2 3 4 5 6 7,power:$(corner):power_code=$(code)))
+
+power-record: netlists layout
+	$(call parallel_runs,benches/records.toml,power.txt,$(POWER_RUNS))
+
+# The divide bench at the lowest power code at every crossing
+DIVIDE_CROSSINGS = $(foreach corner,$(CROSSINGS),divide:$(corner):code=0 divide:$(corner):code=127)
+
+crossings-divide: netlists layout
+	$(call parallel_runs,benches/crossings.toml,crossings_divide.txt,$(DIVIDE_CROSSINGS))
 
 # One keyed run at typical, +6 MHz, and its supply currents over each reference cycle
 SUPPLY_OUT = build/signoff/records.supply

@@ -248,7 +248,7 @@ def main():
     tank_figures = tank(folder, vdd)
     readings, swing, start_frequency, growth = free_run(folder)
     f0, drift = drift_of(readings, start_frequency)
-    lm, current = transmit.tune_reference(folder, f0 + offset)
+    lm, current, _ = transmit.tune_reference(folder, f0 + offset)
     oscillator = swing / tank_figures["resistance"]
     loaded_q = 2 * math.pi * f0 * tank_figures["capacitance"] * tank_figures["resistance"]
 

@@ -36,9 +36,9 @@ def main():
     offset = float(os.environ["SIGNOFF_OFFSET_MHZ"]) * 1e6
 
     # One keyed run, as tx runs it
-    code, f0, lm, current = transmit.prepare(folder, offset)
+    code, f0, lm, current, _ = transmit.prepare(folder, offset)
     key = transmit.PREROLL
-    stop = key + transmit.TX_KEYED
+    stop = key + transmit.TX_KEYED[0]
     wave = transmit.keyed(folder, code, lm, current, [key], stop)
     time = wave["time"]
     before = transmit.corrected(time, wave["vr"], (key - transmit.BEFORE_KEY, key))

@@ -53,14 +53,14 @@ PRERUN_TOLERANCE = 0.1e6
 # after the key, where the phase has settled within 0.1 degree.
 PREROLL = 40e-9
 BEFORE_KEY = 25e-9
-TX_KEYED = 260e-9
+TX_KEYED = [260e-9]  # set from the command line
 FINAL_WINDOW = 60e-9
 # Function bursts are shorter, to save CPU, and their phase is read from 50 ns after each key.
 BURSTS = ((40e-9, 150e-9), (190e-9, 300e-9))
 BURST_FINAL_WINDOW = 60e-9
 GAP_START = 20e-9
-DIVIDE_STOP = 110e-9
-DIVIDE_WINDOW = (40e-9, 110e-9)
+DIVIDE_STOP = 95e-9
+DIVIDE_WINDOW = (25e-9, 95e-9)
 POWER_CODE = [7]  # pwr[2:0], set once from the command line
 
 
@@ -169,8 +169,23 @@ def reference_run(folder, name, lm, im, prescalers, stop=PRERUN_STOP, window=PRE
     return f1, float(np.max(np.abs(wave["im"][late])))
 
 
+def late_amplitude(folder, name, stop):
+    """Mean cycle amplitude of a reference run over its last 50 ns."""
+    wave = measure.read_wrdata(folder / f"{name}.txt")
+    crossings = measure.rising_crossings(wave["time"], wave["vr"])
+    amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
+    late = amplitude[crossings[:-1] > stop - 50e-9]
+    if late.size == 0:
+        raise measure.MeasureError(f"reference run {name} has no cycles in its last 50 ns")
+    return float(np.mean(late))
+
+
 def tune_reference(folder, target):
-    """Scale Lm by (f1 / target)^2 until the reference alone sits within the tolerance of target."""
+    """Scale Lm by (f1 / target)^2 until the reference alone sits within the tolerance of target.
+
+    Returns Lm, the motional current to start the next run from and the amplitude of the last run,
+    the settled amplitude of the state before the key.
+    """
     lm, current = lm_for(target), MOTIONAL_GUESS
     for attempt in range(PRERUN_LIMIT):
         # Only the first run starts from a guessed motional current, so only it needs the long settling.
@@ -178,7 +193,7 @@ def tune_reference(folder, target):
         f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0, stop, window)
         print(f"# prerun {attempt}: lm {lm:.6e} f1 {f1 / 1e6:.4f} MHz target {target / 1e6:.4f} MHz", flush=True)
         if abs(f1 - target) < PRERUN_TOLERANCE:
-            return lm, current
+            return lm, current, late_amplitude(folder, f"reference_{attempt}", stop)
         lm *= (f1 / target) ** 2
     raise measure.MeasureError(f"reference not within {PRERUN_TOLERANCE / 1e6} MHz after {PRERUN_LIMIT} pre-runs")
 
@@ -234,7 +249,8 @@ def held_code(wave, stop, vdd):
     return sum(1 << bit for bit in range(7) if levels[f"c{bit}"] > vdd / 2)
 
 
-def reference_amplitude_error(wave, key, stop):
+def reference_amplitudes(wave, key, stop):
+    """The reference's mean cycle amplitude over 20 ns before the key and over the final window."""
     crossings = measure.rising_crossings(wave["time"], wave["vr"])
     amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
     starts = crossings[:-1]
@@ -242,7 +258,7 @@ def reference_amplitude_error(wave, key, stop):
     final = amplitude[starts > stop - FINAL_WINDOW]
     if at_key.size == 0 or final.size == 0:
         raise measure.MeasureError("reference has no cycles at the keying edge or at the end")
-    return abs(np.mean(at_key) / np.mean(final) - 1) * 100
+    return float(np.mean(at_key)), float(np.mean(final))
 
 
 def burst(wave, vdd, vpo, key, stop, final_window):
@@ -303,8 +319,8 @@ def prepare(folder, offset, settled=True):
         f0 = measured[code]
         post.emit("code", code)
         post.emit("f0_early_mhz", f0 / 1e6)
-    lm, current = tune_reference(folder, f0 + offset)
-    return code, f0, lm, current
+    lm, current, amplitude = tune_reference(folder, f0 + offset)
+    return code, f0, lm, current, amplitude
 
 
 # BENCHES
@@ -313,15 +329,19 @@ def tx_bench(folder, vdd, vpo):
     if "SIGNOFF_OFFSET_MHZ" not in os.environ:
         raise measure.MeasureError("SIGNOFF_OFFSET_MHZ is not set")
     offset = float(os.environ["SIGNOFF_OFFSET_MHZ"]) * 1e6
-    code, f0, lm, current = prepare(folder, offset)
-    stop = PREROLL + TX_KEYED
+    code, f0, lm, current, settled_amplitude = prepare(folder, offset)
+    stop = PREROLL + TX_KEYED[0]
     wave = keyed(folder, code, lm, current, [PREROLL], stop)
     before = corrected(wave["time"], wave["vr"], (PREROLL - BEFORE_KEY, PREROLL))
     after = corrected(wave["time"], wave["vr"], (stop - FINAL_WINDOW, stop))
     post.emit("offset_mhz", (before - f0) / 1e6)
     post.emit("pull_mhz", (after - before) / 1e6)
     post.emit("final_window_ns", (stop - FINAL_WINDOW - PREROLL) * 1e9)
-    post.emit("ref_amplitude_error_pct", reference_amplitude_error(wave, PREROLL, stop))
+    # The injection gates load the Pierce once keyed, so its amplitude steps over the resonator's
+    # 168 ns after the key. The row compares the key with the settled state before it.
+    at_key, final = reference_amplitudes(wave, PREROLL, stop)
+    post.emit("ref_amplitude_error_pct", abs(at_key / settled_amplitude - 1) * 100)
+    post.emit("ref_step_pct", (final / at_key - 1) * 100)
     lock, phase, load, drawn = burst(wave, vdd, vpo, PREROLL, stop, FINAL_WINDOW)
     post.emit("lock_ns", lock * 1e9)
     post.emit("lock_phase_deg", phase)
@@ -330,9 +350,15 @@ def tx_bench(folder, vdd, vpo):
     post.emit("efficiency_pct", load / drawn * 100)
 
 
+def power_bench(folder, vdd, vpo):
+    """tx at one power code, 6 MHz above f0 unless an offset is swept."""
+    os.environ.setdefault("SIGNOFF_OFFSET_MHZ", "6")
+    tx_bench(folder, vdd, vpo)
+
+
 def function_bench(folder, vdd, vpo):
     """Two bursts keyed through the controller, which starts at the operating code as after a trim."""
-    code, f0, lm, current = prepare(folder, 3e6, settled=False)
+    code, f0, lm, current, _ = prepare(folder, 3e6, settled=False)
     stop = BURSTS[-1][1]
     edges = [edge for start, end in BURSTS for edge in (start, end)]
     wave, held = keyed_ip(folder, code, lm, current, edges[:-1], stop, vdd)
@@ -367,9 +393,9 @@ def divide_bench(folder, vdd, vpo):
     if "SIGNOFF_CODE" not in os.environ:
         raise measure.MeasureError("SIGNOFF_CODE is not set")
     code = int(float(os.environ["SIGNOFF_CODE"]))
-    lm = lm_for(TARGET)
-    _, current = reference_run(folder, "reference", lm, MOTIONAL_GUESS, 1)
-    parameters = transmitter(code, lm, current, [0.5e-9], 0, 1, 200e-6)
+
+    # Both ratios are read over the same window, so the reference needs no settled start.
+    parameters = transmitter(code, lm_for(TARGET), MOTIONAL_GUESS, [0.5e-9], 0, 1, 200e-6)
     outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "v(po_div)", "v(ref_div)"],
                "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
                            "po": f"v(po_div) - {vdd / 2}", "ref": f"v(ref_div) - {vdd / 2}"}}
@@ -409,26 +435,28 @@ def node(name):
 
 
 def ratings_bench(folder, vdd, vpo):
-    """Largest V_GS, V_GD and V_DS of each device class over transmit and both keying edges."""
+    """Largest V_GS, V_GD and V_DS of each device class over transmit, both keying edges and calibration."""
     if "SIGNOFF_CODE" not in os.environ:
         raise measure.MeasureError("SIGNOFF_CODE is not set")
     code = int(float(os.environ["SIGNOFF_CODE"]))
     f0 = measure.geometric_limit(free_running(folder, "free", code, FREE_STOP, FREE_WINDOWS), SETTLED)
-    lm, current = tune_reference(folder, f0)
+    lm, current, _ = tune_reference(folder, f0)
     nodes = sorted({name for device in DEVICES for name in device[1:] if name != "0"})
-    vectors = {f"n{index}": node(name) for index, name in enumerate(nodes)}
-    parameters = transmitter(code, lm, current, list(RATINGS_KEY), 1, 0, 0.0)
-    wave = simulate(folder, "ratings", "transmitter.sp", parameters, RATINGS_STOP,
-                    {"saves": [node(name) for name in nodes], "vectors": vectors})
-    voltage = {name: wave[f"n{index}"] for index, name in enumerate(nodes)}
-    voltage["0"] = np.zeros_like(wave["time"])
+    outputs = {"saves": [node(name) for name in nodes],
+               "vectors": {f"n{index}": node(name) for index, name in enumerate(nodes)}}
+    runs = {"ratings": (transmitter(code, lm, current, list(RATINGS_KEY), 1, 0, 0.0), RATINGS_STOP),
+            "ratings_calibration": (transmitter(code, lm, current, [0.5e-9], 0, 1, 200e-6), DIVIDE_STOP)}
     worst = {}
-    for kind, drain, gate, source in DEVICES:
-        figures = {"vgs": voltage[gate] - voltage[source], "vgd": voltage[gate] - voltage[drain],
-                   "vds": voltage[drain] - voltage[source]}
-        for name, value in figures.items():
-            key = f"{kind}_{name}_v"
-            worst[key] = max(worst.get(key, 0.0), float(np.max(np.abs(value))))
+    for name, (parameters, stop) in runs.items():
+        wave = simulate(folder, name, "transmitter.sp", parameters, stop, outputs)
+        voltage = {net: wave[f"n{index}"] for index, net in enumerate(nodes)}
+        voltage["0"] = np.zeros_like(wave["time"])
+        for kind, drain, gate, source in DEVICES:
+            figures = {"vgs": voltage[gate] - voltage[source], "vgd": voltage[gate] - voltage[drain],
+                       "vds": voltage[drain] - voltage[source]}
+            for figure, value in figures.items():
+                key = f"{kind}_{figure}_v"
+                worst[key] = max(worst.get(key, 0.0), float(np.max(np.abs(value))))
     post.emit("code", code)
     for key in sorted(worst):
         post.emit(key, worst[key])
@@ -470,17 +498,23 @@ def series_resonance(folder, vdd, vpo):
     post.emit("offset_mhz", (f1 - f0) / 1e6)
 
 
-BENCHES = {"tx": tx_bench, "function": function_bench, "divide": divide_bench, "ratings": ratings_bench,
+BENCHES = {"tx": tx_bench, "power": power_bench, "function": function_bench, "divide": divide_bench, "ratings": ratings_bench,
            "reference_method": reference_method, "free_method": free_method, "series": series_resonance}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--pwr", type=int, choices=range(8), default=7)
+    parser.add_argument("--pwr", type=int, choices=range(8))
+    parser.add_argument("--keyed-ns", type=float, help="tx's run after the key, 260 ns unless told")
     arguments = parser.parse_args()
     bench = arguments.bench
-    POWER_CODE[0] = arguments.pwr
+    if arguments.pwr is not None:
+        POWER_CODE[0] = arguments.pwr
+    elif "SIGNOFF_POWER_CODE" in os.environ:
+        POWER_CODE[0] = int(float(os.environ["SIGNOFF_POWER_CODE"]))
+    if arguments.keyed_ns is not None:
+        TX_KEYED[0] = arguments.keyed_ns * 1e-9
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:

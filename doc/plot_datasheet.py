@@ -141,6 +141,30 @@ def supply_table(path):
     return time, [row[1] for row in rows], [row[2] for row in rows], float(key.group(1))
 
 
+def power_sweep(path):
+    """Output power, efficiency and lock time at each power code and corner, from the power record.
+
+    The record holds one summary line a run, as signoff sim prints it.
+    """
+    found = {}
+    for line in read_lines(path):
+        run = re.match(r"power (\w+) power_code=(\d+)(?:\.0)?: (.*)$", line)
+        if not run:
+            continue
+        corner, code, text = run.group(1), int(run.group(2)), run.group(3)
+        figures = dict(re.findall(rf"(\w+)=({NUMBER})(?:\.\.{NUMBER})?(?:,|$)", text))
+        missing = [name for name in ("pout_dbm", "efficiency_pct", "lock_ns") if name not in figures]
+        if missing:
+            raise RecordError(f"{path}: {corner} at pwr {code} lacks {', '.join(missing)}")
+        found.setdefault(corner, {})[code] = tuple(float(figures[name]) for name in ("pout_dbm", "efficiency_pct",
+                                                                                   "lock_ns"))
+    for corner in CORNERS:
+        codes = sorted(found.get(corner, {}))
+        if codes != list(range(8)):
+            raise RecordError(f"{path}: power codes {codes} at {corner}, not 0 to 7")
+    return found
+
+
 # PLOTS
 
 def finish(figure, source, name):
@@ -225,9 +249,26 @@ def plot_supply():
     return finish(figure, "runs/supply.txt", "datasheet_supply.png")
 
 
+def plot_power():
+    found = power_sweep(RUNS / "power.txt")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for corner in CORNERS:
+        codes = sorted(found[corner])
+        upper.plot(codes, [found[corner][code][0] for code in codes], marker="o", color=COLOURS[corner], label=corner)
+        lower.plot(codes, [found[corner][code][1] for code in codes], marker="o", color=COLOURS[corner])
+    upper.set_ylabel("output (dBm)")
+    lower.set_ylabel("efficiency (%)")
+    lower.set_xlabel("pwr[2:0]")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    upper.legend(fontsize=8)
+    upper.set_title("Locked output over the power code, +6 MHz, extracted core", fontsize=9)
+    return finish(figure, "runs/power.txt", "datasheet_power.png")
+
+
 def main():
     failed = []
-    for plot in (plot_phase, plot_bank, plot_trim, plot_supply):
+    for plot in (plot_phase, plot_bank, plot_trim, plot_supply, plot_power):
         try:
             written = plot()
         except RecordError as error:

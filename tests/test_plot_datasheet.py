@@ -113,3 +113,27 @@ def test_no_lock_record_at_all_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(plot_datasheet, "RUNS", tmp_path)
     with pytest.raises(plot_datasheet.RecordError):
         plot_datasheet.lock_record()
+
+
+def test_power_sweep_reads_every_code_at_every_corner():
+    found = plot_datasheet.power_sweep(CASES / "power_sweep.txt")
+    assert sorted(found) == ["fast_hot", "slow_cold", "typical"]
+    assert found["typical"][0] == (0.5, 30.0, 8.0)
+    assert found["slow_cold"][7] == (0.6, 37.0, 11.5)
+    assert found["fast_hot"][3][0] == 2.7
+
+
+def test_power_sweep_with_a_code_missing_fails(tmp_path):
+    lines = (CASES / "power_sweep.txt").read_text().splitlines()
+    path = tmp_path / "power.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("power fast_hot power_code=5")) + "\n")
+    with pytest.raises(plot_datasheet.RecordError, match="not 0 to 7"):
+        plot_datasheet.power_sweep(path)
+
+
+def test_power_sweep_with_a_figure_missing_fails(tmp_path):
+    text = (CASES / "power_sweep.txt").read_text().replace("pout_dbm=0.5, ", "", 1)
+    path = tmp_path / "power.txt"
+    path.write_text(text)
+    with pytest.raises(plot_datasheet.RecordError, match="lacks pout_dbm"):
+        plot_datasheet.power_sweep(path)

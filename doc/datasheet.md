@@ -11,8 +11,10 @@ PO to key.
 
 The IP is made of two blocks. bigilt_analog holds the bias, the Pierce, the drawn core (PO,
 injection pair and bank), the two prescalers, the foot-switch drivers and the IP's decoupling.
-bigilt_ctrl is the calibration controller in SystemVerilog. The two are not yet joined into one
-cell, so every bench of the analog block drives its controller-side pins directly.
+bigilt_ctrl is the calibration controller in SystemVerilog. The cell bigilt joins them, with the
+controller in ngspice's d_cosim behind bridges and kit buffers (`spice/bigilt.spice`). The function
+bench keys bigilt through its controller, while the other benches of the analog block drive its
+controller-side pins directly.
 
 ## Operation
 
@@ -57,7 +59,7 @@ The nets between the blocks are:
 | po_ps_on | controller | PO prescaler | on in calibration only |
 | ref_ps_on | controller | reference prescaler | en and not ready (combinational) |
 | po_div, ref_div | prescalers | controller | the PO and the reference over 32 |
-| bias_ok | bias | controller | high once the bias has started (not yet brought out of bigilt_analog) |
+| bias_ok | bias | controller | high once the bias has started, a port of bigilt_analog |
 
 ## Operating conditions
 
