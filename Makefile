@@ -190,7 +190,8 @@ crossings-tx: netlists layout
 	$(call parallel_runs,benches/crossings.toml,crossings_tx.txt,$(CROSSING_TX))
 
 # The reference alone at the keyed benches' step against 2 ps, and the largest device voltages of
-# the whole transmitter over transmit and both keying edges at fast_hot, codes 0 and 127.
+# the whole transmitter over transmit, both keying edges and calibration at fast_hot, codes 0 and
+# 127, pwr 7 and 0. The ratings runs name the PO's inner nodes, which only the schematic core has.
 l1-reference-record: netlists layout
 	$(call parallel_runs,benches/records.toml,l1_reference_method.txt,\
 	  reference_method:typical: reference_method:slow_cold: reference_method:fast_hot:)
@@ -200,7 +201,7 @@ l1-free-record: netlists layout
 	  free_method:typical: free_method:slow_cold: free_method:fast_hot:)
 
 ratings-record: netlists layout
-	$(call parallel_runs,benches/records.toml,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127 \
+	$(call parallel_runs,benches/records.toml --schematic,l3_ratings.txt,ratings:fast_hot:code=0 ratings:fast_hot:code=127 \
 	  ratings_low:fast_hot:code=0 ratings_low:fast_hot:code=127)
 
 # Output power, efficiency and lock at every power code, +6 MHz, three corners

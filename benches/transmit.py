@@ -59,8 +59,8 @@ FINAL_WINDOW = 60e-9
 BURSTS = ((40e-9, 150e-9), (190e-9, 300e-9))
 BURST_FINAL_WINDOW = 60e-9
 GAP_START = 20e-9
-DIVIDE_STOP = 95e-9
-DIVIDE_WINDOW = (25e-9, 95e-9)
+DIVIDE_STOP = 110e-9
+DIVIDE_WINDOW = (40e-9, 110e-9)
 POWER_CODE = [7]  # pwr[2:0], set once from the command line
 
 
@@ -400,11 +400,9 @@ def divide_bench(folder, vdd, vpo):
                "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
                            "po": f"v(po_div) - {vdd / 2}", "ref": f"v(ref_div) - {vdd / 2}"}}
     wave = simulate(folder, "divide", "transmitter.sp", parameters, DIVIDE_STOP, outputs)
-    # Both frequencies are the simulator's own, so their ratio needs no step correction.
+    # Both signals are the simulator's own, so their ratio needs no step correction.
     for name, fast, slow in (("po", "vo", "po"), ("ref", "vr", "ref")):
-        ratio = (measure.frequency(wave["time"], wave[fast], *DIVIDE_WINDOW)
-                 / measure.frequency(wave["time"], wave[slow], *DIVIDE_WINDOW))
-        post.emit(f"{name}_ratio", ratio)
+        post.emit(f"{name}_ratio", measure.division_ratio(wave["time"], wave[fast], wave[slow], *DIVIDE_WINDOW))
     post.emit("f_mhz", corrected(wave["time"], wave["vo"], DIVIDE_WINDOW) / 1e6)
 
 

@@ -70,6 +70,28 @@ def frequency(time, value, start=None, stop=None, level=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def division_ratio(time, fast, slow, start, stop):
+    """Cycles of fast per cycle of slow, counted between the first and last rising edge of slow in
+    [start, stop].
+
+    The count is taken over exactly the same span for both signals, so a drift of the frequency
+    within the window does not enter it.
+    """
+    edges = rising_crossings(time, slow)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError("fewer than three rising edges of the divided signal in the window")
+    cycles = rising_crossings(time, fast)
+    if cycles.size < 2 or cycles[0] > edges[0] or cycles[-1] <= edges[-1]:
+        raise MeasureError("the fast signal does not span the divided signal's edges")
+
+    def count(moment):
+        index = np.searchsorted(cycles, moment, side="right") - 1
+        return index + (moment - cycles[index]) / (cycles[index + 1] - cycles[index])
+
+    return (count(edges[-1]) - count(edges[0])) / (edges.size - 1)
+
+
 def geometric_limit(readings, settled_within):
     """Limit of three readings over equal windows that approach it geometrically.
 

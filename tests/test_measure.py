@@ -180,3 +180,30 @@ def test_geometric_limit_of_settled_readings_is_the_last():
 def test_geometric_limit_fails_unless_settling(readings):
     with pytest.raises(measure.MeasureError):
         measure.geometric_limit(readings, 0.01)
+
+
+def divided_pair(ratio, chirp=0.0):
+    """A sine whose frequency ramps by chirp over 100 ns, and a square wave at 1/ratio of its phase."""
+    time = np.linspace(0, 100e-9, 200001)
+    phase = 2 * np.pi * (1.9e9 * time + 0.5 * chirp * 1.9e9 * time ** 2 / 100e-9)
+    fast = np.sin(phase)
+    slow = np.where(np.mod(phase / (2 * np.pi * ratio), 1.0) < 0.5, 1.0, -1.0)
+    return time, fast, slow
+
+
+@pytest.mark.parametrize("ratio", [32, 16])
+def test_division_ratio_of_a_drifting_divider(ratio):
+    time, fast, slow = divided_pair(ratio, chirp=0.01)
+    assert measure.division_ratio(time, fast, slow, 10e-9, 95e-9) == pytest.approx(ratio, abs=2e-3)
+
+
+def test_division_ratio_with_the_signals_swapped_is_small():
+    time, fast, slow = divided_pair(32)
+    with pytest.raises(measure.MeasureError):
+        measure.division_ratio(time, slow, fast, 10e-9, 95e-9)
+
+
+def test_division_ratio_needs_three_divided_edges():
+    time, fast, slow = divided_pair(32)
+    with pytest.raises(measure.MeasureError, match="fewer than three"):
+        measure.division_ratio(time, fast, slow, 10e-9, 30e-9)
