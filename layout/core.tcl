@@ -14,9 +14,6 @@ box 0 0 0 0
 # The tank axis is x = 0: rfp and the A devices on the left, rfn and the B devices on the right.
 # Heights are measured from the centre line of the PO row.
 set po_y 120.0
-set unit_x0 7.0
-set unit_pitch 3.2
-set pair_order {4 m 2 4 1 4 2 m 4}
 set line_y [dict create m -3.0 1 -4.2 2 -5.4 4 -6.6 i -7.8]
 set foot_y [expr {$po_y - 12.0}]
 set foot_gate_y [dict create m -3.0 1 -4.0 2 -5.0 4 -6.0 i -7.0]
@@ -31,12 +28,35 @@ set bank_top [expr {$tank_y - 16.0}]
 
 
 # POWER OSCILLATOR AND INJECTION PAIR
+# Each side holds 35 fingers of 3 um: 14 two-finger units of the main pair, two of the 4x pair,
+# the 2x pair as two single fingers and the 1x finger in the middle, so every pair is centred
+# on unit 9. Two-finger units put their drain between two sources, which nearly halves the drain
+# junction on rfp and rfn against a unit with its drains outside.
+set unit_order {m m m 4 m m 2 m m 1 m m 2 m m 4 m m m}
+set row_inner 5.0
+set unit_gap 0.3
+set unit_x {}
+set edge $row_inner
+foreach pair $unit_order {
+    set nf [expr {$pair in {1 2} ? 1 : 2}]
+    set half [expr {(0.3 + 0.51 * $nf) / 2.0}]
+    lappend unit_x [expr {$edge + $half}]
+    set edge [expr {$edge + 2.0 * $half + $unit_gap}]
+}
+set row_outer [expr {$edge - $unit_gap}]
+
 foreach side {-1 1} tag {A B} {
     set unit 0
-    foreach pair $pair_order {
-        set x [expr {$side * ($unit_x0 + $unit * $unit_pitch)}]
-        nmos M${tag}${pair}_$unit $x $po_y 3 4
-        straps $x $po_y 3 4
+    foreach pair $unit_order offset $unit_x {
+        set x [expr {$side * $offset}]
+        if {$pair in {1 2}} {
+            # single finger, drain column on the outer side of both halves
+            nmos M${tag}${pair}_$unit $x $po_y 3 1
+            straps $x $po_y 3 1 [expr {$side < 0 ? "even" : "odd"}]
+        } else {
+            nmos M${tag}${pair}_$unit $x $po_y 3 2
+            straps $x $po_y 3 2 odd
+        }
 
         # source strap down to its pair's foot line
         set ly [expr {$po_y + [dict get $line_y $pair]}]
@@ -44,9 +64,8 @@ foreach side {-1 1} tag {A B} {
         rect metal3 [expr {$x - 0.4}] [expr {$ly - 0.3}] [expr {$x + 0.4}] [expr {$po_y - 0.35}]
         rect via2 [expr {$x - 0.4}] [expr {$ly - 0.25}] [expr {$x + 0.4}] [expr {$ly + 0.25}]
 
-        # drain stack up to the tank bar
+        # drain stack up to Metal5
         vias 2 5 [expr {$x - 0.5}] [expr {$po_y + 0.3}] [expr {$x + 0.5}] [expr {$po_y + 1.15}]
-        vias 5 6 [expr {$x - 1.0}] [expr {$po_y - 0.4}] [expr {$x + 1.0}] [expr {$po_y + 1.7}]
 
         # gate to the cross-coupled gate line (gp on Metal3, gn on Metal4)
         rect metal1 [expr {$x - 0.5}] [expr {$po_y + 1.615}] [expr {$x + 0.5}] [expr {$po_y + 4.6}]
@@ -57,15 +76,18 @@ foreach side {-1 1} tag {A B} {
         }
         incr unit
     }
-    set outer [expr {$side * ($unit_x0 + ($unit - 1) * $unit_pitch + 1.17)}]
-    set inner [expr {$side * ($unit_x0 - 1.17)}]
+    set outer [expr {$side * $row_outer}]
+    set inner [expr {$side * $row_inner}]
 
     # gate lines along the top and bottom gate contacts
     rect metal1 [expr {min($outer, $inner)}] [expr {$po_y + 1.615}] [expr {max($outer, $inner)}] [expr {$po_y + 1.825}]
     rect metal1 [expr {min($outer, $inner)}] [expr {$po_y - 1.825}] [expr {max($outer, $inner)}] [expr {$po_y - 1.615}]
 
-    # drain line on Metal2 and tank bar on TopMetal1
+    # drain line on Metal2, one TopVia1 strip and the tank bar on TopMetal1
     rect metal2 [expr {min($outer, 2.0 * $side)}] [expr {$po_y + 0.15}] [expr {max($outer, 2.0 * $side)}] [expr {$po_y + 1.25}]
+    set first [expr {$side * ([lindex $unit_x 0] - 0.5)}]
+    set last [expr {$side * ([lindex $unit_x end] + 0.5)}]
+    vias 5 6 [expr {min($first, $last)}] [expr {$po_y - 0.4}] [expr {max($first, $last)}] [expr {$po_y + 1.7}]
     rect metal6 [expr {min($outer, 1.5 * $side)}] [expr {$po_y - 1.6}] [expr {max($outer, 1.5 * $side)}] [expr {$po_y + 2.4}]
 
     # injection device next to the axis, w = 2 um fingers
@@ -97,37 +119,63 @@ rect metal4 -31.0 [expr {$po_y + 3.8}] 34.0 [expr {$po_y + 4.6}]
 ptap -34.0 [expr {$po_y + 5.6}] 34.0 [expr {$po_y + 6.0}]
 
 # FOOT SWITCHES
-# Each foot switch is split in two mirrored halves. Their drains rise on Metal4 between the
-# PO source drops, which come down on Metal3 at the unit centres.
-set foot_plan {{i 3.0 2 4 3.0} {1 8.6 3 4 8.6} {m 14.8 3 8 15.0} {2 21.0 3 8 21.4} {4 29.0 3 16 27.8}}
+# Each foot switch is split in two mirrored halves: {pair, centre, finger width, fingers, drain rises}.
+# A rise comes up on Metal4 under a PO unit of its own pair or clear of the source drops that
+# cross its foot line, which come down on Metal3 at the unit centres.
+# MFm sits under the middle of the row with a rise at main units 7 and 11, and MF4 under unit 3.
+set foot_plan [list \
+    {i 3.0 2 4 {3.0}} \
+    {1 6.0 3 1 {6.0}} \
+    {2 8.0 3 2 {8.0}} \
+    [list 4 [lindex $unit_x 3] 3 4 [list [lindex $unit_x 3]]] \
+    [list m [lindex $unit_x 9] 3 28 [list [lindex $unit_x 7] [lindex $unit_x 11]]]]
 foreach side {-1 1} tag {A B} {
     foreach entry $foot_plan {
-        lassign $entry pair offset w nf rise
+        lassign $entry pair offset w nf rises
         set x [expr {$side * $offset}]
-        set rx [expr {$side * $rise}]
         nmos MF${pair}$tag $x $foot_y $w $nf
-        straps $x $foot_y $w $nf
+        if {$nf % 2} {
+            straps $x $foot_y $w $nf [expr {$side < 0 ? "even" : "odd"}]
+        } else {
+            straps $x $foot_y $w $nf
+        }
         set reach [expr {$w / 2.0 - 0.25}]
 
-        # drain strap up to its foot line on Metal4
+        # drain straps up to the foot line on Metal4
         set ly [expr {$po_y + [dict get $line_y $pair]}]
-        vias 2 4 [expr {$rx - 0.4}] [expr {$foot_y + 0.25}] [expr {$rx + 0.4}] [expr {$foot_y + $reach}]
-        rect metal4 [expr {$rx - 0.4}] [expr {$foot_y + 0.25}] [expr {$rx + 0.4}] [expr {$ly + 0.3}]
-        vias 2 4 [expr {$rx - 0.4}] [expr {$ly - 0.25}] [expr {$rx + 0.4}] [expr {$ly + 0.25}]
+        foreach rise $rises {
+            set rx [expr {$side * $rise}]
+            vias 2 4 [expr {$rx - 0.4}] [expr {$foot_y + 0.25}] [expr {$rx + 0.4}] [expr {$foot_y + $reach}]
+            rect metal4 [expr {$rx - 0.4}] [expr {$foot_y + 0.25}] [expr {$rx + 0.4}] [expr {$ly + 0.3}]
+            vias 2 4 [expr {$rx - 0.4}] [expr {$ly - 0.25}] [expr {$rx + 0.4}] [expr {$ly + 0.25}]
+        }
 
-        # source strap down to the tap strip
-        set sx [expr {$x + 0.255}]
-        rect via2 [expr {$sx - 0.3}] [expr {$foot_y - $reach}] [expr {$sx + 0.3}] [expr {$foot_y - 0.25}]
-        rect metal3 [expr {$sx - 0.3}] [expr {$foot_y - 8.6}] [expr {$sx + 0.3}] [expr {$foot_y - 0.25}]
-        vias 1 3 [expr {$sx - 0.3}] [expr {$foot_y - 8.6}] [expr {$sx + 0.3}] [expr {$foot_y - 8.0}]
+        # source straps down to the tap strip, four along MFm
+        if {$nf > 4} {
+            set drops {-5.61 -1.53 1.53 5.61}
+        } else {
+            set drops [list [expr {-$side * 0.255}]]
+        }
+        foreach drop $drops {
+            set sx [expr {$x + $drop}]
+            rect via2 [expr {$sx - 0.3}] [expr {$foot_y - $reach}] [expr {$sx + 0.3}] [expr {$foot_y - 0.25}]
+            rect metal3 [expr {$sx - 0.3}] [expr {$foot_y - 8.6}] [expr {$sx + 0.3}] [expr {$foot_y - 0.25}]
+            vias 1 3 [expr {$sx - 0.3}] [expr {$foot_y - 8.6}] [expr {$sx + 0.3}] [expr {$foot_y - 8.0}]
+        }
 
         # gate down to its control line on Metal2
         set gy [expr {$foot_y - $w / 2.0 - 0.325}]
         set cy [expr {$foot_y + [dict get $foot_gate_y $pair]}]
         set gx [expr {$x - 0.9}]
         rect metal1 [expr {$gx - 0.3}] [expr {$cy - 0.25}] [expr {$gx + 0.3}] [expr {$gy + 0.21}]
-        rect metal1 [expr {$x - $nf * 0.255}] $gy [expr {$x + $nf * 0.255}] [expr {$gy + 0.21}]
+        rect metal1 [expr {min($gx - 0.3, $x - $nf * 0.255)}] $gy [expr {$x + $nf * 0.255}] [expr {$gy + 0.21}]
         rect via1 [expr {$gx - 0.25}] [expr {$cy - 0.2}] [expr {$gx + 0.25}] [expr {$cy + 0.2}]
+
+        # The unused top gate contact of a single finger is below the Metal1 area rule, so it is lengthened.
+        if {$nf == 1} {
+            set ty [expr {$foot_y + $w / 2.0 + 0.115}]
+            rect metal1 [expr {$x - 0.3}] $ty [expr {$x + 0.3}] [expr {$ty + 0.21}]
+        }
     }
 }
 dict for {pair offset} $foot_gate_y {

@@ -42,23 +42,29 @@ proc rhigh {name x y length} {
     device rhigh $name $x $y w 0.5 l $length bar 0 guard 0 vias 0
 }
 
-# Drain and source straps of a multi-finger nmos centred on (x, y): drains (even
-# columns) to a Metal2 strap in the upper half, sources (odd columns) to one in the lower half
-proc straps {x y w nf} {
-    set half [expr {$w / 2.0}]
-    set reach [expr {$half - 0.25}]
+# Drain and source straps of a multi-finger nmos centred on (x, y). The columns of one parity
+# (upper, even by default) go to a Metal2 strap in the upper half, the others to one in the lower
+# half, so an odd finger count or a drain between two sources is strapped the same way.
+proc straps {x y w nf {upper even}} {
+    set reach [expr {$w / 2.0 - 0.25}]
+    set parity [expr {$upper eq "odd" ? 1 : 0}]
+    set spans [dict create 0 {} 1 {}]
     for {set column 0} {$column <= $nf} {incr column} {
         set cx [expr {$x + ($column - $nf / 2.0) * 0.51}]
-        if {$column % 2 == 0} {
+        if {$column % 2 == $parity} {
             rect via1 [expr {$cx - 0.13}] [expr {$y + 0.2}] [expr {$cx + 0.13}] [expr {$y + $reach}]
+            dict lappend spans 1 $cx
         } else {
             rect via1 [expr {$cx - 0.13}] [expr {$y - $reach}] [expr {$cx + 0.13}] [expr {$y - 0.2}]
+            dict lappend spans 0 $cx
         }
     }
-    set edge [expr {$nf * 0.255 + 0.13}]
-    rect metal2 [expr {$x - $edge}] [expr {$y + 0.15}] [expr {$x + $edge}] [expr {$y + $reach + 0.05}]
-    set edge [expr {($nf - 1) * 0.255 + 0.13}]
-    rect metal2 [expr {$x - $edge}] [expr {$y - $reach - 0.05}] [expr {$x + $edge}] [expr {$y - 0.15}]
+    set columns [dict get $spans 1]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$columns] - 0.13}] [expr {$y + 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$columns] + 0.13}] [expr {$y + $reach + 0.05}]
+    set columns [dict get $spans 0]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$columns] - 0.13}] [expr {$y - $reach - 0.05}] \
+        [expr {[tcl::mathfunc::max {*}$columns] + 0.13}] [expr {$y - 0.15}]
 }
 
 # Substrate tap strip (pSD active with contacts and Metal1)
