@@ -97,8 +97,9 @@ found.
 
 `layout/core.tcl` draws the core in Magic with the kit's device generators (`make layout`
 writes build/layout/core.gds, and `make layout-plot` the picture above). The PO's four pairs are
-interleaved in four-finger units and mirrored about the tank axis, with the injection pair on the
-axis and the foot switches split into mirrored halves. The bank's 254 unit capacitors sit in a
+interleaved in 19 units of 3 um fingers a side (the main and 4x pairs in two-finger units, the 2x
+and 1x pairs in single fingers), each pair centred on the row's middle unit and mirrored about the
+tank axis, with the injection pair on the axis and the foot switches split into mirrored halves. The bank's 254 unit capacitors sit in a
 common-centroid array with dummies at the row ends, each slice's switch and resistors beside its
 capacitors, and the drivers with the off-state bias generator at the array's left edge.
 
