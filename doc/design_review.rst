@@ -311,3 +311,110 @@ Cases from a second reading of the plan
      - ``logic_bench`` compares odd totals at six window phases with the calibration model. The
        logic fault, which puts both counters on one synchroniser, fails it.
 
+
+Review of the third landing
+---------------------------
+
+The landed transmitter was read for faults between its parts, with short decks of the extracted
+core and the landed calibration model, and the plan's revision was read the same way. Rows marked
+"not built yet" belong to later work and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PO silent at low pwr (S1)
+     - With a 24 um main pair the PO rings down after its kick at pwr 0 to 2 at typical and at
+       pwr 0 to 3 at slow_cold. Calibration runs at the user's pwr, so po_div stays silent, every
+       window counts 0 and the search ends at code 0, 137 MHz from the reference.
+     - high
+     - The main pair is 84 um and the binary pairs 3, 6 and 12 um, 105 um a side at pwr 7, so the
+       main pair alone starts and holds the PO at every corner (``doc/failures`` note on the PO at
+       low power codes). The controller's refusal of a silent count is not built yet.
+     - Own rows ``po_prescaler_in_place`` and ``reference_prescaler_in_place`` (divide bench at
+       pwr 0, codes 0 and 127), ``lock_time_lowest_power`` and the tx_low offset guards at every
+       corner; ``make crossings-divide``; ``make power-record`` over every pwr code.
+   * - Lowest pwr code too weak for po_div (P1)
+     - A main pair of 84 um with the binary pairs kept held only 0.20 V on rfp at pwr 0,
+       slow_cold, in the calibration state, the prescaler's last shown point, and f0 at a fixed
+       code moves by several MHz with pwr, so a pwr change after calibration breaks the trim.
+     - high
+     - The lowest pwr code is specified by po_div dividing by exactly 32 in place, and the
+       prescaler's input was made more sensitive. The latch of pwr in the controller is not
+       built yet.
+     - The divide bench at pwr 0 at every corner and crossing.
+   * - Wider main pair over the power limit (P2)
+     - A main pair widened to 84 um with the binary pairs kept gives 168 um a side at pwr 7,
+       6.2 mW at typical and 293.1 MHz of span at ff with the coil 5% high.
+     - high
+     - The binary pairs shrank as the main pair grew, so pwr 7 keeps 105 um a side.
+     - ``transmit_power``, ``bank_span`` and ``make crossings-bank``.
+   * - Offset taken with the injection foot off (S2)
+     - tx and function set the reference 6 MHz from f0 with the injection foot off, while the
+       keyed state has it on, so their offsets sit about 0.3 MHz wide.
+     - low
+     - Not built yet: f0 from the keyed state.
+     - ``signoff/pending`` (trim_transmit_state).
+   * - Model's lock range from scattered block figures (S3)
+     - The model's lock range from its block figures varies from 14.8 to 24.2 MHz over the
+       corners while the transistors' stays near 16.5 MHz, so its lock time misses at slow_cold.
+     - high
+     - Not built yet: block figures at the locked phase and a lock record over offset.
+     - ``model_lock_agreement`` (``signoff/pending``).
+   * - Power-up unproven (S4)
+     - The controller's wait was sized for an early ref_div of at most 150 MHz, while the
+       recorded rates disagree (880 MHz at 50 ps, 242 MHz at 5 ps).
+     - high
+     - Not built yet: a reset held until the reference has amplitude, and a power-up record.
+     - ``signoff/pending`` (controller, ref_div_rate).
+   * - Early ref_div edges reach the controller (P3)
+     - An early ref_div edge 1.1 ns after the last breaks the 4 ns timing that the flow closed and
+       can leave the wait timer at any value.
+     - medium
+     - Not built yet: no ref_div edge before the reset release.
+     - ``signoff/pending`` (controller).
+   * - po_div stopping inside a window (P4)
+     - A po_div that stops mid-window keeps DRAINING waiting and leaves the PO on until en falls,
+       or is counted short, so the search ends far from the reference with ready high.
+     - medium
+     - Not built yet: a drain time-out and a count band of 0.85 to 1.16 of 2N that end in an error
+       state.
+     - ``signoff/pending`` (controller).
+   * - Off PO prescaler over its gate rating (S5)
+     - With the PO prescaler off its input's gate rests at vdd with the tank's swing on it through
+       the tap, 1.677 V of V_GS at fast_hot, code 0, against the kit's 1.65 V.
+     - medium
+     - The off state's rest level of the input was changed (the prescaler's schematic notes).
+     - ``make ratings-record`` at fast_hot, codes 0 and 127, pwr 7 and 0, over transmit, both
+       keying edges and calibration; ``prescaler_input_shift`` at every corner.
+   * - Reference amplitude row judges the key step (S6)
+     - The row compared the amplitude at the key with the amplitude after it, which the injection
+       gates raise by about 3% at fast_hot, a physical step that no pre-run can remove.
+     - medium
+     - The row compares the amplitude over 20 ns before the key with the settled amplitude of the
+       last pre-run, in the same state, and tx prints the step after the key as ref_step_pct.
+     - ``reference_amplitude_at_key`` at every corner and both offsets.
+   * - Pull during calibration (S7)
+     - The reference drives 7 to 11 uA into the tank through the off injection pair, which pulls a
+       calibration trial within about 1 MHz of f1.
+     - low
+     - Not built yet: the pull in the calibration model.
+     - ``signoff/pending`` (trim_transmit_state).
+   * - Datasheet and CI time out of date (S8)
+     - The datasheet said that the two blocks were not joined and that bias_ok was not brought
+       out, and the CI time came from a loaded machine.
+     - low
+     - Both corrected, and the CI time names its run.
+     - Read once more.
+   * - Trim's transmit state in a held fixture (S9)
+     - The trim bench takes the transmit state's f0 with xin and xout held on 1 kohm, where the
+       injection foot lowers f0 by 1.86 MHz, against about 0.3 MHz with the Pierce's own loading,
+       so every trim in the IP lands about 1.2 MHz high.
+     - high
+     - Not built yet: both trim states in bigilt_analog and OFFSET refitted.
+     - ``signoff/pending`` (trim_transmit_state).
