@@ -2,6 +2,7 @@ prescaler divide ratio, current and disabled state
 .param fin=1.9e9
 .param enlevel=1
 .param enstart=0
+.param amp=0.3
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -13,7 +14,7 @@ Ven en_source 0 PWL(0 {vdd*enstart} 0.2n {vdd*enstart} 0.25n {vdd*enlevel})
 Ren en_source en 50
 
 * RFP STAND-IN THROUGH THE TAP
-Vrf rf_source 0 SIN(0.5 0.3 {fin}) AC 1
+Vrf rf_source 0 SIN(0.5 {amp} {fin}) AC 1
 Rrf rf_source rf 100
 Xtap rf in cap_cmim w=3.1e-6 l=3.1e-6
 
@@ -24,7 +25,7 @@ Cload out 0 5f
 
 .control
 set num_threads=1
-save v(out) v(mid) v(fin_node) v(in) vdd#branch vrf#branch
+save v(out) v(mid) v(xdut.x1.ck1) v(fin_node) v(in) vdd#branch vrf#branch
 
 * RUNNING
 tran 10p 190n 0 10p
@@ -66,6 +67,20 @@ let cin_shift_ff = cin_on_ff - $cin_off_value
 echo "cin_on_ff = $&cin_on_ff"
 echo "cin_shift_ff = $&cin_shift_ff"
 
+* QUIET, ENABLED WITH NO INPUT
+* Edges are counted from 10 ns on, because the AC-coupled stages settle from the enable edge in a few ns.
+alterparam amp=0
+alterparam enstart=0
+reset
+tran 20p 50n 0 20p
+let out_high = v(out) gt v(mid)
+let ck1_high = v(xdut.x1.ck1) gt v(mid)
+let last = length(out_high) - 1
+let settled = time[1,last] gt 10n
+let quiet_edges = mean(abs(out_high[1,last] - out_high[0,last-1]) * settled) * last
+let quiet_ck1_edges = mean(abs(ck1_high[1,last] - ck1_high[0,last-1]) * settled) * last
+echo "quiet_edges = $&quiet_edges"
+echo "quiet_ck1_edges = $&quiet_ck1_edges"
 
 * RUN TIME
 shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().split();a=s(os.getppid());b=a if a[1]=='(ngspice)' else s(int(a[3]));print(chr(10)+'cpu_s'+chr(32)+'='+chr(32)+'%.1f'%((int(b[13])+int(b[14]))/os.sysconf('SC_CLK_TCK')))"

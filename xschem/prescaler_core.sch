@@ -47,14 +47,14 @@ C {lab_pin.sym} 20 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=g0_gate}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vss}
 T {strong inversion even at slow_cold} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 300 -170 0 0 {name=l22 lab=o1}
-T {about 4k, two thirds of R3. M3 copies the current of M1, so with no input o1 rests
-160 to 270 mV above the trip point of x1 and ck1 stays low. Kept well above mismatch,
-which moves o1 by about 25 mV (one sigma).} 330 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -170 0 0 {name=l22 lab=o3}
+T {about 4.4k, 0.73 of R7. M3 copies the current of M7, so with no input o3 rests
+130 to 250 mV above the trip point of x1 and ck1 stays low. Kept well above mismatch,
+which moves o3 by about 25 mV (one sigma).} 330 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l23 lab=o1}
+C {lab_pin.sym} 320 -130 0 0 {name=l23 lab=o3}
 C {lab_pin.sym} 320 -70 0 0 {name=l24 lab=s2}
 C {lab_pin.sym} 280 -100 0 0 {name=l25 lab=en}
 C {lab_pin.sym} 320 -100 0 0 {name=l26 lab=vss}
@@ -62,9 +62,9 @@ T {cascode and enable} 340 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l27 lab=s2}
 C {lab_pin.sym} 320 30 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l29 lab=o0}
+C {lab_pin.sym} 280 0 0 0 {name=l29 lab=o2}
 C {lab_pin.sym} 320 0 0 0 {name=l30 lab=vss}
-T {equal to M1} 340 -10 0 0 0.2 0.2 {}
+T {equal to M7} 340 -10 0 0 0.2 0.2 {}
 C {capa.sym} 0 200 0 0 {name=C5 m=1 value=0.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 170 0 0 {name=l31 lab=o0}
 C {lab_pin.sym} 0 230 0 0 {name=l32 lab=vss}
@@ -73,9 +73,9 @@ C {capa.sym} 300 200 0 0 {name=C6 m=1 value=0.5f footprint=1206 device="wire est
 C {lab_pin.sym} 300 170 0 0 {name=l33 lab=o1}
 C {lab_pin.sym} 300 230 0 0 {name=l34 lab=vss}
 T {wire estimate} 330 190 0 0 0.2 0.2 {}
-T {With en low both cascodes are off and the loads pull o0, g0 and o1 to vdd, so ck1 stays low and no current flows.} -400 300 0 0 0.2 0.2 {}
+T {With en low every cascode is off and the loads pull o0 to o3, g0 to g2 and in to vdd, so ck1 stays low and no current flows.} -400 300 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 560 0 0 0 {name=l35 lab=o1}
+C {lab_pin.sym} 560 0 0 0 {name=l35 lab=o3}
 C {lab_pin.sym} 640 0 0 0 {name=l36 lab=ck1}
 T {inv_4, an inv_1 left ck1 short of the rail at slow_cold} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
@@ -119,3 +119,77 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 200 0 0 {name=x8 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 1960 200 0 0 {name=l66 lab=q5}
 C {lab_pin.sym} 2040 200 0 0 {name=l67 lab=out}
 T {all five stages are equal, the later ones run slower} 900 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 370 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} -280 430 0 0 {name=l71 lab=in}
+C {lab_pin.sym} -320 400 0 0 {name=l72 lab=vdd}
+C {lab_pin.sym} -280 400 0 0 {name=l73 lab=vdd}
+T {Clamp, off while en is high. With en low the tank's swing rides on vdd at in, and M9 clips
+its peaks, so in and g0 settle below vdd and M1's gate stays under 1.65 V. 2 um: wider adds
+input capacitance faster than it lowers the peak.} -260 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C7 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l74 lab=o0}
+C {lab_pin.sym} 0 430 0 0 {name=l75 lab=g1}
+T {about 30 fF, as C1} 30 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 400 0 0 {name=R6 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 370 0 0 {name=l76 lab=o1}
+C {lab_pin.sym} 100 430 0 0 {name=l77 lab=g1}
+T {as R2} 130 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R5 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 200 430 0 0 {name=l79 lab=o1}
+T {as R3} 230 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l80 lab=o1}
+C {lab_pin.sym} 320 530 0 0 {name=l81 lab=s3}
+C {lab_pin.sym} 280 500 0 0 {name=l82 lab=en}
+C {lab_pin.sym} 320 500 0 0 {name=l83 lab=vss}
+T {cascode and enable} 340 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l84 lab=s3}
+C {lab_pin.sym} 320 630 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 280 600 0 0 {name=l86 lab=g1}
+C {lab_pin.sym} 320 600 0 0 {name=l87 lab=vss}
+T {Gain stage, a copy of the first. AC coupled and biased drain to gate,
+so no offset builds up along the chain.} 340 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C8 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l88 lab=o1}
+C {lab_pin.sym} 600 430 0 0 {name=l89 lab=g2}
+T {as C7} 630 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=R8 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l90 lab=o2}
+C {lab_pin.sym} 700 430 0 0 {name=l91 lab=g2}
+T {as R2} 730 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R7 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 800 430 0 0 {name=l93 lab=o2}
+T {as R3} 830 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M8 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l94 lab=o2}
+C {lab_pin.sym} 920 530 0 0 {name=l95 lab=s4}
+C {lab_pin.sym} 880 500 0 0 {name=l96 lab=en}
+C {lab_pin.sym} 920 500 0 0 {name=l97 lab=vss}
+T {cascode and enable} 940 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l98 lab=s4}
+C {lab_pin.sym} 920 630 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 880 600 0 0 {name=l100 lab=g2}
+C {lab_pin.sym} 920 600 0 0 {name=l101 lab=vss}
+T {Second copy. Two gain stages ahead of the offset stage bring the
+threshold from 0.2 to under 0.1 V peak at the tap's source.} 940 590 0 0 0.2 0.2 {}
+C {capa.sym} 0 700 0 0 {name=C9 m=1 value=0.3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 670 0 0 {name=l102 lab=g1}
+C {lab_pin.sym} 0 730 0 0 {name=l103 lab=vss}
+T {wire estimate} 30 690 0 0 0.2 0.2 {}
+C {capa.sym} 100 700 0 0 {name=C10 m=1 value=0.3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 100 670 0 0 {name=l104 lab=g2}
+C {lab_pin.sym} 100 730 0 0 {name=l105 lab=vss}
+T {wire estimate} 130 690 0 0 0.2 0.2 {}
+C {capa.sym} 200 700 0 0 {name=C11 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 200 670 0 0 {name=l106 lab=o2}
+C {lab_pin.sym} 200 730 0 0 {name=l107 lab=vss}
+T {wire estimate} 230 690 0 0 0.2 0.2 {}
+C {capa.sym} 300 700 0 0 {name=C12 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 670 0 0 {name=l108 lab=o3}
+C {lab_pin.sym} 300 730 0 0 {name=l109 lab=vss}
+T {wire estimate} 330 690 0 0 0.2 0.2 {}
