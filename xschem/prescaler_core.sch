@@ -52,7 +52,8 @@ C {lab_pin.sym} 300 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l22 lab=o3}
 T {about 4.4k, 0.73 of R7. M3 copies the current of M7, so with no input o3 rests
 130 to 250 mV above the trip point of x1 and ck1 stays low. Kept well above mismatch,
-which moves o3 by about 25 mV (one sigma).} 330 -210 0 0 0.2 0.2 {}
+which moves o3 by about 25 mV (one sigma). At two thirds of R7 the margin was larger,
+but the chain missed 0.1 V peak at 2.4 GHz, slow_cold.} 330 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l23 lab=o3}
 C {lab_pin.sym} 320 -70 0 0 {name=l24 lab=s2}
@@ -125,8 +126,8 @@ C {lab_pin.sym} -280 430 0 0 {name=l71 lab=in}
 C {lab_pin.sym} -320 400 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} -280 400 0 0 {name=l73 lab=vdd}
 T {Clamp, off while en is high. With en low the tank's swing rides on vdd at in, and M9 clips
-its peaks, so in and g0 settle below vdd and M1's gate stays under 1.65 V. 2 um: wider adds
-input capacitance faster than it lowers the peak.} -260 390 0 0 0.2 0.2 {}
+its peaks, so in and g0 settle below vdd and M1's gate stays under 1.65 V. At 2 um it adds
+about 1.5 fF to in, and 1 um left 20 mV less margin.} -260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C7 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l74 lab=o0}
 C {lab_pin.sym} 0 430 0 0 {name=l75 lab=g1}
