@@ -35,6 +35,9 @@ SEARCH_WINDOW = (6e-9, 12e-9)
 FREE_STOP = 55e-9
 FREE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
 SETTLED = 0.02e6  # three readings this close need no extrapolation
+# 0.6 pC into rfp starts the PO near its swing. At pwr 0, slow_cold, a 0.03 pC kick left it growing
+# into the first window, whose reading then broke the geometric settling of the three.
+KICK = 4e-3
 METHOD_STOP = 50e-9
 METHOD_WINDOW = (30e-9, 50e-9)
 SEARCH_LIMIT = 6
@@ -115,7 +118,7 @@ def free_running(folder, name, code, stop, windows, step=FREE_STEP):
     The injection foot is off because an injection pair that conducts couples the PO back into
     the resonator, which then rings up near f0 and pulls the PO within 100 ns.
     """
-    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, 200e-6)
+    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, KICK)
     wave = simulate(folder, name, "transmitter.sp", parameters, stop,
                     {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, step)
     return [corrected(wave["time"], wave["vo"], window, step) for window in windows]
@@ -395,14 +398,19 @@ def divide_bench(folder, vdd, vpo):
     code = int(float(os.environ["SIGNOFF_CODE"]))
 
     # Both ratios are read over the same window, so the reference needs no settled start.
-    parameters = transmitter(code, lm_for(TARGET), MOTIONAL_GUESS, [0.5e-9], 0, 1, 200e-6)
+    parameters = transmitter(code, lm_for(TARGET), MOTIONAL_GUESS, [0.5e-9], 0, 1, KICK)
     outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "v(po_div)", "v(ref_div)"],
                "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
                            "po": f"v(po_div) - {vdd / 2}", "ref": f"v(ref_div) - {vdd / 2}"}}
     wave = simulate(folder, "divide", "transmitter.sp", parameters, DIVIDE_STOP, outputs)
-    # Both signals are the simulator's own, so their ratio needs no step correction.
+    # Each divided period holds a whole number of input cycles. Its fraction is the change of the
+    # prescaler's delay as the PO's swing still creeps up (31.77 cycles in the first period at pwr 0,
+    # slow_cold, code 127, then 31.99, 31.995, 31.998), so the row takes the whole counts.
     for name, fast, slow in (("po", "vo", "po"), ("ref", "vr", "ref")):
-        post.emit(f"{name}_ratio", measure.division_ratio(wave["time"], wave[fast], wave[slow], *DIVIDE_WINDOW))
+        counts = measure.cycles_per_period(wave["time"], wave[fast], wave[slow], *DIVIDE_WINDOW)
+        post.emit(f"{name}_ratio", float(np.mean(np.round(counts))))
+        post.emit(f"{name}_cycles_min", float(np.min(counts)))
+        post.emit(f"{name}_cycles_max", float(np.max(counts)))
     post.emit("f_mhz", corrected(wave["time"], wave["vo"], DIVIDE_WINDOW) / 1e6)
 
 
@@ -423,6 +431,9 @@ DEVICES = [
     *[("prescaler_input", f"xdut.{prescaler}.x1.s1", f"xdut.{prescaler}.g0", "0") for prescaler in ("xps_po", "xps_ref")],
     *[("prescaler_input", f"xdut.{prescaler}.x1.o0", enable, f"xdut.{prescaler}.x1.s1")
       for prescaler, enable in (("xps_po", "po_ps_on"), ("xps_ref", "ref_ps_on"))],
+    *[("prescaler_stage", f"xdut.{prescaler}.x1.{source}", f"xdut.{prescaler}.x1.{gate}", "0")
+      for prescaler in ("xps_po", "xps_ref") for source, gate in (("s3", "g1"), ("s4", "g2"))],
+    *[("prescaler_clamp", tap, "vdd_ip", "vdd_ip") for tap in ("xdut.po_tap", "xdut.ref_tap")],
 ]
 RATINGS_KEY = (60e-9, 160e-9)
 RATINGS_STOP = 200e-9
@@ -443,7 +454,7 @@ def ratings_bench(folder, vdd, vpo):
     outputs = {"saves": [node(name) for name in nodes],
                "vectors": {f"n{index}": node(name) for index, name in enumerate(nodes)}}
     runs = {"ratings": (transmitter(code, lm, current, list(RATINGS_KEY), 1, 0, 0.0), RATINGS_STOP),
-            "ratings_calibration": (transmitter(code, lm, current, [0.5e-9], 0, 1, 200e-6), DIVIDE_STOP)}
+            "ratings_calibration": (transmitter(code, lm, current, [0.5e-9], 0, 1, KICK), DIVIDE_STOP)}
     worst = {}
     for name, (parameters, stop) in runs.items():
         wave = simulate(folder, name, "transmitter.sp", parameters, stop, outputs)

@@ -195,7 +195,7 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
 | core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn; drawn in `layout/` |
 | bias | constant-gm reference on rppd with start-up (bias_core inside a wrapper of the same ports), the Pierce's mirror biases, the PO and injection gate biases, and bias_ok, high once the loop carries its current |
 | pierce | current-reuse complementary inverter starved from the bias, gates AC-coupled to xin and held a fixed drop from xout, C1 and C2 |
-| prescaler | AC-coupled two-stage input amplifier whose rest level parks ck1 low, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
+| prescaler | AC-coupled input amplifier of three self-biased gain stages and an offset stage whose rest level parks ck1 low, a PMOS clamp that holds the off input's peaks near vdd, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
 | bigilt_analog | every block above, the coil model, the foot-switch drivers and the IP's decoupling: 101 pF of MIM on vpo and 19 pF on vdd (SPICE) |
 | bigilt_ctrl | calibration controller on ref_div: reset synchroniser, wait, two po_div edge counters, successive approximation and the nearer of the last two trials (`rtl/`) |
 | bigilt | the whole IP: bigilt_analog with bigilt_ctrl in ngspice's d_cosim, behind bridges and kit buffers that stand for its cells (SPICE, `doc/controller.md`) |
@@ -231,7 +231,7 @@ the controller's design note.
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
 | startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude, and when bias_ok rises in each case |
 | stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
-| prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, and its current and input capacitance on and off |
+| prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, its current and input capacitance on and off, and its output edges with en high and no input (quiet_edges) |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
 | flow | the controller through the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a 5% derate, ref_div at 4.0 ns and po_div at 14 ns (`doc/controller_flow.md`); routing and DRC violations and the worst setup and hold slack |
 | trim | the bank bench's 18 codes and its capacitor model for the tuning table, moved by the settling seen at the code nearest 1.9 GHz; f0 on the core in the calibration state (PO prescaler on, injection off) and the transmit state (prescaler off, injection on), and f1 on the reference in the same two states; then the calibration model over coil inductance 0.95 to 1.05 in steps of 0.0005 and 48 sets of window phases; the worst f0 - f1 in transmit and the time from enable to ready (the reference's 10 us start-up limit, then the controller's cycles) |
