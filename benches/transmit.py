@@ -431,7 +431,7 @@ DEVICES = [
     *[("prescaler_input", f"xdut.{prescaler}.x1.s1", f"xdut.{prescaler}.g0", "0") for prescaler in ("xps_po", "xps_ref")],
     *[("prescaler_input", f"xdut.{prescaler}.x1.o0", enable, f"xdut.{prescaler}.x1.s1")
       for prescaler, enable in (("xps_po", "po_ps_on"), ("xps_ref", "ref_ps_on"))],
-    *[("prescaler_stage", f"xdut.{prescaler}.x1.{source}", f"xdut.{prescaler}.x1.{gate}", "0")
+    *[("prescaler_stage", f"xdut.{prescaler}.x1.{source}", f"xdut.{prescaler}.{gate}", "0")
       for prescaler in ("xps_po", "xps_ref") for source, gate in (("s3", "g1"), ("s4", "g2"))],
     *[("prescaler_clamp", tap, "vdd_ip", "vdd_ip") for tap in ("xdut.po_tap", "xdut.ref_tap")],
 ]

@@ -17,5 +17,9 @@ C {lab_pin.sym} -60 60 0 0 {name=l4 lab=in}
 C {lab_pin.sym} -60 80 0 0 {name=l5 lab=g0}
 C {lab_pin.sym} -60 100 0 0 {name=l7 lab=g0}
 C {lab_pin.sym} 60 0 0 1 {name=l6 lab=out}
+C {lab_pin.sym} 60 40 0 1 {name=l8 lab=g1}
+C {lab_pin.sym} 60 60 0 1 {name=l9 lab=g1}
+C {lab_pin.sym} 60 80 0 1 {name=l10 lab=g2}
+C {lab_pin.sym} 60 100 0 1 {name=l11 lab=g2}
 T {The input stage's feedback loop closes here, M1's gate on g0. The stability testbench
 instantiates prescaler_core with this pin driven through its loop break.} -60 140 0 0 0.2 0.2 {}

@@ -149,7 +149,7 @@ T {cascode and enable} 340 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l84 lab=s3}
 C {lab_pin.sym} 320 630 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 280 600 0 0 {name=l86 lab=g1}
+C {lab_pin.sym} 280 600 0 0 {name=l86 lab=g1_gate}
 C {lab_pin.sym} 320 600 0 0 {name=l87 lab=vss}
 T {Gain stage, a copy of the first. AC coupled and biased drain to gate,
 so no offset builds up along the chain.} 340 590 0 0 0.2 0.2 {}
@@ -174,7 +174,7 @@ T {cascode and enable} 940 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l98 lab=s4}
 C {lab_pin.sym} 920 630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=l100 lab=g2}
+C {lab_pin.sym} 880 600 0 0 {name=l100 lab=g2_gate}
 C {lab_pin.sym} 920 600 0 0 {name=l101 lab=vss}
 T {Second copy. Two gain stages ahead of the offset stage bring the
 threshold from 0.2 to under 0.1 V peak at the tap's source.} 940 590 0 0 0.2 0.2 {}
@@ -194,3 +194,9 @@ C {capa.sym} 300 700 0 0 {name=C12 m=1 value=0.5f footprint=1206 device="wire es
 C {lab_pin.sym} 300 670 0 0 {name=l108 lab=o3}
 C {lab_pin.sym} 300 730 0 0 {name=l109 lab=vss}
 T {wire estimate} 330 690 0 0 0.2 0.2 {}
+C {iopin.sym} -600 500 0 0 {name=p_g1 lab=g1}
+C {ipin.sym} -600 540 0 0 {name=p_g1_gate lab=g1_gate}
+C {iopin.sym} -600 580 0 0 {name=p_g2 lab=g2}
+C {ipin.sym} -600 620 0 0 {name=p_g2_gate lab=g2_gate}
+T {The gain stages' loops close in the wrapper, M5's gate on g1 and M7's on g2, so the stability
+testbench can open each one.} -560 660 0 0 0.2 0.2 {}

@@ -31,3 +31,15 @@ T {g0_gate} -35 74 0 0 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
 L 4 40 0 60 0 {}
 T {out} 35 -6 0 1 0.15 0.15 {}
+B 5 57.5 37.5 62.5 42.5 {name=g1 dir=inout}
+L 4 40 40 60 40 {}
+T {g1} 35 34 0 1 0.15 0.15 {}
+B 5 57.5 57.5 62.5 62.5 {name=g1_gate dir=in}
+L 4 40 60 60 60 {}
+T {g1_gate} 35 54 0 1 0.15 0.15 {}
+B 5 57.5 77.5 62.5 82.5 {name=g2 dir=inout}
+L 4 40 80 60 80 {}
+T {g2} 35 74 0 1 0.15 0.15 {}
+B 5 57.5 97.5 62.5 102.5 {name=g2_gate dir=in}
+L 4 40 100 60 100 {}
+T {g2_gate} 35 94 0 1 0.15 0.15 {}

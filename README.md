@@ -230,7 +230,7 @@ the controller's design note.
 | divide | bigilt_analog at pwr 0 in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the cycles of the PO and of the reference counted between the first and last rising edges of po_div and ref_div over 40 to 110 ns |
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
 | startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude, and when bias_ok rises in each case |
-| stability | .ac at the operating point: the constant-gm loop's gain and the prescaler input stage's phase margin, each loop opened at a gate by 1 GH and driven through 1 F |
+| stability | .ac at the operating point: the constant-gm loop's gain and the phase margins of the prescaler's three self-biased gain stages (the row takes the smallest), each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, its current and input capacitance on and off, and its output edges with en high and no input (quiet_edges) |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
 | flow | the controller through the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a 5% derate, ref_div at 4.0 ns and po_div at 14 ns (`doc/controller_flow.md`); routing and DRC violations and the worst setup and hold slack |
