@@ -34,6 +34,11 @@ SEARCH_STOP = 12e-9
 SEARCH_WINDOW = (6e-9, 12e-9)
 FREE_STOP = 55e-9
 FREE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
+# At pwr 0, slow_cold, the swing and f0 settle over about 50 ns, and a 300 ns run's f0 lies 0.07 MHz
+# below the limit of three 30 ns windows from 30 to 120 ns, against 2.5 MHz for the short windows.
+LONG_FREE_STOP = 120e-9
+LONG_FREE_WINDOWS = ((30e-9, 60e-9), (60e-9, 90e-9), (90e-9, 120e-9))
+FREE_RUN = [FREE_STOP, FREE_WINDOWS]  # set from the command line
 SETTLED = 0.02e6  # three readings this close need no extrapolation
 # 0.6 pC into rfp starts the PO near its swing. At pwr 0, slow_cold, a 0.03 pC kick left it growing
 # into the first window, whose reading then broke the geometric settling of the three.
@@ -283,7 +288,7 @@ def settled_code(folder):
     second long run.
     """
     code, measured = operating_code(folder)
-    readings = free_running(folder, f"free_{code}", code, FREE_STOP, FREE_WINDOWS)
+    readings = free_running(folder, f"free_{code}", code, *FREE_RUN)
     print("# code {}: f0 {} MHz over three windows".format(code, ", ".join(f"{value / 1e6:.3f}" for value in readings)),
           flush=True)
     settled = measure.geometric_limit(readings, SETTLED)
@@ -448,7 +453,7 @@ def ratings_bench(folder, vdd, vpo):
     if "SIGNOFF_CODE" not in os.environ:
         raise measure.MeasureError("SIGNOFF_CODE is not set")
     code = int(float(os.environ["SIGNOFF_CODE"]))
-    f0 = measure.geometric_limit(free_running(folder, "free", code, FREE_STOP, FREE_WINDOWS), SETTLED)
+    f0 = measure.geometric_limit(free_running(folder, "free", code, *FREE_RUN), SETTLED)
     lm, current, _ = tune_reference(folder, f0)
     nodes = sorted({name for device in DEVICES for name in device[1:] if name != "0"})
     outputs = {"saves": [node(name) for name in nodes],
@@ -516,6 +521,7 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--pwr", type=int, choices=range(8))
     parser.add_argument("--keyed-ns", type=float, help="tx's run after the key, 260 ns unless told")
+    parser.add_argument("--long-free-run", action="store_true", help="f0 from 30 to 120 ns of a free run")
     arguments = parser.parse_args()
     bench = arguments.bench
     if arguments.pwr is not None:
@@ -524,6 +530,8 @@ def main():
         POWER_CODE[0] = int(float(os.environ["SIGNOFF_POWER_CODE"]))
     if arguments.keyed_ns is not None:
         TX_KEYED[0] = arguments.keyed_ns * 1e-9
+    if arguments.long_free_run:
+        FREE_RUN[:] = [LONG_FREE_STOP, LONG_FREE_WINDOWS]
     folder = post.run_dir()
     vdd, vpo = post.corner_value("VDD"), post.corner_value("VPO")
     try:
