@@ -70,12 +70,10 @@ def frequency(time, value, start=None, stop=None, level=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
-def division_ratio(time, fast, slow, start, stop):
-    """Cycles of fast per cycle of slow, counted between the first and last rising edge of slow in
-    [start, stop].
+def cycles_per_period(time, fast, slow, start, stop):
+    """Cycles of fast in each period of slow between the rising edges of slow inside [start, stop].
 
-    The count is taken over exactly the same span for both signals, so a drift of the frequency
-    within the window does not enter it.
+    Both are counted over exactly the same spans, so a drift of the frequency does not enter.
     """
     edges = rising_crossings(time, slow)
     edges = edges[(edges >= start) & (edges <= stop)]
@@ -84,12 +82,9 @@ def division_ratio(time, fast, slow, start, stop):
     cycles = rising_crossings(time, fast)
     if cycles.size < 2 or cycles[0] > edges[0] or cycles[-1] <= edges[-1]:
         raise MeasureError("the fast signal does not span the divided signal's edges")
-
-    def count(moment):
-        index = np.searchsorted(cycles, moment, side="right") - 1
-        return index + (moment - cycles[index]) / (cycles[index + 1] - cycles[index])
-
-    return (count(edges[-1]) - count(edges[0])) / (edges.size - 1)
+    index = np.searchsorted(cycles, edges, side="right") - 1
+    counted = index + (edges - cycles[index]) / (cycles[index + 1] - cycles[index])
+    return np.diff(counted)
 
 
 def geometric_limit(readings, settled_within):

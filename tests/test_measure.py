@@ -192,18 +192,31 @@ def divided_pair(ratio, chirp=0.0):
 
 
 @pytest.mark.parametrize("ratio", [32, 16])
-def test_division_ratio_of_a_drifting_divider(ratio):
+def test_cycles_per_period_of_a_drifting_divider(ratio):
     time, fast, slow = divided_pair(ratio, chirp=0.01)
-    assert measure.division_ratio(time, fast, slow, 10e-9, 95e-9) == pytest.approx(ratio, abs=2e-3)
+    counts = measure.cycles_per_period(time, fast, slow, 10e-9, 95e-9)
+    assert counts.size >= 2
+    assert counts == pytest.approx(ratio, abs=2e-3)
 
 
-def test_division_ratio_with_the_signals_swapped_is_small():
+def test_cycles_per_period_sees_a_dropped_edge():
+    time, fast, slow = divided_pair(32)
+    edges = measure.rising_crossings(time, slow)
+    # the slow wave held high over one of its low halves, as if one output edge were lost
+    lost = (time > edges[1] - 9e-9) & (time < edges[1] + 1e-9)
+    slow = np.where(lost, 1.0, slow)
+    counts = measure.cycles_per_period(time, fast, slow, 5e-9, 95e-9)
+    assert sorted(np.round(counts))[-1] == 64
+    assert 32 in np.round(counts)
+
+
+def test_cycles_per_period_with_the_signals_swapped_fails():
     time, fast, slow = divided_pair(32)
     with pytest.raises(measure.MeasureError):
-        measure.division_ratio(time, slow, fast, 10e-9, 95e-9)
+        measure.cycles_per_period(time, slow, fast, 10e-9, 95e-9)
 
 
-def test_division_ratio_needs_three_divided_edges():
+def test_cycles_per_period_needs_three_divided_edges():
     time, fast, slow = divided_pair(32)
     with pytest.raises(measure.MeasureError, match="fewer than three"):
-        measure.division_ratio(time, fast, slow, 10e-9, 30e-9)
+        measure.cycles_per_period(time, fast, slow, 10e-9, 30e-9)

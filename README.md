@@ -225,7 +225,7 @@ the controller's design note.
 | bench | what it runs |
 |---|---|
 | tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency, and the reference's amplitude over 20 ns before the key against the settled amplitude of the pre-run, with the step it takes after the key (ref_step_pct) |
-| tx_low | tx at pwr 0, where the PO's swing is smallest, read 100 to 160 ns after the key, for lock and offset only |
+| tx_low | tx at pwr 0, where the PO's swing is smallest, with f0 from 30 to 120 ns of its free run and the final window 60 to 120 ns after the key, for lock and offset only |
 | function | the same search and pre-run with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0), then the whole IP (`benches/transmitter_ip.sp`) keyed through the controller in d_cosim, which starts in its post-trim state at the operating code; two 110 ns bursts 40 ns apart, and a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down; it prints the code that the controller holds |
 | divide | bigilt_analog at pwr 0 in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the cycles of the PO and of the reference counted between the first and last rising edges of po_div and ref_div over 40 to 110 ns |
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
