@@ -28,7 +28,9 @@ controller-side pins directly.
   coil and window phase. A search that ends at code 0 needs an eighth window and 295 us. From
   then on the code holds, both prescalers are off, and po_on and inj_on both follow key.
 - When key rises, the PO starts and locks to the reference within 36 ns at every corner. The output
-  power is set by pwr[2:0], and every figure below is at pwr 7.
+  power is set by pwr[2:0]. The main pair alone (pwr 0) starts and holds the PO at every corner,
+  and each binary pair adds to it (Power control, below). The rows of the table are at pwr 7
+  unless their name says the lowest power code.
 
 ref_div runs at 59.4 MHz during calibration. en low powers the bias, the reference and the PO's
 gate biases down and resets the controller.
