@@ -172,14 +172,12 @@ what its rows need:
 `signoff/pending` lists what is not met or not built, with its reason. `signoff run` prints
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off.
 
-- CI took 47.5 minutes, over its limit of 45.
-- The model's lock agreement is met at -6 MHz at typical and fast_hot and missed elsewhere (up to
-  86.4% at fast_hot, +6 MHz, against 25%), after three recorded attempts at typical.
-- Not built yet: the whole calibration on transistors with N = 475, and the run of bias, reference
-  prescaler and controller from a supply ramp with en high to the first window.
-- The reference amplitude at the key misses 2% at fast_hot.
+- The model's lock agreement misses its 25% (pending row, with its figures).
+- Not built yet: both trim states in bigilt_analog with the refitted OFFSET and the keyed
+  benches' f0 in the keyed state, the pull during calibration in the calibration model, and in
+  the controller the latched pwr, the error state on a bad count and the reset held until the
+  reference has amplitude, with the power-up record.
 - The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
-- The off PO prescaler's input device passes the kit's 1.65 V gate rating at fast_hot, code 0.
 - ref_div's fastest rate while the reference starts has no trustworthy figure, so the controller's
   wait of 1500 cycles covers a starting reference up to 150 MHz only.
 - The startup bench loads the reference with the injection pair's schematic, which has carried
