@@ -38,6 +38,10 @@ lps2 g2 g2_gate 1e9
 cps2 g2_gate ps2_test 1
 vps2_test ps2_test 0 dc 0 ac 0
 
+* The operating point at ss, 1.32 V, 0 C fails every stepping method from zero, so the three
+* self-biased gates start from near their rest level.
+.nodeset v(g0)=0.7 v(g1)=0.7 v(g2)=0.7
+
 * NETLISTS OF THE OPENED CORES
 * signoff supplies only the cells that a deck instantiates, and bias_core and prescaler_core come
 * with bias and prescaler, so one disabled copy of each stands here.
