@@ -122,7 +122,10 @@ reduction moved the frequency by 0.01 MHz and cut the core's CPU by about 40%
 
 ## Recorded runs
 
-Outside CI, each written to `runs/` by a make target, failures too.
+Outside CI, each written to `runs/` by a make target, failures too. The power, divide-crossing,
+ratings, bank-crossing and block-crossing records ran on the circuit as it is now. The others
+ran before the PO's main pair grew to 84 um and the prescaler's input to four stages, and have
+not been run again.
 
 | make target and record | what it compares | result |
 |---|---|---|
@@ -133,11 +136,13 @@ Outside CI, each written to `runs/` by a make target, failures too.
 | `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
 | `r5-carry-record` (r5_carry.txt) | the carries 1 to 2, 15 to 16, 31 to 32 and 63 to 64 over a 150 ns dwell, typical, extracted core | every step within 0.053 MHz of the bench's after 150 ns (0.39 to 0.61 MHz after 60 ns) |
 | `l3-record` (l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
-| `ratings-record` (l3_ratings.txt) | largest V_GS, V_GD and V_DS of every device class over transmit and both keying edges, fast_hot, codes 0 and 127 | bank switch 1.43 V, foot switches 1.35 V, PO pairs 1.22 V, injection pair 1.21 V; the off PO prescaler's input device 1.677 V, over the kit's 1.65 V |
+| `ratings-record` (l3_ratings.txt) | largest V_GS, V_GD and V_DS of every device class over transmit, both keying edges and calibration, fast_hot, codes 0 and 127, pwr 7 and 0, schematic core (the record names the PO's inner nodes) | every device within the kit's 1.65 V: the off PO prescaler's input device 1.623 V (pwr 7, code 0), bank switch 1.42 V, foot switches 1.35 V, the prescaler's later stages 1.35 V, PO pairs 1.23 V, injection pair 1.21 V |
 | `bank-model-record` (bank_model.txt) | the bank bench's capacitor model against all 128 codes of the same run, extracted core, every corner | step_max, step_min and span within 0.03 MHz; single codes within 0.13 MHz |
 | by hand (bank_fault_copy.txt) | the bank bench at typical on a copy with the bank fault's drawn bank | step_min -159.4 MHz at the 63 to 64 carry, so the fault is seen |
-| `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml, extracted core | every crossing meets the bank's rows; the smallest span is 301.5 MHz (ff, coil 5% high) and the largest step 3.73 MHz (ss, coil 5% low) |
-| `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.42 us, bias loop gain -5.64 dB at worst (ss, bcs), prescaler phase margin 105.4 degrees at worst, division by exactly 32 at 1.9 GHz |
+| `crossings-bank` (crossings_bank.txt) | the bank bench at the eight crossings of benches/crossings.toml, extracted core | every crossing meets the bank's rows; the smallest span is 303.6 MHz (ff, coil 5% high) and the largest step 3.78 MHz (ss, coil 5% low) |
+| `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.39 us, prescaler gain stage phase margin 107.7 degrees at worst (ss, high supply), division by exactly 32 at 1.9 GHz; the stability runs were repeated after the operating point fix (doc/failures/stability-operating-point.md) |
+| `crossings-divide` (crossings_divide.txt) | the divide bench at pwr 0, codes 0 and 127, at every crossing, extracted core | po_div divides by exactly 32 at all 16 runs; the divided periods held 31.974 to 32.016 PO cycles |
+| `power-record` (power.txt) | tx at +6 MHz at every pwr code at the three corners, f0 from 30 to 120 ns of the free run, extracted core | the output rises with every code: 1.79 to 2.93 dBm at typical, -1.36 to 0.66 dBm at slow_cold, 3.24 to 4.20 dBm at fast_hot; efficiency 24.7% at worst (slow_cold, pwr 0); lock within 32.4 ns |
 | `trim-record` (trim.txt) | the trim bench at every corner with its coil sweep printed | worst trim error 1.83, 2.32 and 2.61 MHz at typical, slow_cold and fast_hot; calibration within 262.8 us (295.3 us for the eight-window search) |
 | `model-record` (model_lock.txt) | the model bench at typical at both offsets | -6 MHz: agreement within 18.2% (lock 8.50 against 9.13 ns); +6 MHz: 39.8%, the transistors settle 29.6 degrees behind the injection against the model's 17.3 |
 | by hand (model_lock_attempts.txt) | the model bench's three attempts at typical | see the pending row model_lock_agreement |
