@@ -220,6 +220,32 @@ at the package's resonance with the IP's decoupling, vpo's 1 nH with 101 pF near
 1 nH with 19 pF near 1.1 GHz. The cycle means show the vpo ring as it is and the vdd ring aliased. The output over the last 60 ns
 was 3.12 dBm. The run took 785 s of CPU.
 
+### Power control
+
+![output over the power code](datasheet_power.png)
+
+The locked output and efficiency at every pwr code, +6 MHz, from tx on the extracted core with f0
+taken from 30 to 120 ns of its free run (`make power-record`, runs/power.txt). The main pair (84 um
+a side) runs alone at pwr 0, and the binary pairs add 3, 6 and 12 um. The output rises with every
+code at every corner.
+
+| pwr | typical (dBm) | slow_cold (dBm) | fast_hot (dBm) | efficiency, worst corner |
+|---|---|---|---|---|
+| 0 | 1.79 | -1.36 | 3.24 | 24.7% (slow_cold) |
+| 1 | 2.00 | -0.96 | 3.41 | 26.2% (slow_cold) |
+| 2 | 2.16 | -0.61 | 3.57 | 27.6% (slow_cold) |
+| 3 | 2.34 | -0.30 | 3.71 | 28.8% (slow_cold) |
+| 4 | 2.51 | -0.01 | 3.85 | 30.0% (slow_cold) |
+| 5 | 2.66 | 0.23 | 3.97 | 31.1% (slow_cold) |
+| 6 | 2.80 | 0.46 | 4.09 | 32.1% (slow_cold) |
+| 7 | 2.93 | 0.66 | 4.20 | 33.1% (slow_cold) |
+
+The range is about 1 to 2 dB, because the main pair must start the PO alone at slow_cold, code 127,
+and pwr 7 must stay within the transmit power. At fast_hot the PO is near its supply limit at
+every code. Every run locked, within 32.4 ns at slow_cold and 16.0 ns elsewhere. pwr must not
+change while the IP is enabled, because calibration runs at the user's pwr and f0 at a fixed code
+moves with it (at slow_cold, code 44 reads 1899.9 MHz at pwr 0 and 1896.7 MHz at pwr 3).
+
 ### Layout of the core
 
 ![core layout](core_layout.png)
