@@ -34,31 +34,31 @@ from its layout and every other block on its schematic (transistors, junction ar
 kit's model, estimated wire loads). signoff reports such a row as met "on the schematic",
 because the other blocks are not drawn. The drawn core is also judged alone by
 `signoff run signoff/core.toml`. Both ran whole in one run of `.ci/run` on a fresh clone of
-commit 64be4de (2026-12-21), and every figure below comes from that run unless another run is
+commit a638b72 (2026-12-21), and every figure below comes from that run unless another run is
 named (the table is written by `doc/results_table.py` from the run's spec/values.csv). The
 corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo 0.45 V,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (tx.pout_dbm) | at least -3 dBm | 3.054 to 3.087 | 0.7768 to 0.8528 | 4.299 to 4.312 | 3.78 dBm at slow_cold |
-| efficiency (tx.efficiency_pct) | at least 22 % | 38.13 to 38.37 | 33.52 to 33.94 | 33.85 to 33.96 | 11.5 % at slow_cold |
-| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 38.13 to 38.37 |  |  | 8.13 % at typical |
-| lock_time (tx.lock_ns) | at most 1000 ns | 8.589 to 22.41 | 8.175 to 35.08 | 0.8712 to 11.56 | 965 ns at slow_cold |
-| transmit_power (tx.power_mw) | at most 6 mW | 5.299 to 5.306 |  |  | 0.694 mW at typical |
-| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.377 | 3.633 | 3.181 | 0.367 MHz at slow_cold |
-| bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.008 | 2.083 | 1.918 | 1.92 MHz at fast_hot |
-| bank_span (bank.span_mhz) | at least 300 MHz | 327.8 | 347.7 | 309.3 | 9.31 MHz at fast_hot |
-| bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.309 to 3.394 |  |  | 0.606 MHz at typical |
-| bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.962 to 2.009 |  |  | 1.96 MHz at typical |
-| bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 325 to 327.9 |  |  | 25 MHz at typical |
-| trim_error (trim.error_mhz) | at most 3 MHz | 1.832 | 2.323 | 2.605 | 0.395 MHz at fast_hot |
+| output_power (tx.pout_dbm) | at least -3 dBm | 2.931 to 2.932 | 0.5837 to 0.6618 | 4.199 to 4.211 | 3.58 dBm at slow_cold |
+| efficiency (tx.efficiency_pct) | at least 22 % | 37.49 to 37.59 | 32.63 to 33.05 | 33.43 to 33.53 | 10.6 % at slow_cold |
+| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 37.49 to 37.59 |  |  | 7.49 % at typical |
+| lock_time (tx.lock_ns) | at most 1000 ns | 1.442 to 8.913 | 7.94 to 32.87 | 0.8927 to 11.07 | 967 ns at slow_cold |
+| transmit_power (tx.power_mw) | at most 6 mW | 5.224 to 5.239 |  |  | 0.761 mW at typical |
+| bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.389 | 3.65 | 3.19 | 0.35 MHz at slow_cold |
+| bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.022 | 2.096 | 1.937 | 1.94 MHz at fast_hot |
+| bank_span (bank.span_mhz) | at least 300 MHz | 330.2 | 350.1 | 311.5 | 11.5 MHz at fast_hot |
+| bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.336 to 3.404 |  |  | 0.596 MHz at typical |
+| bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.97 to 2.019 |  |  | 1.97 MHz at typical |
+| bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 327.2 to 330.6 |  |  | 27.2 MHz at typical |
+| trim_error (trim.error_mhz) | at most 3 MHz | 1.839 | 2.349 | 2.652 | 0.348 MHz at fast_hot |
 | calibration_time (trim.time_us) | at most 300 us | 262.7 | 262.8 | 262.6 | 37.2 us at slow_cold |
 | calibration_time_stretch (stretch) (trim.time_us) | at most 150 us | 262.7 | 262.8 | 262.6 | -113 us at slow_cold |
-| model_lock_agreement (model.lock_error_pct) | at most 25 % | 18.16 to 40.52 | 43.94 to 47.35 | 18.99 to 86.38 | -61.4 % at fast_hot |
-| reference_startup (startup.time_us) | at most 10 us | 2.09 | 2.298 | 2.421 | 7.58 us at fast_hot |
+| model_lock_agreement (model.lock_error_pct) | at most 25 % | 29.55 to 55.98 | 42.32 to 64.75 | 20.1 to 87.1 | -62.1 % at fast_hot |
+| reference_startup (startup.time_us) | at most 10 us | 2.089 | 2.299 | 2.39 | 7.61 us at fast_hot |
 | bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.863 to -5.863 | -6.04 to -6.04 | 2.86 dB at slow_cold |
-| prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 107.6 | 113 | 105.4 | 45.4 deg at fast_hot |
+| prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 109.1 | 110.4 | 109.2 | 49.1 deg at typical |
 | function_typical (function.bursts_locked) | at least 2 | 2 |  |  | 0  at typical |
 | function_corners (function.bursts_locked) | at least 2 | 2 | 2 | 2 | 0  at fast_hot |
 | logic_bench (rtl.failures) | at most 0 | 0 |  |  | 0  at typical |
@@ -66,28 +66,33 @@ passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 | logic_routed (flow.violations) | at most 0 | 0 |  |  | 0  at typical |
 | logic_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.3446 |  |  | 0.345 ns at typical |
 | logic_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1177 |  |  | 0.118 ns at typical |
-| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.062 | -6.089 | -6.075 | 0.111 MHz at slow_cold |
-| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.936 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
-| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 1.036 to 1.547 | 0.7366 to 1.086 | 2.235 to 3.739 | -1.74 % at fast_hot |
-| po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0059  at slow_cold |
-| reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 to 32 | 0.0081  at fast_hot |
-| prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 to 32 | 32 | 0.0097  at slow_cold |
-| prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.001428 | 2.508e-05 | 0.07692 | 0.923 uA at fast_hot |
-| prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.3371 | -0.2313 | 0.1344 | 0.463 fF at typical |
+| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.09 | -6.075 | 0.111 MHz at slow_cold |
+| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
+| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 0.02538 to 0.0303 | 0.01574 to 0.01999 | 0.3183 to 0.3428 | 1.66 % at fast_hot |
+| lock_time_lowest_power (tx_low.lock_ns) | at most 1000 ns | 1.452 to 6.358 | 2.462 to 5.095 | 1.401 to 8.441 | 992 ns at fast_hot |
+| offset_guard_low_lowest_power (tx_low.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.09 | -6.075 | 0.11 MHz at slow_cold |
+| offset_guard_high_lowest_power (tx_low.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
+| po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.01  at fast_hot |
+| reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.01  at fast_hot |
+| prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 | 32 to 32 | 0.0099  at typical |
+| prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.002752 | 0.001084 | 0.09095 | 0.909 uA at fast_hot |
+| prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.4693 | -0.3437 | -0.08104 | 0.331 fF at typical |
+| prescaler_quiet (prescaler.quiet_edges) | at most 0 | 0 | 0 | 0 | 0  at fast_hot |
 
 The benches that hold the core (tx, function, divide, bank, trim and model) ran it extracted;
 startup, stability and prescaler hold no part of it and ran on the schematics. trim and model
 are the calibration and Adler models on each corner's own transistor figures, rtl is the
-controller in Icarus and flow the routed controller. Two rows miss and stand in
-`signoff/pending`: model_lock_agreement, met only at -6 MHz at typical and fast_hot, and
-reference_amplitude_at_key at fast_hot. calibration_time_stretch is a stretch row and gates
-nothing. The [datasheet](doc/datasheet.md) tags every figure with its netlist.
+controller in Icarus and flow the routed controller. One row misses and stands in
+`signoff/pending`: model_lock_agreement, met only at -6 MHz at fast_hot (20.1%).
+calibration_time_stretch is a stretch row and gates nothing. The [datasheet](doc/datasheet.md) tags every figure with its netlist.
 
 The tx bench runs at each corner's operating code, the code whose free-running frequency f0 lies
-nearest 1.9 GHz: 63 at typical, 42 at slow_cold and 90 at fast_hot. f0 is the geometric limit of
-three 15 ns windows of a 55 ns run, because the PO's gate bias settles slowly after a start.
-After the key the reference is pulled by the injection gates by -0.07 to -0.34 MHz
-(tx.pull_mhz), and the final phase is read 200 to 260 ns after the key. The function bench keys
+nearest 1.9 GHz: 64 at typical, 43 at slow_cold and 92 at fast_hot (65, 44 and 92 at pwr 0). f0
+is the geometric limit of three 15 ns windows of a 55 ns run (30 ns windows of a 120 ns run at
+pwr 0), because the PO's swing and gate bias settle slowly after a start. After the key the
+reference is pulled by the injection gates by -0.07 to -0.33 MHz (tx.pull_mhz), its amplitude
+steps by -2.0 to +3.8% (tx.ref_step_pct), and the final phase is read 200 to 260 ns after the
+key. The function bench keys
 the whole IP through the controller in d_cosim, started after a trim at the code its search
 found.
 
@@ -105,11 +110,11 @@ capacitors, and the drivers with the off-state bias generator at the array's lef
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (core_power.pout_dbm) | at least -3 dBm | 2.97 | 0.5527 | 4.279 | 3.55 dBm at slow_cold |
+| output_power (core_power.pout_dbm) | at least -3 dBm | 2.834 | 0.3357 | 4.173 | 3.34 dBm at slow_cold |
 
 The same run found no DRC error and an LVS match, and gave an area of 94,003 um2
-(core.area_um2). The extracted wiring was 7,225 fF over all nets, and the code nearest 1.9 GHz
-was 62 at typical, 42 at slow_cold and 90 at fast_hot.
+(core.area_um2). The extracted wiring was 7,246 fF over all nets, and the code nearest 1.9 GHz
+was 64 at typical, 43 at slow_cold and 92 at fast_hot.
 
 Every bench that holds the core simulates its extraction, in both configurations.
 `layout/extract.tcl` has Magic extract the flattened core with capacitance only, and
@@ -151,21 +156,23 @@ not been run again.
 
 ## CI time
 
-The last `.ci/run` on a fresh clone of 64be4de took 2852 s on this machine's 8 cores, of which
-`make signoff` took 2828 s: over CI's limit of 45 minutes, and well over the 30 aimed at. The
-transmitter's spec phase took 2437 s and its planted faults 389 s after it, of which the bias
-fault's three trim runs took nearly all. Its runs add up to 299 CPU minutes (`runs/cpu.csv`, made
-by `make cpu-record`; the rtl and flow commands print no CPU figure, so they are not in it). The
-largest shares are tx (95 CPU minutes over six runs), model (56), function (36), divide (31) and
-trim (25). Every run shares the machine with all the others (`-j 48`), which adds 10 to 15% to
-each run's CPU against the same run alone. No run takes more than 20 CPU minutes (tx, the
-longest, took 985 s).
+The last `.ci/run` on a fresh clone of a638b72 took 1369 s (22.8 minutes) on this machine's 8
+cores, with nothing else running, of which `make signoff` took 1360 s. The transmitter's planted
+faults took 159 s after its spec runs, and the drawn core's configuration ran beside it. The runs
+add up to 154 CPU minutes over 61 runs (`runs/cpu.csv`, made by `make cpu-record`; the rtl and
+flow commands print no CPU figure, so they are not in it). The largest shares are tx (37.7 CPU
+minutes over six runs), tx_low (34.6), model (22.8), function (15.2), divide (10.1) and trim (10.0),
+and the longest run took 388 s (tx, slow_cold, +6 MHz). The landing before this one took 2,381 s
+in CI and 1,940 s in a review's run on an idle machine.
 
 A whole-transmitter transient costs well over 1 s of CPU per simulated ns at a fixed 20 ps step,
 because every bank slice and both prescalers are evaluated at every step, so every run is cut to
 what its rows need:
-- tx keys 40 ns into its run and reads its final window 200 to 260 ns after the key; function
-  keys two bursts of 110 ns, 40 ns apart, from the search's early f0;
+- tx keys 40 ns into its run and reads its final window 200 to 260 ns after the key, and tx_low
+  reads its final window 60 to 120 ns after the key; function keys two bursts of 110 ns, 40 ns
+  apart, from the search's early f0;
+- divide starts the reference from a guessed motional current, with no pre-run, and counts over
+  40 to 110 ns;
 - the code search runs 12 ns a code, f0 is the limit of three windows of one 55 ns run at the
   chosen code, and the remainder comes from its search run repeated at 7 ps;
 - the bank bench runs 18 codes, 2.1 ns each from its own operating point, and trim reuses them;
