@@ -338,15 +338,17 @@ core and the landed calibration model, and the plan's revision was read the same
        low power codes). The controller's refusal of a silent count is not built yet.
      - Own rows ``po_prescaler_in_place`` and ``reference_prescaler_in_place`` (divide bench at
        pwr 0, codes 0 and 127), ``lock_time_lowest_power`` and the tx_low offset guards at every
-       corner; ``make crossings-divide``; ``make power-record`` over every pwr code.
+       corner; ``make crossings-divide`` (every crossing divides); ``make power-record`` (the
+       output rises with every code at every corner).
    * - Lowest pwr code too weak for po_div (P1)
      - A main pair of 84 um with the binary pairs kept held only 0.20 V on rfp at pwr 0,
        slow_cold, in the calibration state, the prescaler's last shown point, and f0 at a fixed
        code moves by several MHz with pwr, so a pwr change after calibration breaks the trim.
      - high
      - The lowest pwr code is specified by po_div dividing by exactly 32 in place, and the
-       prescaler's input was made more sensitive. The latch of pwr in the controller is not
-       built yet.
+       prescaler's input grew to three self-biased gain stages ahead of its offset stage, so it
+       divides 0.08 V peak behind its tap at slow_cold, 2.4 GHz, and 0.05 V at 1.9 GHz. The latch
+       of pwr in the controller is not built yet.
      - The divide bench at pwr 0 at every corner and crossing.
    * - Wider main pair over the power limit (P2)
      - A main pair widened to 84 um with the binary pairs kept gives 168 um a side at pwr 7,
@@ -389,7 +391,9 @@ core and the landed calibration model, and the plan's revision was read the same
      - With the PO prescaler off its input's gate rests at vdd with the tank's swing on it through
        the tap, 1.677 V of V_GS at fast_hot, code 0, against the kit's 1.65 V.
      - medium
-     - The off state's rest level of the input was changed (the prescaler's schematic notes).
+     - A PMOS clamp from the input to vdd, off while the prescaler runs, clips the peaks that ride
+       on vdd in the off state. The worst device is now the off input at 1.623 V (fast_hot, pwr 7,
+       code 0), and every other class stays at or below 1.43 V.
      - ``make ratings-record`` at fast_hot, codes 0 and 127, pwr 7 and 0, over transmit, both
        keying edges and calibration; ``prescaler_input_shift`` at every corner.
    * - Reference amplitude row judges the key step (S6)
