@@ -199,7 +199,7 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
 
 | cell | contents |
 |---|---|
-| po | main cross-coupled pair and three binary pairs (1x, 2x, 4x) on pwr[2:0], gates AC-coupled and biased through rhigh, a foot switch for each pair |
+| po | main cross-coupled pair (84 um a side), always on while keyed, and three binary pairs (3, 6 and 12 um) on pwr[2:0], gates AC-coupled and biased through rhigh, a foot switch for each pair |
 | inj | injection pair, drains on rfp and rfn, gates AC-coupled to xin and xout, own foot switch |
 | bank | 127 unit slices (cap_cmim pair, differential switch, rhigh bias), bit k is 2^k slices, kit standard-cell drivers, and vbank, the off-state bias of the switch nodes (0.65 to 0.92 V over the corners) from a diode-connected follower on vdd |
 | core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn; drawn in `layout/` |
