@@ -177,15 +177,15 @@ def reference_run(folder, name, lm, im, prescalers, stop=PRERUN_STOP, window=PRE
     return f1, float(np.max(np.abs(wave["im"][late])))
 
 
-def late_amplitude(folder, name, stop):
-    """Mean cycle amplitude of a reference run over its last 50 ns."""
-    wave = measure.read_wrdata(folder / f"{name}.txt")
+def reference_amplitude(wave, start, stop):
+    """Mean cycle amplitude of v(xin, xout) over the cycles that start inside (start, stop)."""
     crossings = measure.rising_crossings(wave["time"], wave["vr"])
     amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
-    late = amplitude[crossings[:-1] > stop - 50e-9]
-    if late.size == 0:
-        raise measure.MeasureError(f"reference run {name} has no cycles in its last 50 ns")
-    return float(np.mean(late))
+    starts = crossings[:-1]
+    inside = amplitude[(starts > start) & (starts < stop)]
+    if inside.size == 0:
+        raise measure.MeasureError(f"reference has no cycles from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return float(np.mean(inside))
 
 
 def tune_reference(folder, target):
@@ -201,7 +201,8 @@ def tune_reference(folder, target):
         f1, current = reference_run(folder, f"reference_{attempt}", lm, current, 0, stop, window)
         print(f"# prerun {attempt}: lm {lm:.6e} f1 {f1 / 1e6:.4f} MHz target {target / 1e6:.4f} MHz", flush=True)
         if abs(f1 - target) < PRERUN_TOLERANCE:
-            return lm, current, late_amplitude(folder, f"reference_{attempt}", stop)
+            wave = measure.read_wrdata(folder / f"reference_{attempt}.txt")
+            return lm, current, reference_amplitude(wave, stop - 50e-9, math.inf)
         lm *= (f1 / target) ** 2
     raise measure.MeasureError(f"reference not within {PRERUN_TOLERANCE / 1e6} MHz after {PRERUN_LIMIT} pre-runs")
 
@@ -255,18 +256,6 @@ def held_code(wave, stop, vdd):
     if levels["ready"] < vdd / 2:
         raise measure.MeasureError("ready is low at the end of the keyed run")
     return sum(1 << bit for bit in range(7) if levels[f"c{bit}"] > vdd / 2)
-
-
-def reference_amplitudes(wave, key, stop):
-    """The reference's mean cycle amplitude over 20 ns before the key and over the final window."""
-    crossings = measure.rising_crossings(wave["time"], wave["vr"])
-    amplitude = measure.cycle_amplitudes(wave["time"], wave["vr"], crossings)
-    starts = crossings[:-1]
-    at_key = amplitude[(starts > key - 20e-9) & (starts < key)]
-    final = amplitude[starts > stop - FINAL_WINDOW]
-    if at_key.size == 0 or final.size == 0:
-        raise measure.MeasureError("reference has no cycles at the keying edge or at the end")
-    return float(np.mean(at_key)), float(np.mean(final))
 
 
 def burst(wave, vdd, vpo, key, stop, final_window):
@@ -347,7 +336,8 @@ def tx_bench(folder, vdd, vpo):
     post.emit("final_window_ns", (stop - FINAL_WINDOW - PREROLL) * 1e9)
     # The injection gates load the Pierce once keyed, so its amplitude steps over the resonator's
     # 168 ns after the key. The row compares the key with the settled state before it.
-    at_key, final = reference_amplitudes(wave, PREROLL, stop)
+    at_key = reference_amplitude(wave, PREROLL - 20e-9, PREROLL)
+    final = reference_amplitude(wave, stop - FINAL_WINDOW, math.inf)
     post.emit("ref_amplitude_error_pct", abs(at_key / settled_amplitude - 1) * 100)
     post.emit("ref_step_pct", (final / at_key - 1) * 100)
     lock, phase, load, drawn = burst(wave, vdd, vpo, PREROLL, stop, FINAL_WINDOW)
