@@ -10,7 +10,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 .PHONY: all netlists cosim test pytest signoff clean r1-record r5-record r5-carry-record l1-record l3-record crossings-bank \
 	cpu-record layout layout-plot bank-model-record crossings-blocks crossings-tx l1-reference-record l1-free-record ratings-record \
-	trim-record model-record phase-noise-record power-up-record power-record crossings-divide
+	trim-record model-record phase-noise-record power-up-record power-record crossings-divide \
+	states-record
 
 all: netlists
 
@@ -232,6 +233,12 @@ supply-record: netlists layout
 # trial code, at the two ends of the corners
 power-up-record: netlists layout
 	$(call parallel_runs,benches/records.toml,power_up.txt,power_up:slow_cold: power_up:fast_hot:)
+
+# The PO's f0 in both trim states, in the fixture and in bigilt_analog, at each corner's operating code
+STATES_RUNS = states:typical:code=64 states:slow_cold:code=43 states:fast_hot:code=92
+
+states-record: netlists layout
+	$(call parallel_runs,benches/records.toml,states.txt,$(STATES_RUNS),comments)
 
 # The trim bench's coil sweep and the model bench's trajectories, for the datasheet's plots
 trim-record: netlists layout

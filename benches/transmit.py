@@ -24,6 +24,7 @@ STEP = 20e-12
 # code's search run repeated at 7 ps.
 FREE_STEP = 14e-12
 TARGET = 1.9e9
+DETUNED = 1.7e9
 CM = 26e-15
 FAR = (1.0, 2.0, 3.0, 4.0)
 
@@ -117,13 +118,14 @@ def corrected(time, value, window, step=STEP):
 
 # OPERATING CODE
 
-def free_running(folder, name, code, stop, windows, step=FREE_STEP):
-    """f0 with the PO on, injection and prescalers off and the reference at rest, in each window.
+def free_running(folder, name, code, stop, windows, step=FREE_STEP, injection=1, prescalers=0):
+    """f0 with the PO on and the resonator detuned and at rest, in each window.
 
-    The injection foot is off because an injection pair that conducts couples the PO back into
-    the resonator, which then rings up near f0 and pulls the PO within 100 ns.
+    The keyed state has the injection foot on and the prescalers off, and calibration the other way
+    round. The resonator is tuned far below f0, because a conducting injection pair couples the PO
+    back into it, and a resonator near f0 would ring up and pull the PO within 100 ns.
     """
-    parameters = transmitter(code, lm_for(TARGET), 0.0, [0.5e-9], 0, 0, KICK)
+    parameters = transmitter(code, lm_for(DETUNED), 0.0, [0.5e-9], injection, prescalers, KICK)
     wave = simulate(folder, name, "transmitter.sp", parameters, stop,
                     {"saves": ["v(rfp)", "v(rfn)"], "vectors": {"vo": "v(rfp) - v(rfn)"}}, step)
     return [corrected(wave["time"], wave["vo"], window, step) for window in windows]
@@ -294,11 +296,19 @@ def settled_code(folder):
     extra = remainder(folder, code, measured[code])
     f0 = predicted[code] + extra
     post.emit("code", code)
+    injection_off(folder, code, measured[code])
     post.emit("f0_mhz", f0 / 1e6)
     post.emit("f0_remainder_mhz", extra / 1e6)
     post.emit("f0_shift_mhz", shift / 1e6)
     post.emit("f0_drift_mhz", (readings[-1] - readings[0]) / 1e6)
     return code, f0
+
+
+def injection_off(folder, code, keyed_early):
+    """f0 at the code with the injection foot off, beside the keyed state's, both from the search's window."""
+    off = free_running(folder, f"search_off_{code}", code, SEARCH_STOP, [SEARCH_WINDOW], injection=0)[0]
+    post.emit("f0_injection_off_early_mhz", off / 1e6)
+    post.emit("injection_shift_early_mhz", (keyed_early - off) / 1e6)
 
 
 def prepare(folder, offset, settled=True):
@@ -316,6 +326,7 @@ def prepare(folder, offset, settled=True):
         f0 = measured[code]
         post.emit("code", code)
         post.emit("f0_early_mhz", f0 / 1e6)
+        injection_off(folder, code, f0)
     lm, current, amplitude = tune_reference(folder, f0 + offset)
     return code, f0, lm, current, amplitude
 

@@ -12,14 +12,14 @@ import numpy as np
 
 from benches import settling, transmit
 from benches.bank_post import code_frequency, remainder
-from bigilt import bank_model, calibration, fixed_step, measure, post
+from bigilt import bank_model, calibration, measure, post
 
 TARGET = 1.9e9
 
-# Core runs at one code in each state, read over three equal windows. The PO's f0 still falls
-# slowly at 100 ns, so the settled value is the geometric limit of the three readings.
-STATE_STOP = 55e-9
-STATE_WINDOWS = ((10e-9, 25e-9), (25e-9, 40e-9), (40e-9, 55e-9))
+# Both states run in the whole of bigilt_analog, with the Pierce's own loading on xin and xout and
+# the resonator detuned and at rest. A fixture that holds xin and xout on 1 kohm made the injection
+# foot's shift six times the IP's.
+STATES = {"calibration": {"injection": 0, "prescalers": 1}, "transmit": {"injection": 1, "prescalers": 0}}
 
 # Reference runs: the first from a guessed motional current, the second from where it ended. The
 # frequency follows a change of load at once, while the amplitude settles over 168 ns.
@@ -33,35 +33,19 @@ COIL_SCALES = np.round(np.linspace(0.95, 1.05, 201), 6)
 CONSTANT_PHASES = np.arange(16) / 16
 RANDOM_SEQUENCES = 32
 SEED = 7
+OFFSETS = range(-1, 6)
 START_LIMIT = 10e-6  # the reference's start-up limit, enable to 90% amplitude
 
 
-# CORE IN BOTH STATES
+# PO IN BOTH STATES
 
-def state_deck(code, vdd, step, prescaler, injection):
-    options = [line for line in settling.bank_lines() if line.startswith(".option")]
-    text = settling.head(f"core at code {code}, prescaler {prescaler}, injection {injection}")
-    text.append(f'.include "{settling.FIXTURE.resolve()}"')
-    text += [f"vc{bit} c{bit}s 0 {vdd * ((code >> bit) & 1):.6g}" for bit in range(bank_model.BITS)]
-    text += [*options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(rfp) v(rfn)", f"alter vps dc = {vdd * prescaler:.6g}",
-             f"alter vfi dc = {vdd * injection:.6g}",
-             f"tran {step:.6g} {STATE_STOP:.6g} 0 {step:.6g}",
-             "let vo = v(rfp) - v(rfn)", "wrdata state.txt vo", ".endc", ".end"]
-    return text
-
-
-def state_frequency(folder, name, code, vdd, step, prescaler, injection, extra):
-    place = folder / name
-    place.mkdir(exist_ok=True)
-    post.run_deck(place, "state", state_deck(code, vdd, step, prescaler, injection))
-    wave = measure.read_wrdata(place / "state.txt")
-    readings = [measure.trapezoidal_corrected(fixed_step.frequency(wave["time"], wave["vo"], *window), step) + extra
-                for window in STATE_WINDOWS]
-    print(f"# {name}: code {code}, f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
-          + " MHz over " + ", ".join(f"{start * 1e9:.0f}-{stop * 1e9:.0f}" for start, stop in STATE_WINDOWS)
+def state_frequency(folder, state, code, extra):
+    readings = [value + extra for value in transmit.free_running(folder, f"state_{state}", code, *transmit.FREE_RUN,
+                                                                 **STATES[state])]
+    print(f"# {state} state: code {code}, f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
+          + " MHz over " + ", ".join(f"{start * 1e9:.0f}-{stop * 1e9:.0f}" for start, stop in transmit.FREE_RUN[1])
           + " ns", flush=True)
-    return readings
+    return measure.geometric_limit(readings, transmit.SETTLED)
 
 
 # REFERENCE IN BOTH STATES
@@ -91,28 +75,32 @@ def phase_sequences():
         yield f"random {number}", list(generator.random(calibration.BITS + 1))
 
 
-def sweep(table, f1, shift):
-    """Worst trim error at each coil scale, over the window phases, and the longest search.
+def sweep(table, f1, shift, offset=calibration.OFFSET):
+    """Worst trim error at each coil scale over the window phases, the longest search, and the
+    smallest and largest count of any trial that a search visited.
 
     The coil sets the whole tank's 1/f^2, so a coil scale s moves every code by 1/sqrt(s). shift is
     f0's calibration-to-transmit shift less f1's.
     """
-    worst, longest = {}, 0
+    worst, longest, counts = {}, 0, []
     for scale in COIL_SCALES:
         scaled = table / np.sqrt(scale)
         for label, phases in phase_sequences():
-            found = calibration.search(scaled, f1, calibration.WINDOW, phases, calibration.OFFSET)
+            found = calibration.search(scaled, f1, calibration.WINDOW, phases, offset)
             error = scaled[found.code] - f1 + shift
             if scale not in worst or abs(error) > abs(worst[scale][0]):
                 worst[scale] = (error, label, found.code)
             longest = max(longest, found.windows)
-    return worst, longest
+            counts += [count for _, count, _ in found.trials]
+    return worst, longest, (min(counts), max(counts))
 
 
 def main():
     folder = post.run_dir()
-    vdd = post.corner_value("VDD")
     step = settling.csparam("step_c")
+    # The bank's half-step remainder corrects the state runs too, so both run at one step.
+    if step != transmit.FREE_STEP:
+        raise measure.MeasureError(f"bank step {step * 1e12:.0f} ps, free runs {transmit.FREE_STEP * 1e12:.0f} ps")
 
     # Tuning table
     (folder / "bank").mkdir(exist_ok=True)
@@ -126,10 +114,8 @@ def main():
     # Both states at the code nearest 1.9 GHz
     code = int(np.argmin(np.abs(table - TARGET)))
     extra = float(remainder(folder / "bank", [code])[0])
-    calibrating = state_frequency(folder, "core_cal", code, vdd, step, 1, 0, extra)
-    transmitting = state_frequency(folder, "core_tx", code, vdd, step, 0, 1, extra)
-    f0_cal = measure.geometric_limit(calibrating, transmit.SETTLED)
-    f0_tx = measure.geometric_limit(transmitting, transmit.SETTLED)
+    f0_cal = state_frequency(folder, "calibration", code, extra)
+    f0_tx = state_frequency(folder, "transmit", code, extra)
     settling_shift = f0_cal - table[code]
     table = table + settling_shift
     f1_cal, f1_tx = reference_states(folder)
@@ -143,7 +129,7 @@ def main():
     post.emit("f1_shift_mhz", f1_shift / 1e6)
 
     # Calibration model over coil inductance and window phase
-    worst, windows = sweep(table, f1_cal, f0_shift - f1_shift)
+    worst, windows, visited = sweep(table, f1_cal, f0_shift - f1_shift)
     print("# coil scale  worst f0 - f1 in transmit (MHz)  code  window phases", flush=True)
     for scale in COIL_SCALES[::10]:
         error, label, found = worst[scale]
@@ -153,6 +139,19 @@ def main():
     print(f"# worst at coil scale {scale:.4f}, window phases {label}: code {found}, f0 - f1 {error / 1e6:+.3f} MHz "
           f"in transmit", flush=True)
     post.emit("error_mhz", abs(error) / 1e6)
+
+    # The controller's offset against the shifts of this corner
+    print("# OFFSET (half-counts)  worst |f0 - f1| in transmit (MHz)", flush=True)
+    for offset in OFFSETS:
+        scan, _, _ = sweep(table, f1_cal, f0_shift - f1_shift, offset)
+        print(f"# {offset:+d}  {max(abs(value[0]) for value in scan.values()) / 1e6:.3f}", flush=True)
+
+    # Every code's count over every coil, against the controller's band
+    ratios = np.outer(1 / np.sqrt(COIL_SCALES), table) / f1_cal
+    post.emit("count_ratio_min", float(ratios.min()))
+    post.emit("count_ratio_max", float(ratios.max()))
+    post.emit("trial_count_ratio_min", visited[0] / calibration.target(calibration.WINDOW))
+    post.emit("trial_count_ratio_max", visited[1] / calibration.target(calibration.WINDOW))
     post.emit("windows_max", windows)
     cycle = calibration.DIVIDE / f1_cal
     post.emit("time_us", (START_LIMIT + calibration.cycles_to_ready(windows) * cycle) * 1e6)

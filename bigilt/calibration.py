@@ -20,10 +20,10 @@ SETTLE = 16     # PO and prescalers settle on a new trial code
 READ = 10       # window end to decision: both synchronisers, four quiet cycles, the next code
 RELEASE = 2     # reset synchroniser
 
-# f0 is trimmed this many half-counts (1.5 MHz) above f1, because the injection pair lowers f0 by
-# 1.1 to 2.9 MHz when it turns on at the key (trim bench, f0_shift_mhz less f1_shift_mhz). Three
-# gave the smallest worst trim error over the three corners.
-OFFSET = 3
+# Half-counts that f0 is trimmed above f1. In bigilt_analog the injection foot moves f0 by 0.0 to
+# -0.7 MHz at the key and the reference moves by up to +0.13 MHz, and of the offsets that the trim
+# bench scans, 0 gives the smallest worst trim error over the three corners.
+OFFSET = 0
 
 
 class CalibrationError(ValueError):
