@@ -102,6 +102,10 @@ def sweep(table, f1, shift):
         scaled = table / np.sqrt(scale)
         for label, phases in phase_sequences():
             found = calibration.search(scaled, f1, calibration.WINDOW, phases, calibration.OFFSET)
+            if found.error:
+                raise calibration.CalibrationError(
+                    f"count {found.trials[-1][1]} of code {found.trials[-1][0]} outside the controller's band "
+                    f"at coil scale {scale}, window phases {label}")
             error = scaled[found.code] - f1 + shift
             if scale not in worst or abs(error) > abs(worst[scale][0]):
                 worst[scale] = (error, label, found.code)

@@ -19,6 +19,7 @@ WAIT = 1500     # first window only after a starting reference's fast ref_div ha
 SETTLE = 16     # PO and prescalers settle on a new trial code
 READ = 10       # window end to decision: both synchronisers, four quiet cycles, the next code
 RELEASE = 2     # reset synchroniser
+DRAIN = 16      # window end to the error, when the counters have not stopped by then
 
 # f0 is trimmed this many half-counts (1.5 MHz) above f1, because the injection pair lowers f0 by
 # 1.1 to 2.9 MHz when it turns on at the key (trim bench, f0_shift_mhz less f1_shift_mhz). Three
@@ -48,26 +49,40 @@ def cycles_to_ready(windows, cycles=WINDOW, wait=WAIT):
 
 @dataclass
 class Search:
-    code: int
+    code: int | None
     windows: int
-    trials: list = field(default_factory=list)  # (code, count, kept)
+    trials: list = field(default_factory=list)  # (code, count, kept), kept None where an error ended it
+    error: bool = False
 
 
 def target(cycles, offset=0):
     return 2 * cycles + offset
 
 
+def count_bounds(cycles):
+    """Lowest and highest legitimate counts of a window, 0.85 and 1.16 of 2 N rounded inwards.
+
+    Any code at any corner with the coil within 5% counts 0.868 to 1.153 of 2 N. A count outside
+    means a PO or a prescaler that has stopped or runs wild, and the search ends in an error.
+    """
+    if cycles <= 0:
+        raise CalibrationError("a window has a positive number of cycles")
+    return (170 * cycles + 99) // 100, 232 * cycles // 100
+
+
 def search(table, f1, cycles, phases, offset=0):
     """Seven decisions from the top bit, then the nearer of the last kept and last rejected trials.
 
     table gives f0 for every code, and phases the opening phase of each window in turn. A count
-    above 2 N + offset keeps the trial bit.
+    above 2 N + offset keeps the trial bit. A count outside count_bounds ends the search at once
+    with error set and no code.
     """
     table = np.asarray(table, float)
     if table.shape != (1 << BITS,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise CalibrationError(f"the tuning table must hold {1 << BITS} positive frequencies")
     phases = iter(phases)
     aim = target(cycles, offset)
+    lowest, highest = count_bounds(cycles)
     result = Search(code=0, windows=0)
 
     def count(code):
@@ -76,12 +91,22 @@ def search(table, f1, cycles, phases, offset=0):
             phase = next(phases)
         except StopIteration:
             raise CalibrationError("fewer window phases than windows") from None
-        return edge_count(table[code], f1, cycles, phase)
+        counted = edge_count(table[code], f1, cycles, phase)
+        if not lowest <= counted <= highest:
+            result.error = True
+        return counted
+
+    def failed(trial, counted):
+        result.trials.append((trial, counted, None))
+        result.code = None
+        return result
 
     code, kept, rejected = 0, None, None
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
         counted = count(trial)
+        if result.error:
+            return failed(trial, counted)
         keep = counted > aim
         result.trials.append((trial, counted, keep))
         if keep:
@@ -95,6 +120,8 @@ def search(table, f1, cycles, phases, offset=0):
         return result
     if kept is None:
         kept = count(0)
+        if result.error:
+            return failed(0, kept)
         result.trials.append((0, kept, True))
     if abs(rejected - aim) < abs(kept - aim):
         code += 1

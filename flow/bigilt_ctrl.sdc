@@ -24,9 +24,10 @@ set_max_delay -ignore_clock_latency [expr {4 * $ref_period}] -from [get_clocks p
 set_false_path -hold -from [get_clocks po_div] -to [get_clocks ref_div]
 
 # INPUTS
-# en, bias_ok and key are asynchronous, from the bias block and from logic on the same die. A
-# quarter of the ref_div period is left for their wires outside the block.
-set inputs [list [get_ports en] [get_ports bias_ok] [get_ports key]]
+# en, bias_ok, ref_ok, key and pwr are asynchronous, from the bias block, the amplitude detector
+# and logic on the same die. A quarter of the ref_div period is left for their wires outside the
+# block.
+set inputs [list [get_ports en] [get_ports bias_ok] [get_ports ref_ok] [get_ports key] [get_ports {pwr[*]}]]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_input_delay -clock ref_div -max [expr {0.25 * $ref_period}] $inputs
 set_input_delay -clock ref_div -min 0.0 $inputs

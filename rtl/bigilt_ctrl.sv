@@ -9,15 +9,19 @@ module bigilt_ctrl #(
 ) (
     input  logic       en,
     input  logic       bias_ok,
+    input  logic       ref_ok,
     input  logic       key,
+    input  logic [2:0] pwr,
     input  logic       ref_div,
     input  logic       po_div,
     output logic [6:0] code,
     output logic       ready,
+    output logic       error,
     output logic       po_on,
     output logic       inj_on,
     output logic       po_ps_on,
-    output logic       ref_ps_on
+    output logic       ref_ps_on,
+    output logic [2:0] pwr_held
 );
 
     // Both-edge counts reach 2.5 N with po_div at 1.25 times ref_div.
@@ -25,6 +29,12 @@ module bigilt_ctrl #(
     localparam int LONGEST = (WAIT > N) ? ((WAIT > SETTLE) ? WAIT : SETTLE) : ((N > SETTLE) ? N : SETTLE);
     localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
     localparam int QUIET = 4;    // ref_div cycles both counters must stay stopped before the read
+    localparam int DRAIN = 16;   // ref_div cycles from the window's end to the read, at most
+
+    // Legitimate counts lie within 0.85 to 1.16 of 2N, 3230 to 4408 at N = 1900. The calibration
+    // model counts 3298 to 4382 for any code at any corner with the coil within 5%.
+    localparam int COUNT_MIN = (170 * N + 99) / 100;
+    localparam int COUNT_MAX = 232 * N / 100;
 
     // The injection pair lowers f0 by 1.1 to 2.9 MHz when it turns on at the key, so the search
     // aims OFFSET half-counts (0.5 MHz each) above 2N.
@@ -32,6 +42,9 @@ module bigilt_ctrl #(
     localparam logic [TIMER_WIDTH-1:0] WAIT_LOAD = WAIT - 1;
     localparam logic [TIMER_WIDTH-1:0] SETTLE_LOAD = SETTLE - 1;
     localparam logic [TIMER_WIDTH-1:0] WINDOW_LOAD = N - 1;
+    localparam logic [TIMER_WIDTH-1:0] DRAIN_LOAD = DRAIN - 1;
+    localparam logic [COUNT_WIDTH-1:0] LOWEST = COUNT_MIN;
+    localparam logic [COUNT_WIDTH-1:0] HIGHEST = COUNT_MAX;
 
     localparam logic [2:0] WAITING = 3'd0;
     localparam logic [2:0] SETTLING = 3'd1;
@@ -45,12 +58,14 @@ module bigilt_ctrl #(
     logic [2:0] state;
 
     // RESET
-    // Reset follows the bias as well as en, because vdd can ramp with en already high.
+    // Reset follows the bias as well as en, because vdd can ramp with en already high. It also
+    // waits for the reference's amplitude, so that no early ref_div edge from a prescaler without
+    // input reaches the flops.
     logic power_n;
     logic [1:0] reset_sync;
     logic reset_n;
 
-    assign power_n = en & bias_ok;
+    assign power_n = en & bias_ok & ref_ok;
     assign reset_n = reset_sync[1];
 
     always_ff @(posedge ref_div or negedge power_n) begin
@@ -115,9 +130,16 @@ module bigilt_ctrl #(
     logic [COUNT_WIDTH-1:0] kept_count, rejected_count;
     logic have_kept, have_rejected, zero_trial, rejected_nearer;
     logic [6:0] code_out;
-    logic ready_out, po_cal, po_ps;
+    logic [2:0] pwr_out;
+    logic ready_out, error_out, po_cal, po_ps;
+    logic drained, failing;
 
     assign trial = kept_code | (7'd1 << bit_index);
+
+    // A po_div that stops inside a window leaves its counter's synchroniser high, so the drain is
+    // bounded as well as the count.
+    assign drained = !rise_seen[1] && !fall_seen[1] && quiet == QUIET - 1;
+    assign failing = drained ? (measured < LOWEST || measured > HIGHEST) : timer == 0;
 
     // Nearer of c and c + 1 to the target; a tie keeps c. The comparison is registered in its own
     // state, because with the +1 after it the path missed the 4 ns clock at the slow corner.
@@ -142,12 +164,18 @@ module bigilt_ctrl #(
             zero_trial <= 1'b0;
             rejected_nearer <= 1'b0;
             code_out <= '0;
+            pwr_out <= '0;
             ready_out <= 1'b0;
+            error_out <= 1'b0;
             po_cal <= 1'b0;
             po_ps <= 1'b0;
         end else begin
             case (state)
                 WAITING: begin
+                    // pwr is taken once, on the edge that turns the PO on, because its pairs move
+                    // f0 by several MHz and a later change would undo the trim.
+                    if (!po_cal)
+                        pwr_out <= pwr;
                     po_cal <= 1'b1;
                     po_ps <= 1'b1;
                     if (timer == 0) begin
@@ -171,17 +199,25 @@ module bigilt_ctrl #(
                     if (timer == 0) begin
                         window <= 1'b0;
                         quiet <= '0;
+                        timer <= DRAIN_LOAD;
                         state <= DRAINING;
                     end else
                         timer <= timer - 1'b1;
                 end
 
                 DRAINING: begin
+                    timer <= timer - 1'b1;
                     if (rise_seen[1] || fall_seen[1])
                         quiet <= '0;
                     else if (quiet != QUIET - 1)
                         quiet <= quiet + 1'b1;
-                    else begin
+
+                    if (failing) begin
+                        error_out <= 1'b1;
+                        po_cal <= 1'b0;
+                        po_ps <= 1'b0;
+                        state <= DONE;
+                    end else if (drained) begin
                         last_total <= total;
                         if (zero_trial) begin
                             kept_count <= measured;
@@ -232,7 +268,7 @@ module bigilt_ctrl #(
                     end
                 end
 
-                // ref_div stops once ready is high, and its last edges must change nothing.
+                // ref_div stops once ready or error is high, and its last edges must change nothing.
                 default: ;
             endcase
         end
@@ -241,9 +277,11 @@ module bigilt_ctrl #(
     // OUTPUTS
     assign code = code_out;
     assign ready = ready_out;
+    assign error = error_out;
+    assign pwr_held = pwr_out;
     assign po_ps_on = po_ps;
     assign po_on = ready_out ? key : po_cal;
     assign inj_on = ready_out & key;
-    assign ref_ps_on = en & ~ready_out;
+    assign ref_ps_on = en & ref_ok & ~ready_out & ~error_out;
 
 endmodule

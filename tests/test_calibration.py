@@ -76,6 +76,51 @@ def test_any_window_phase_lands_within_half_a_step():
         assert abs(TABLE[result.code] - f1) <= STEP / 2 + 0.5e6
 
 
+# COUNT BAND
+
+def test_band_at_the_product_window():
+    # 0.85 and 1.16 of 2N are whole at N = 1900, and the model's extremes lie inside
+    lowest, highest = calibration.count_bounds(N)
+    assert (lowest, highest) == (3230, 4408)
+    assert lowest < 3298 and 4382 < highest
+
+
+def test_band_rounds_inwards():
+    # 108.8 and 148.48 at N = 64
+    assert calibration.count_bounds(64) == (109, 148)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.count_bounds(0)
+
+
+@pytest.mark.parametrize("count, error", [(3229, True), (3230, False), (4408, False), (4409, True)])
+def test_first_count_at_the_band_edges(count, error):
+    f1 = TABLE[64] * 2 * N / count
+    result = calibration.search(TABLE, f1, N, [0.5] * 8)
+    assert result.trials[0][1] == count
+    assert result.error is error
+    if error:
+        assert result.code is None and result.windows == 1 and result.trials == [(64, count, None)]
+    else:
+        assert result.code in (0, 127)
+
+
+def test_stopped_po_ends_in_error():
+    # A PO at 1 kHz counts nothing worth the name
+    result = calibration.search(np.full(128, 1e3), F1, N, [0.0] * 8)
+    assert result.error and result.code is None and result.windows == 1
+    assert result.trials == [(64, 1, None)]
+
+
+def test_code_0_window_is_checked_too():
+    f1 = TABLE[1] + 0.2e6
+    table = TABLE.copy()
+    table[0] = frequency_for(4409, f1)
+    result = calibration.search(table, f1, N, [0.5] * 8)
+    assert result.error and result.code is None and result.windows == 8
+    assert result.trials[-1] == (0, 4409, None)
+    assert all(keep is False for _, _, keep in result.trials[:-1])
+
+
 # GARBLED INPUT
 
 def test_short_table_fails():
