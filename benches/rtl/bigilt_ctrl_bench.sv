@@ -6,11 +6,13 @@ module bigilt_ctrl_bench #(
     parameter int WAIT = 1500
 );
 
-    logic en, bias_ok, key;
+    logic en, bias_ok, ref_ok, key;
+    logic [2:0] pwr;
     logic ref_div = 1'b0;
     logic po_div = 1'b0;
     logic [6:0] code;
-    logic ready, po_on, inj_on, po_ps_on, ref_ps_on;
+    logic [2:0] pwr_held;
+    logic ready, error, po_on, inj_on, po_ps_on, ref_ps_on;
 
     // Half periods and delays in fs; a zero half period holds its clock
     logic [63:0] ref_half = 0;
@@ -20,20 +22,26 @@ module bigilt_ctrl_bench #(
     logic [31:0] tail_edges = 0;    // ref_div edges after ref_ps_on falls
     logic [63:0] po_last_edge = 0;
     logic [31:0] ref_rises = 0;
+    logic [31:0] po_edges = 0;
     logic po_started = 1'b0;
+    logic po_stopped = 1'b0;        // po_div held, as by a PO or prescaler that has stopped
 
     bigilt_ctrl #(.N(N), .WAIT(WAIT)) ctrl (
         .en(en),
         .bias_ok(bias_ok),
+        .ref_ok(ref_ok),
         .key(key),
+        .pwr(pwr),
         .ref_div(ref_div),
         .po_div(po_div),
         .code(code),
         .ready(ready),
+        .error(error),
         .po_on(po_on),
         .inj_on(inj_on),
         .po_ps_on(po_ps_on),
-        .ref_ps_on(ref_ps_on)
+        .ref_ps_on(ref_ps_on),
+        .pwr_held(pwr_held)
     );
 
     // REFERENCE PRESCALER
@@ -53,13 +61,14 @@ module bigilt_ctrl_bench #(
 
     // PO PRESCALER
     always begin
-        if (po_on === 1'b1 && po_ps_on === 1'b1 && po_half != 0) begin
+        if (po_on === 1'b1 && po_ps_on === 1'b1 && po_half != 0 && !po_stopped) begin
             #(po_started ? po_half : po_delay) po_div = ~po_div;
             po_started = 1'b1;
             po_last_edge = $time;
+            po_edges = po_edges + 1;
         end else begin
             po_started = 1'b0;
-            @(po_on or po_ps_on or po_half);
+            @(po_on or po_ps_on or po_half or po_stopped);
         end
     end
 

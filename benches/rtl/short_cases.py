@@ -3,23 +3,24 @@ import random
 import cocotb
 
 from bigilt import calibration, logic_cases
-from calibration_bench import F1, NS, Bench, Run, halves_of, odd_premise, pair_premise, typical_table
+from calibration_bench import F1, NS, Bench, Run, first_count_run, halves_of, odd_premise, pair_premise, typical_table
 
 REFERENCE = logic_cases.half_period(F1)
 
 
 def counted(cycles, code, kept_offset, rejected_offset):
     """Half periods whose counts step by one edge a code, kept_offset above 2N + OFFSET at code and
-    rejected_offset from 2N + OFFSET at code + 1, within po_div of 0.8 to 1.25 times ref_div.
+    rejected_offset from 2N + OFFSET at code + 1, held one edge inside the controller's band.
     """
     target = calibration.target(cycles, calibration.OFFSET)
+    lowest, highest = calibration.count_bounds(cycles)
     halves = []
     for index in range(logic_cases.CODES):
         if index <= code:
             count = target + kept_offset + (code - index)
         else:
             count = target + rejected_offset - (index - code - 1)
-        count = min(target * 5 / 4, max(target * 4 / 5, count))
+        count = min(highest - 1, max(lowest + 1, count))
         halves.append(logic_cases.counted_half(REFERENCE, cycles, count))
     return halves
 
@@ -67,6 +68,15 @@ async def every_bit_kept(dut):
     run = Run(halves=counted(cycles, 127, 5, 0), reference=REFERENCE,
               premise=lambda model, _: (model.code == 127 and model.windows == 7, f"model {model.code}"))
     await calibrate(dut, "every_bit_kept", run)
+
+
+# COUNT BAND
+# 109 to 148 edges at N = 64
+@cocotb.test()
+@cocotb.parametrize(count=[109, 148, 108, 149])
+async def first_count(dut, count):
+    cycles = int(dut.N.value.to_unsigned())
+    await calibrate(dut, f"first_count_{count}", first_count_run(cycles, count, key_seed=count))
 
 
 # ODD TOTALS
