@@ -2,7 +2,7 @@
 * The deck sets: lm, im (motional current released at t = 0), coil_scale and the four key edge
 * times key_t1 to key_t4, and defines bigilt_ctrl_logic, the controller's build in d_cosim.
 
-xdut vdd_ip vpo_ip 0 rfp rfn xin xout en key p2 p1 p0 ready c6 c5 c4 c3 c2 c1 c0
+xdut vdd_ip vpo_ip 0 rfp rfn xin xout en key p2 p1 p0 ready error c6 c5 c4 c3 c2 c1 c0
 + bigilt lscale={coil_scale} vsupply={vdd}
 rload rfp rfn 200
 
