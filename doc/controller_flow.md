@@ -20,10 +20,10 @@ reads is missing or cannot be parsed.
 
 | item | value |
 |---|---|
-| die | 227.7 x 227.7 um (51,845 um2) |
-| core | 192.0 x 189.0 um (36,288 um2), 50 rows, at (17.76, 18.90) um |
+| die | 229.8 x 229.8 um (52,792 um2) |
+| core | 194.4 x 192.8 um (37,476 um2), 51 rows, at (17.76, 18.90) um |
 | target utilisation | 40% of the core from the synthesised area, placement density 0.60 |
-| final utilisation | 45.7% (16,569 um2 of cells before fill) |
+| final utilisation | 43.2% (16,179 um2 of cells before fill) |
 | pins | top and bottom edges only |
 
 The margin of 17.5 um around the core holds the platform's power ring on TopMetal1 and TopMetal2.
@@ -42,7 +42,7 @@ router instead of the platform's 5%. The clock tree uses clusters of 8 sinks and
 
 | clock | port | period | reason |
 |---|---|---|---|
-| ref_div | ref_div | 4.0 ns | 59.4 MHz in operation, up to about 250 MHz from the prescaler while the reference starts |
+| ref_div | ref_div | 4.0 ns | 59.4 MHz in operation. A prescaler without input can run at about 250 MHz, and the constraint keeps that margin although the reset now waits for ref_ok |
 | po_div | po_div | 14 ns | the PO over 32, at most about 70 MHz, counted on both edges |
 
 The two clocks are asynchronous. We do not group them, because a clock group would leave the
@@ -55,8 +55,8 @@ latency, and its hold check is removed:
   have stopped for four ref_div cycles, and for the counters' running flags into their
   synchronisers.
 
-The inputs en, bias_ok and key are driven by an sg13g2_buf_2 and arrive 0 to 1.0 ns after ref_div
-(a quarter of its period). Every output carries 40 fF and is given an output delay of 0 to 1.0 ns
+The inputs en, bias_ok, ref_ok, key and pwr[2:0] are driven by an sg13g2_buf_2 and arrive 0 to
+1.0 ns after ref_div (a quarter of its period). Every output carries 40 fF and is given an output delay of 0 to 1.0 ns
 against ref_div. The heaviest real loads are po_on, which drives the 16x foot-switch buffer and
 three 2-input gates, and code[6], which drives the bank's 8x buffer and inverter, about 30 fF with
 the wire.
@@ -77,24 +77,27 @@ gives 0.389 ns of setup slack at the slow corner instead of 0.194 ns.
 
 ## Results
 
-The last run was `signoff sim signoff/bigilt.toml flow` from the project's root on commit 423b020,
-the controller with the window's count registered before the decision and the nearer-count
-comparison in a state of its own (failure note "Controller missed setup at the slow corner").
+The last run was `signoff sim signoff/bigilt.toml flow -j 1 --out build/ctrl_flow` from the
+project's root on commit a481d2b, the controller with the pwr latch, the error state and the
+reset held until ref_ok.
 
 | figure | value | limit | worst at |
 |---|---|---|---|
 | violations | 0 | at most 0 | |
-| setup_slack_ns | 0.3446 ns | at least 0 | slow |
-| hold_slack_ns | 0.1177 ns | at least 0 | fast |
+| setup_slack_ns | 0.4513 ns | at least 0 | slow |
+| hold_slack_ns | 0.1167 ns | at least 0 | fast |
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow | 0.3446 ns | 0.2777 ns |
-| fast | 1.7681 ns | 0.1177 ns |
+| slow | 0.4513 ns | 0.2756 ns |
+| fast | 1.7346 ns | 0.1167 ns |
 
-The worst setup path runs from last_total[0] to measured[12], through the sum of the two counts
-and the subtraction of the last total. Synthesis gave 875 cells (14,009 um2), 134 of them
-flip-flops. The run takes about 10 CPU minutes, most of it in the detailed router.
+The worst setup path runs from rejected_count[1] to rejected_nearer, through the distances of both
+counts from the target and their comparison. The band check and the drain bound do not reach it.
+Synthesis gave 982 cells (15,173 um2), 138 of them flip-flops. The run took about 2.5 CPU minutes
+(147 s over the flow's steps) on an otherwise shared machine. The run before it, on commit 423b020
+without these three changes, met setup by 0.3446 ns and hold by 0.1177 ns and took about 10 CPU
+minutes, most of it in the detailed router.
 
 The setup margin at the slow corner moves with the floorplan. With the first cut, trial runs at a
 target utilisation of 30% (density 0.50) and 55% (density 0.70) met setup by only 0.038 ns and

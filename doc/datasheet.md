@@ -48,20 +48,23 @@ The ports of the whole IP are those of the two blocks that no other block drives
 | xin, xout | analog | vdd | resonator terminals |
 | en | in | vdd | enable, low powers down and resets the controller |
 | key | in | vdd | OOK data, acted on only while ready is high |
-| pwr[2:0] | in | vdd | power pairs, 7 is the maximum |
+| pwr[2:0] | in | vdd | power code, 7 is the maximum, taken once as the controller leaves reset |
 | ready | out | vdd | calibration done |
+| error | out | vdd | calibration failed (a count outside 0.85 to 1.16 of 2N or a window that does not drain), held until the controller is reset (en low) |
 
 The nets between the blocks are:
 
 | net | from | to | function |
 |---|---|---|---|
 | code[6:0] | controller | bank | trial code during calibration, then the trimmed code, held |
-| po_on | controller | PO foot switches | on through calibration, then equal to key |
-| inj_on | controller | injection foot switch | low in calibration, then equal to key |
+| po_on | controller | PO foot switches | on through calibration, then equal to key, off after an error |
+| inj_on | controller | injection foot switch | low in calibration and after an error, then equal to key |
 | po_ps_on | controller | PO prescaler | on in calibration only |
-| ref_ps_on | controller | reference prescaler | en and not ready (combinational) |
+| ref_ps_on | controller | reference prescaler | en and ref_ok and not ready and not error (combinational) |
+| pwr_held[2:0] | controller | PO pairs | pwr as taken at reset release, 0 in reset |
 | po_div, ref_div | prescalers | controller | the PO and the reference over 32 |
 | bias_ok | bias | controller | high once the bias has started, a port of bigilt_analog |
+| ref_ok | amplitude detector | controller | high once the reference has amplitude at xout, a port of bigilt_analog |
 
 ## Operating conditions
 
