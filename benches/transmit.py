@@ -235,7 +235,7 @@ def keyed_ip(folder, code, lm, current, edges, stop, vdd):
     times = list(edges) + list(FAR[len(edges):])
     parameters = {"lm": lm, "im": current, "coil_scale": float(os.environ.get("SIGNOFF_LSCALE", "1")),
                   **{f"key_t{index + 1}": time for index, time in enumerate(times)}}
-    pins = [f"c{bit}" for bit in range(7)] + ["ready"]
+    pins = [f"c{bit}" for bit in range(7)] + ["ready", "error"]
     outputs = {"saves": ["v(rfp)", "v(rfn)", "v(xin)", "v(xout)", "vdd#branch", "vpo#branch",
                          *(f"v({pin})" for pin in pins)],
                "vectors": {"vo": "v(rfp) - v(rfn)", "vr": "v(xin) - v(xout)",
@@ -250,13 +250,13 @@ def keyed_ip(folder, code, lm, current, edges, stop, vdd):
 
 
 def held_code(wave, stop, vdd):
-    """The code on the IP's code pins over the last nanosecond, with ready high."""
+    """The code on the IP's code pins over the last nanosecond, with ready high and error low."""
     late = wave["time"] >= stop - 1e-9
-    levels = {pin: float(np.mean(wave[pin][late])) for pin in [f"c{bit}" for bit in range(7)] + ["ready"]}
+    levels = {pin: float(np.mean(wave[pin][late])) for pin in [f"c{bit}" for bit in range(7)] + ["ready", "error"]}
     if any(0.1 * vdd < level < 0.9 * vdd for level in levels.values()):
-        raise measure.MeasureError(f"a code or ready pin sits between the rails: {levels}")
-    if levels["ready"] < vdd / 2:
-        raise measure.MeasureError("ready is low at the end of the keyed run")
+        raise measure.MeasureError(f"a code, ready or error pin sits between the rails: {levels}")
+    if levels["ready"] < vdd / 2 or levels["error"] > vdd / 2:
+        raise measure.MeasureError("ready is low or error high at the end of the keyed run")
     return sum(1 << bit for bit in range(7) if levels[f"c{bit}"] > vdd / 2)
 
 

@@ -8,10 +8,11 @@ VDD = 1.2
 STOP = 10e-9
 
 
-def wave(code, ready=VDD, between=None):
+def wave(code, ready=VDD, between=None, error=0.0):
     time = np.linspace(0, STOP, 501)
     pins = {f"c{bit}": np.full_like(time, VDD * ((code >> bit) & 1)) for bit in range(7)}
     pins["ready"] = np.full_like(time, ready)
+    pins["error"] = np.full_like(time, error)
     if between:
         pins[between][-20:] = VDD / 2
     return {"time": time, **pins}
@@ -40,6 +41,11 @@ def test_pin_between_rails_fails():
 def test_ready_low_fails():
     with pytest.raises(measure.MeasureError):
         transmit.held_code(wave(42, ready=0.0), STOP, VDD)
+
+
+def test_error_high_fails():
+    with pytest.raises(measure.MeasureError):
+        transmit.held_code(wave(42, error=VDD), STOP, VDD)
 
 
 def test_missing_pin_fails():
