@@ -4,6 +4,9 @@ calibration model over coil inductance and window phase.
 The table is the bank bench's run at its 18 codes with the capacitor model filling in the rest.
 Its codes are read 2 ns after their own operating point, while calibration counts a PO that has
 run for microseconds, so the whole table is moved by the settling seen at the code nearest f1.
+
+The table is taken at pwr 7. Another pwr moves every code by a few MHz alike, which the coil sweep
+covers, so only the shift between the two states is measured at each end of pwr.
 """
 
 import resource
@@ -20,6 +23,9 @@ TARGET = 1.9e9
 # the resonator detuned and at rest. A fixture that holds xin and xout on 1 kohm made the injection
 # foot's shift six times the IP's.
 STATES = {"calibration": {"injection": 0, "prescalers": 1}, "transmit": {"injection": 1, "prescalers": 0}}
+# Calibration and transmit run at the user's pwr, and the shift between them changes with it. At
+# pwr 0 the PO settles over about 50 ns, so its runs read 30 to 120 ns.
+POWER_CODES = (7, 0)
 
 # Reference runs: the first from a guessed motional current, the second from where it ended. The
 # frequency follows a change of load at once, while the amplitude settles over 168 ns.
@@ -39,10 +45,10 @@ START_LIMIT = 10e-6  # the reference's start-up limit, enable to 90% amplitude
 
 # PO IN BOTH STATES
 
-def state_frequency(folder, state, code, extra):
-    readings = [value + extra for value in transmit.free_running(folder, f"state_{state}", code, *transmit.FREE_RUN,
-                                                                 **STATES[state])]
-    print(f"# {state} state: code {code}, f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
+def state_frequency(folder, state, power, code, extra):
+    readings = [value + extra for value in transmit.free_running(folder, f"state_{state}_pwr{power}", code,
+                                                                 *transmit.FREE_RUN, **STATES[state])]
+    print(f"# {state} state: pwr {power}, code {code}, f0 " + ", ".join(f"{value / 1e6:.3f}" for value in readings)
           + " MHz over " + ", ".join(f"{start * 1e9:.0f}-{stop * 1e9:.0f}" for start, stop in transmit.FREE_RUN[1])
           + " ns", flush=True)
     return measure.geometric_limit(readings, transmit.SETTLED)
@@ -115,40 +121,51 @@ def main():
     measured = measured + remainder(folder / "bank", codes)
     table = bank_model.fit(codes, measured).table()
 
-    # Both states at the code nearest 1.9 GHz
+    # Both states at the code nearest 1.9 GHz, at the highest and the lowest pwr
     code = int(np.argmin(np.abs(table - TARGET)))
     extra = float(remainder(folder / "bank", [code])[0])
-    f0_cal = state_frequency(folder, "calibration", code, extra)
-    f0_tx = state_frequency(folder, "transmit", code, extra)
-    settling_shift = f0_cal - table[code]
+    f0_shifts = {}
+    for power in POWER_CODES:
+        transmit.POWER_CODE[0] = power
+        transmit.FREE_RUN[:] = ([transmit.FREE_STOP, transmit.FREE_WINDOWS] if power else
+                                [transmit.LONG_FREE_STOP, transmit.LONG_FREE_WINDOWS])
+        f0_cal = state_frequency(folder, "calibration", power, code, extra)
+        f0_shifts[power] = state_frequency(folder, "transmit", power, code, extra) - f0_cal
+        if power == POWER_CODES[0]:
+            settling_shift = f0_cal - table[code]
+            post.emit("f0_cal_settled_mhz", f0_cal / 1e6)
+        post.emit(f"f0_shift_pwr{power}_mhz", f0_shifts[power] / 1e6)
     table = table + settling_shift
     f1_cal, f1_tx = reference_states(folder)
-    f0_shift, f1_shift = f0_tx - f0_cal, f1_tx - f1_cal
+    f1_shift = f1_tx - f1_cal
 
     post.emit("code_near_target", code)
-    post.emit("f0_cal_settled_mhz", f0_cal / 1e6)
     post.emit("table_settling_shift_mhz", settling_shift / 1e6)
-    post.emit("f0_shift_mhz", f0_shift / 1e6)
     post.emit("f1_cal_mhz", f1_cal / 1e6)
     post.emit("f1_shift_mhz", f1_shift / 1e6)
 
-    # Calibration model over coil inductance and window phase
-    worst, windows, visited = sweep(table, f1_cal, f0_shift - f1_shift)
-    print("# coil scale  worst f0 - f1 in transmit (MHz)  code  window phases", flush=True)
+    # Calibration model over coil inductance and window phase, at each pwr's shift
+    sweeps = {power: sweep(table, f1_cal, f0_shifts[power] - f1_shift) for power in POWER_CODES}
+    largest = {power: max(sweeps[power][0].items(), key=lambda item: abs(item[1][0])) for power in POWER_CODES}
+    power = max(POWER_CODES, key=lambda key: abs(largest[key][1][0]))
+    worst, windows, visited = sweeps[power]
+    print(f"# coil scale  worst f0 - f1 in transmit (MHz)  code  window phases, at pwr {power}", flush=True)
     for scale in COIL_SCALES[::10]:
         error, label, found = worst[scale]
         print(f"# {scale:.3f}  {error / 1e6:+7.3f}  {found:3d}  {label}", flush=True)
-    scale = max(worst, key=lambda key: abs(worst[key][0]))
-    error, label, found = worst[scale]
-    print(f"# worst at coil scale {scale:.4f}, window phases {label}: code {found}, f0 - f1 {error / 1e6:+.3f} MHz "
-          f"in transmit", flush=True)
-    post.emit("error_mhz", abs(error) / 1e6)
+    for each in POWER_CODES:
+        scale, (error, label, found) = largest[each]
+        print(f"# worst at pwr {each}: coil scale {scale:.4f}, window phases {label}, code {found}, f0 - f1 "
+              f"{error / 1e6:+.3f} MHz in transmit", flush=True)
+    post.emit("error_pwr", power)
+    post.emit("error_mhz", abs(largest[power][1][0]) / 1e6)
 
     # The controller's offset against the shifts of this corner
-    print("# OFFSET (half-counts)  worst |f0 - f1| in transmit (MHz)", flush=True)
+    print("# OFFSET (half-counts)  worst |f0 - f1| in transmit over both pwr (MHz)", flush=True)
     for offset in OFFSETS:
-        scan, _, _ = sweep(table, f1_cal, f0_shift - f1_shift, offset)
-        print(f"# {offset:+d}  {max(abs(value[0]) for value in scan.values()) / 1e6:.3f}", flush=True)
+        scans = [sweep(table, f1_cal, f0_shifts[each] - f1_shift, offset)[0] for each in POWER_CODES]
+        print(f"# {offset:+d}  {max(abs(value[0]) for scan in scans for value in scan.values()) / 1e6:.3f}",
+              flush=True)
 
     # Every code's count over every coil, against the controller's band
     ratios = np.outer(1 / np.sqrt(COIL_SCALES), table) / f1_cal

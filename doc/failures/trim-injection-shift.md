@@ -7,3 +7,5 @@ We split the shift at fast_hot, code 90, with the core alone in two more states.
 The shift is systematic, so the search now aims OFFSET = 3 half-counts (1.5 MHz) above f1: a count above 2N + 3 keeps the trial bit. Over the three corners, 3 gave the smallest worst error of the values tried (2.61 MHz at fast_hot; 2.84 MHz at slow_cold with 4; 3.30 MHz with 5). The controller, the calibration model and the logic bench carry the same value. A dummy pair switched against the injection pair would remove the shift instead, at the cost of a drawn change and about 5 fF more on the tank.
 
 Runs: `signoff sim signoff/bigilt.toml trim --corner NAME` at the three corners, before the change, and the core-alone states at fast_hot by hand.
+
+The fixture's shift itself was later found to be four to fifty times the IP's; see the note "Trim aimed at the fixture's injection shift".
