@@ -234,7 +234,7 @@ the controller's design note.
 
 | bench | what it runs |
 |---|---|
-| tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code with injection and prescalers off, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency, and the reference's amplitude over 20 ns before the key against the settled amplitude of the pre-run, with the step it takes after the key (ref_step_pct) |
+| tx | bigilt_analog at pwr 7 fed through 1 nH and 0.1 ohm on each supply (`benches/transmitter.sp`): the operating code from short free-running runs, f0 at that code in the keyed state (injection foot on, prescalers off, the resonator detuned to 1.7 GHz and at rest) with the injection-off f0 of the search's window printed beside it, the reference alone in its state before the key until Lm puts it at f0 plus the offset, then a keyed run from the motional current of that pre-run, keyed 40 ns in; it prints the offset before the key, the pull after it, lock time, power and efficiency, and the reference's amplitude over 20 ns before the key against the settled amplitude of the pre-run, with the step it takes after the key (ref_step_pct) |
 | tx_low | tx at pwr 0, where the PO's swing is smallest, with f0 from 30 to 120 ns of its free run and the final window 60 to 120 ns after the key, for lock and offset only |
 | function | the same search and pre-run with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0), then the whole IP (`benches/transmitter_ip.sp`) keyed through the controller in d_cosim, which starts in its post-trim state at the operating code; two 110 ns bursts 40 ns apart, and a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down; it prints the code that the controller holds |
 | divide | bigilt_analog at pwr 0 in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the cycles of the PO and of the reference counted between the first and last rising edges of po_div and ref_div over 40 to 110 ns |
@@ -244,7 +244,7 @@ the controller's design note.
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, its current and input capacitance on and off, and its output edges with en high and no input (quiet_edges) |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
 | flow | the controller through the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a 5% derate, ref_div at 4.0 ns and po_div at 14 ns (`doc/controller_flow.md`); routing and DRC violations and the worst setup and hold slack |
-| trim | the bank bench's 18 codes and its capacitor model for the tuning table, moved by the settling seen at the code nearest 1.9 GHz; f0 on the core in the calibration state (PO prescaler on, injection off) and the transmit state (prescaler off, injection on), and f1 on the reference in the same two states; then the calibration model over coil inductance 0.95 to 1.05 in steps of 0.0005 and 48 sets of window phases; the worst f0 - f1 in transmit and the time from enable to ready (the reference's 10 us start-up limit, then the controller's cycles) |
+| trim | the bank bench's 18 codes and its capacitor model for the tuning table, moved by the settling seen at the code nearest 1.9 GHz; f0 in bigilt_analog, with the Pierce's own loading and the resonator detuned and at rest, in the calibration state (both prescalers on, injection off) and the transmit state (prescalers off, injection on), at pwr 7 and pwr 0, and f1 on the reference in the same two states; then the calibration model over coil inductance 0.95 to 1.05 in steps of 0.0005 and 48 sets of window phases at each pwr's shift; the worst f0 - f1 in transmit, the time from enable to ready (the reference's 10 us start-up limit, then the controller's cycles), the scan of OFFSET from -1 to 5, and the counts of every code and of every visited trial against the controller's band |
 | model | block figures at code 64: the tank's capacitance, resistance and loaded Q from .ac runs of the core, the starting PO's small-signal frequency and growth rate, its swing and the settling of f0 from a free-running run in the transmit state, and the injection current and its phase from the reference with the injection drains swung at the locked phase; the Adler model with the PO's envelope (`bigilt/adler.py`) against the whole transmitter's own keyed run, compared on lock time, locked phase and the drift from the first started cycle to the end |
 | core_power (`signoff/core.toml`) | the extracted core alone with the coil, the bias block and the 200 ohm load, free-running at pwr 7 and the code nearest 1.9 GHz |
 
