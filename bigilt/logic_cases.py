@@ -80,6 +80,39 @@ def read_table(path):
     return np.array([values[code] for code in range(CODES)])
 
 
+def read_power_up(path):
+    """bias_ok's time and the ref_div edges of a recorded power-up, in fs from ref_ok's rise.
+
+    Lines are 'bias_ok T', 'ref_ok 0' and 'edge T LEVEL' with T in ns; the edges must rise and fall
+    in turn, from ref_div low.
+    """
+    bias_ok, reference, edges = None, None, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        try:
+            if fields[0] == "edge" and len(fields) == 3:
+                edges.append((round(float(fields[1]) * 1e6), int(fields[2])))
+            elif fields[0] in ("bias_ok", "ref_ok") and len(fields) == 2:
+                value = round(float(fields[1]) * 1e6)
+                bias_ok, reference = (value, reference) if fields[0] == "bias_ok" else (bias_ok, value)
+            else:
+                raise ValueError
+        except ValueError:
+            raise CaseError(f"{path}:{number}: cannot read {line!r}") from None
+    if bias_ok is None or reference != 0 or not edges:
+        raise CaseError(f"{path}: bias_ok, ref_ok at 0 and at least one edge are needed")
+    times = [time for time, _ in edges]
+    levels = [level for _, level in edges]
+    if times != sorted(times) or len(set(times)) != len(times):
+        raise CaseError(f"{path}: edge times must rise")
+    if levels != [(index + 1) % 2 for index in range(len(levels))]:
+        raise CaseError(f"{path}: edges must rise and fall in turn from ref_div low")
+    return bias_ok, edges
+
+
 def read_crossings(path):
     """Crossing name to (f0 of codes 0, 64 and 127, largest step, smallest step), all in Hz."""
     rows = {}

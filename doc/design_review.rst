@@ -335,11 +335,12 @@ core and the landed calibration model, and the plan's revision was read the same
      - high
      - The main pair is 84 um and the binary pairs 3, 6 and 12 um, 105 um a side at pwr 7, so the
        main pair alone starts and holds the PO at every corner (``doc/failures`` note on the PO at
-       low power codes). The controller's refusal of a silent count is not built yet.
+       low power codes). The controller ends a calibration whose count lies outside 0.85 to 1.16
+       of 2N in an error state, so a silent po_div never gives ready.
      - Own rows ``po_prescaler_in_place`` and ``reference_prescaler_in_place`` (divide bench at
        pwr 0, codes 0 and 127), ``lock_time_lowest_power`` and the tx_low offset guards at every
        corner; ``make crossings-divide`` (every crossing divides); ``make power-record`` (the
-       output rises with every code at every corner).
+       output rises with every code at every corner); the logic bench's case po_div_silent.
    * - Lowest pwr code too weak for po_div (P1)
      - A main pair of 84 um with the binary pairs kept held only 0.20 V on rfp at pwr 0,
        slow_cold, in the calibration state, the prescaler's last shown point, and f0 at a fixed
@@ -347,9 +348,10 @@ core and the landed calibration model, and the plan's revision was read the same
      - high
      - The lowest pwr code is specified by po_div dividing by exactly 32 in place, and the
        prescaler's input grew to three self-biased gain stages ahead of its offset stage, so it
-       divides 0.08 V peak behind its tap at slow_cold, 2.4 GHz, and 0.05 V at 1.9 GHz. The latch
-       of pwr in the controller is not built yet.
-     - The divide bench at pwr 0 at every corner and crossing.
+       divides 0.08 V peak behind its tap at slow_cold, 2.4 GHz, and 0.05 V at 1.9 GHz. The
+       controller takes pwr as it leaves reset and drives the pairs from that copy until en falls.
+     - The divide bench at pwr 0 at every corner and crossing; the logic bench's case pwr_moved
+       (pwr moved during calibration, after ready and in the error state, with no effect).
    * - Wider main pair over the power limit (P2)
      - A main pair widened to 84 um with the binary pairs kept gives 168 um a side at pwr 7,
        6.2 mW at typical and 293.1 MHz of span at ff with the coil 5% high.
@@ -360,8 +362,10 @@ core and the landed calibration model, and the plan's revision was read the same
      - tx and function set the reference 6 MHz from f0 with the injection foot off, while the
        keyed state has it on, so their offsets sit about 0.3 MHz wide.
      - low
-     - Not built yet: f0 from the keyed state.
-     - ``signoff/pending`` (trim_transmit_state).
+     - tx, tx_low and function take f0 in the keyed state (injection foot on, prescalers off,
+       resonator detuned to 1.7 GHz and at rest), and print the injection-off f0 of the search's
+       window beside it.
+     - ``offset_guard_low``, ``offset_guard_high`` and the tx_low guards at every corner.
    * - Model's lock range from scattered block figures (S3)
      - The model's lock range from its block figures varies from 14.8 to 24.2 MHz over the
        corners while the transistors' stays near 16.5 MHz, so its lock time misses at slow_cold.
@@ -384,9 +388,14 @@ core and the landed calibration model, and the plan's revision was read the same
      - A po_div that stops mid-window keeps DRAINING waiting and leaves the PO on until en falls,
        or is counted short, so the search ends far from the reference with ready high.
      - medium
-     - Not built yet: a drain time-out and a count band of 0.85 to 1.16 of 2N that end in an error
-       state.
-     - ``signoff/pending`` (controller).
+     - A window that does not drain within 16 ref_div cycles, or whose count lies outside 3230 to
+       4408 (0.85 to 1.16 of 2N at N = 1900), ends the calibration in an error state: PO, both
+       prescalers and the search off, ready low, error high. The trim bench's calibration model
+       counts 0.869 to 1.156 of 2N over every code and coil, and 0.946 to 1.062 for the trials
+       that a search visits.
+     - The logic bench's cases po_div_silent, po_div_stop_60pct_window_0,
+       po_div_stop_97pct_window_3, drain_never_ends, and first_count at 3298, 4382 (pass), 3229 and
+       4409 (error); the trim bench fails on any visited count outside the band.
    * - Off PO prescaler over its gate rating (S5)
      - With the PO prescaler off its input's gate rests at vdd with the tank's swing on it through
        the tap, 1.677 V of V_GS at fast_hot, code 0, against the kit's 1.65 V.
@@ -420,5 +429,9 @@ core and the landed calibration model, and the plan's revision was read the same
        injection foot lowers f0 by 1.86 MHz, against about 0.3 MHz with the Pierce's own loading,
        so every trim in the IP lands about 1.2 MHz high.
      - high
-     - Not built yet: both trim states in bigilt_analog and OFFSET refitted.
-     - ``signoff/pending`` (trim_transmit_state).
+     - Both trim states are measured in bigilt_analog with the resonator detuned and at rest, at
+       pwr 7 and 0. The injection foot moves f0 by -0.28, -0.02 and -0.66 MHz at pwr 7 (typical,
+       slow_cold, fast_hot), and OFFSET was refitted to 0 (``doc/failures`` note on the fixture's
+       injection shift).
+     - ``trim_error`` at every corner; ``make states-record`` (runs/states.txt) beside the
+       fixture's shifts.

@@ -137,3 +137,29 @@ def test_model_tables_repeat_by_seed():
     assert np.array_equal(first, logic_cases.model_table(typical, 3))
     assert not np.allclose(first, logic_cases.model_table(typical, 4))
     assert np.abs(first / typical - 1).max() < 0.05
+
+
+# RECORDED POWER-UP
+
+def test_power_up_read(tmp_path):
+    path = tmp_path / "power_up.txt"
+    path.write_text("# from a record\nbias_ok -1500.25\nref_ok 0\nedge 3.5 1\nedge 11.9 0  # second\nedge 20.3 1\n")
+    bias_ok, edges = logic_cases.read_power_up(path)
+    assert bias_ok == -1_500_250_000
+    assert edges == [(3_500_000, 1), (11_900_000, 0), (20_300_000, 1)]
+
+
+@pytest.mark.parametrize("text", [
+    "bias_ok -1\nedge 1 1\n",                      # no ref_ok
+    "bias_ok -1\nref_ok 2\nedge 3 1\n",            # ref_ok not at 0
+    "bias_ok -1\nref_ok 0\nedge 3 1\nedge 2 0\n",  # times fall
+    "bias_ok -1\nref_ok 0\nedge 3 1\nedge 4 1\n",  # two rises
+    "bias_ok -1\nref_ok 0\nedge 3 0\n",            # starts with a fall
+    "bias_ok -1\nref_ok 0\nedge three 1\n",        # not a number
+    "bias_ok -1\nref_ok 0\n",                      # no edge
+])
+def test_power_up_refused(tmp_path, text):
+    path = tmp_path / "power_up.txt"
+    path.write_text(text)
+    with pytest.raises(logic_cases.CaseError):
+        logic_cases.read_power_up(path)
