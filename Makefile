@@ -229,10 +229,13 @@ supply-record: netlists layout
 	  cat $(SUPPLY_OUT)/spec/supply/typical*/supply_table.txt; } > runs/supply.txt 2>&1 || true
 	cat runs/supply.txt
 
-# Bias, reference prescaler and controller (d_cosim) from a supply ramp with en high, to the first
-# trial code, at the two ends of the corners
+# Bias, reference, amplitude detector, reference prescaler and controller (d_cosim) from a supply
+# ramp with en high and from an en edge, at three corners and two fixed steps. Each run writes the
+# ref_div edges after the release in the form that the logic bench replays.
+POWER_UP_RUNS = $(foreach corner,typical slow_cold fast_hot,$(foreach step,5 50,power_up:$(corner):step_ps=$(step)))
+
 power-up-record: netlists layout
-	$(call parallel_runs,benches/records.toml,power_up.txt,power_up:slow_cold: power_up:fast_hot:)
+	$(call parallel_runs,benches/records.toml,power_up.txt,$(POWER_UP_RUNS),comments)
 
 # The PO's f0 in both trim states, in the fixture and in bigilt_analog, at each corner's operating code
 STATES_RUNS = states:typical:code=64 states:slow_cold:code=43 states:fast_hot:code=92

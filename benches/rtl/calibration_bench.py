@@ -51,6 +51,7 @@ class Run:
     bias_delay: int = 2000 * NS     # bias_ok after en, or after the supply with en high
     reference_delay: int = 500 * NS  # ref_ok after bias_ok, negative for before
     burst: tuple | None = None      # (ref_div half period, fs from ref_ok while it runs)
+    replay: list | None = None      # recorded (fs from ref_ok, level) of ref_div, driven before the steady clock
     key_seed: int | None = None     # key toggled at random during calibration
     pwr: int = 5
     pwr_seed: int | None = None     # pwr moved at random during calibration
@@ -248,6 +249,13 @@ class Bench:
             stimuli.append(self.stop_po_div(*run.stop))
         return [cocotb.start_soon(stimulus) for stimulus in stimuli]
 
+    async def replay(self, reference_time, run):
+        """The recorded ref_div edges, with the steady clock held, then the steady clock from the last."""
+        for time, level in run.replay:
+            await self.until(reference_time + time)
+            self.dut.ref_div.value = level
+        self.dut.ref_half.value = run.reference
+
     async def until(self, time):
         if time > now():
             await Timer(time - now(), unit="fs")
@@ -296,9 +304,10 @@ class Bench:
         self.check(case, "outputs in reset", seen == IN_RESET, seen)
         await Timer(1, unit="ns")
         tasks = self.watch(run, observed)
-        dut.ref_half.value = run.burst[0] if run.burst is not None else run.reference
+        dut.ref_half.value = run.burst[0] if run.burst is not None else 0 if run.replay else run.reference
         start = now()
         reference_time = start + run.bias_delay + run.reference_delay
+        replaying = cocotb.start_soon(self.replay(reference_time, run)) if run.replay else None
         for time, name in sorted([(start + run.bias_delay, "bias_ok"), (reference_time, "ref_ok")]):
             await self.until(time)
             if name == "ref_ok":
@@ -309,6 +318,8 @@ class Bench:
         if run.burst is not None:
             await self.until(reference_time + run.burst[1])
             dut.ref_half.value = run.reference
+        if replaying is not None:
+            await replaying
         settled = now()
         stimuli = self.stimuli(run)
         if run.dropout is not None:

@@ -37,6 +37,21 @@ async def burst_94mhz(dut):
     await calibrate(dut, "burst_94mhz", run)
 
 
+# RECORDED POWER-UP
+# bias_ok, ref_ok and the first 64 ref_div edges after it as the controller's bridges saw them in
+# make power-up-record at a 5 ps step, then the steady reference
+POWER_UPS = [f"{corner_name}_{start}" for corner_name in ("typical", "slow_cold", "fast_hot")
+             for start in ("ramp", "enable")]
+
+
+@cocotb.test()
+@cocotb.parametrize(name=POWER_UPS)
+async def recorded_power_up(dut, name):
+    bias_ok, edges = logic_cases.read_power_up(CASES / f"power_up_{name}.txt")
+    run = Run(halves=corner(name.rsplit("_", 1)[0]), reference_delay=-bias_ok, replay=edges, key_seed=10)
+    await calibrate(dut, f"recorded_power_up_{name}", run)
+
+
 # REFERENCE AMPLITUDE
 @cocotb.test()
 async def reference_late(dut):
