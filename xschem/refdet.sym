@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+B 4 -80 -20 80 100 {}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 4 -100 40 -80 40 {}
+T {en} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in}
+L 4 -100 60 -80 60 {}
+T {xout} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=xout dir=inout}
+L 4 -100 80 -80 80 {}
+T {vbp} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbp dir=in}
+L 4 80 0 100 0 {}
+T {ref_ok} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ref_ok dir=out}
+T {@symname} -40 -40 0 0 0.25 0.25 {}
+T {@name} -40 105 0 0 0.2 0.2 {}
