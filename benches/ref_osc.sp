@@ -19,6 +19,7 @@ xmout vpo gout 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xcpre xout npre cap_cmim w=3.6u l=3.6u m=1
 cpre npre 0 10f
 rpre npre 0 1meg
+xrefdet vdd 0 en xout vbp ref_ok refdet
 
 * INVERTER TRANSCONDUCTANCE
 * A second copy on its own supply, so that i(vdd) stays the current of one reference.

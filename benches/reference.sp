@@ -4,6 +4,7 @@
 
 xbias vdd 0 en vbp vbn vb_po vb_inj bias_ok bias
 xpierce vdd 0 xin xout vbp vbn pierce
+xrefdet vdd 0 en xout vbp ref_ok refdet
 xinj injp injn 0 vb_inj xin xout foot inj
 vinjp vpo injp 0
 vinjn vpo injn 0

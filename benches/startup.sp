@@ -6,7 +6,9 @@ reference start-up from a supply ramp and from an enable edge
 
 * ramp = 1: vdd ramps over 1 us with en tied to it.
 * ramp = 0: vdd settled and the bias running, en low from toff to ton.
+* rmotion = 1G opens the motional arm, so the Pierce cannot oscillate.
 .param ramp = 1
+.param rmotion = 3.2
 .param toff = 1
 .param ton = 2
 
@@ -14,6 +16,7 @@ reference start-up from a supply ramp and from an enable edge
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 vbias_meas vdd vdd_bias 0
 vpierce_meas vdd vdd_pierce 0
+vdet_meas vdd vdd_det 0
 ven_supply en_supply 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 ven_pulse en_source en_supply pwl(0 0 {toff} 0 {toff+100p} {-vdd*(1-ramp)} {ton} {-vdd*(1-ramp)} {ton+100p} 0)
 ren en_source en 10k
@@ -27,14 +30,19 @@ xref vdd_pierce 0 xin xout vbp vbn pierce
 c0 xin xout 0.5p
 lm xin nm1 {lmotion}
 cm nm1 nm2 {cmotion}
-rm nm2 xout 3.2
+rm nm2 xout {rmotion}
+
+* AMPLITUDE DETECTOR
+* The kit and2 stands for the controller's gate, ref_ps_on = en and ref_ok and not ready.
+xdet vdd_det 0 en xout vbp ref_ok refdet
+xgate ref_ps_on en ref_ok vdd 0 sg13g2_and2_1
 
 * LOADS
-* The injection pair is on, as in transmit. The reference prescaler runs from en, as it does
-* from power-up until calibration ends.
+* The injection pair is on, as in transmit. The reference prescaler runs from ref_ps_on, as it
+* does from the release until calibration ends.
 xinj vpo vpo 0 vb_inj xin xout en inj
 xcref xout ref_tap cap_cmim w=3.65u l=3.65u m=1
-xps vdd 0 en ref_tap ref_div prescaler
+xps vdd 0 ref_ps_on ref_tap ref_div prescaler
 cdiv ref_div 0 5f
 
 * A fixed 50 ps trapezoidal step: trap keeps the resonator's energy, and about 10 points a cycle are
@@ -42,7 +50,7 @@ cdiv ref_div 0 5f
 .option method=trap trtol=1000
 .control
 set num_threads=1
-save v(vdd) v(en) v(xout) v(ref_div) v(vbn) v(vbp) v(bias_ok) i(vdd) i(vbias_meas) i(vpierce_meas)
+save v(vdd) v(en) v(xout) v(ref_div) v(vbn) v(vbp) v(bias_ok) v(ref_ok) i(vdd) i(vbias_meas) i(vpierce_meas) i(vdet_meas)
 
 * Each run is paused every 25 ns and stops once the amplitude of the last chunk is within 0.5%
 * of the one before, so the final amplitude is a settled one without a fixed long run.
@@ -114,6 +122,7 @@ while case <= 2
   meas tran ivdd avg i(vdd) from=$&tfinal to=$&tstop
   meas tran ibias_all avg i(vbias_meas) from=$&tfinal to=$&tstop
   meas tran ipierce avg i(vpierce_meas) from=$&tfinal to=$&tstop
+  meas tran idet avg i(vdet_meas) from=$&tfinal to=$&tstop
   let amp_final = (vtop - vbot)/2
   let target = 0.9*amp_final
 
@@ -148,13 +157,41 @@ while case <= 2
   end
   let start_us = (tcross - tstart)*1e6
 
+  * RELEASE
+  * The amplitude at the release is the envelope over the 10 ns before the rise of ref_ok.
+  let ref_ok_at_start = 0
+  if case eq 2
+    meas tran ref_ok_at_start find v(ref_ok) at=$&tstart
+  end
+  let trelease = -1
+  meas tran trelease when v(ref_ok)=$&half rise=1 from=$&tstart
+  let released = 0
+  if trelease > tstart
+    let released = 1
+    let release_us = (trelease - tstart)*1e6
+    let ta = trelease - 10n
+    meas tran hi max v(xout) from=$&ta to=$&trelease
+    meas tran lo min v(xout) from=$&ta to=$&trelease
+    let release_amp = (hi - lo)/2
+    let release_fraction = release_amp/amp_final
+    let release_lead_us = start_us - release_us
+    let tquiet = trelease - 1n
+    meas tran ref_ok_quiet max v(ref_ok) from=$&tstart to=$&tquiet
+  end
+
   * FASTEST REF_DIV RATE BEFORE THE 90% POINT
   * An edge is a fall below 30% of the settled vdd followed by a rise above 70%, so that a slow
   * output near mid-rail during the ramp counts no edges. Four periods at a time, at most 2000 edges.
   * The 50 ps step does not resolve a self-oscillating TSPC stage, which then reads far too fast
   * (fast_hot, first 1.1 us of the ramp: 2222 MHz against 362 MHz at 25 ps), so size nothing on it alone.
+  * Edges are taken up to the 90% point or the release, whichever is later, and those before the
+  * release are counted.
   let low = 0.3*vsupply
   let high = 0.7*vsupply
+  let tlimit = tcross
+  if trelease > tlimit
+    let tlimit = trelease
+  end
   let edges = vector(2000)
   let n = 0
   let tedge = tstart
@@ -169,7 +206,7 @@ while case <= 2
     if tnext <= tlow
       break
     end
-    if tnext > tcross
+    if tnext > tlimit
       break
     end
     let edges[n] = tnext
@@ -186,9 +223,37 @@ while case <= 2
     let k = k + 1
   end
   set worst_div_mhz = "$&worst"
+  let early_edges = 0
+  let k = 0
+  while k < n
+    if edges[k] < trelease
+      let early_edges = early_edges + 1
+    end
+    let k = k + 1
+  end
+  if released eq 0
+    let early_edges = n
+  end
   let run_us = tstop*1e6
 
+  if released eq 1
+    if case eq 1
+      set ramp_release_us = "$&release_us"
+      set ramp_release_fraction = "$&release_fraction"
+      set ramp_release_amp_v = "$&release_amp"
+      set ramp_release_lead_us = "$&release_lead_us"
+      set ramp_ref_ok_quiet_v = "$&ref_ok_quiet"
+    else
+      set enable_release_us = "$&release_us"
+      set enable_release_fraction = "$&release_fraction"
+      set enable_release_amp_v = "$&release_amp"
+      set enable_release_lead_us = "$&release_lead_us"
+      set enable_ref_ok_quiet_v = "$&ref_ok_quiet"
+    end
+  end
   if case eq 1
+    set ramp_released = "$&released"
+    set ramp_early_edges = "$&early_edges"
     set ramp_us = "$&start_us"
     set ramp_amp_v = "$&amp_final"
     set ramp_settled = "$&settled"
@@ -201,6 +266,11 @@ while case <= 2
     let ipierce_ua = ipierce*1e6
     let vbn_off_mv = vbn_at_on*1e3
     let vbp_off_mv = (vsupply - vbp_at_on)*1e3
+    let idet_ua = idet*1e6
+    set enable_released = "$&released"
+    set enable_early_edges = "$&early_edges"
+    set ref_ok_at_enable_v = "$&ref_ok_at_start"
+    set idet_ua = "$&idet_ua"
     set enable_us = "$&start_us"
     set amp_v = "$&amp_final"
     set enable_settled = "$&settled"
@@ -217,6 +287,17 @@ while case <= 2
   let case = case + 1
 end
 
+* CASE 3 SUPPLY RAMP WITH NO OSCILLATION
+* Only the ramp and the bias start reach xout, so ref_ok must stay low. Nothing runs at 1.9 GHz,
+* so a 200 ps step is enough.
+alterparam ramp = 1
+alterparam rmotion = 1G
+reset
+delete all
+tran 200p 1.6u 0 200p
+meas tran dead_ref_ok_max max v(ref_ok) from=0 to=1.6u
+set dead_ref_ok_max_v = "$&dead_ref_ok_max"
+
 let time_us = $ramp_us
 if $enable_us > time_us
   let time_us = $enable_us
@@ -230,6 +311,54 @@ end
 * A run that never settled prints no time_us, so the row fails.
 if $ramp_settled * $enable_settled > 0
   echo "time_us = $&time_us"
+end
+
+* RELEASE FIGURES
+* A case without a release prints none of its figures, so its rows fail.
+let early_edges = $ramp_early_edges + $enable_early_edges
+echo "early_edges = $&early_edges"
+echo "ramp_early_edges = $ramp_early_edges"
+echo "enable_early_edges = $enable_early_edges"
+echo "ref_ok_at_enable_v = $ref_ok_at_enable_v"
+echo "dead_ref_ok_max_v = $dead_ref_ok_max_v"
+echo "idet_ua = $idet_ua"
+if $ramp_released * $enable_released > 0
+  let release_us = $ramp_release_us
+  if $enable_release_us > release_us
+    let release_us = $enable_release_us
+  end
+  let release_fraction_min = $ramp_release_fraction
+  let release_fraction_max = $enable_release_fraction
+  if $enable_release_fraction < release_fraction_min
+    let release_fraction_min = $enable_release_fraction
+  end
+  if $ramp_release_fraction > release_fraction_max
+    let release_fraction_max = $ramp_release_fraction
+  end
+  let release_amp_min_v = $ramp_release_amp_v
+  if $enable_release_amp_v < release_amp_min_v
+    let release_amp_min_v = $enable_release_amp_v
+  end
+  let ref_ok_quiet_v = $ramp_ref_ok_quiet_v
+  if $enable_ref_ok_quiet_v > ref_ok_quiet_v
+    let ref_ok_quiet_v = $enable_ref_ok_quiet_v
+  end
+  if $dead_ref_ok_max_v > ref_ok_quiet_v
+    let ref_ok_quiet_v = $dead_ref_ok_max_v
+  end
+  echo "release_us = $&release_us"
+  echo "release_fraction_min = $&release_fraction_min"
+  echo "release_fraction_max = $&release_fraction_max"
+  echo "release_amp_min_v = $&release_amp_min_v"
+  echo "ref_ok_quiet_v = $&ref_ok_quiet_v"
+  echo "ramp_release_us = $ramp_release_us"
+  echo "enable_release_us = $enable_release_us"
+  echo "ramp_release_fraction = $ramp_release_fraction"
+  echo "enable_release_fraction = $enable_release_fraction"
+  echo "ramp_release_amp_v = $ramp_release_amp_v"
+  echo "enable_release_amp_v = $enable_release_amp_v"
+  echo "ramp_release_lead_us = $ramp_release_lead_us"
+  echo "enable_release_lead_us = $enable_release_lead_us"
 end
 echo "ramp_us = $ramp_us"
 echo "enable_us = $enable_us"

@@ -3,10 +3,11 @@
 * prescalers, inj_gain and the four foot-switch edge times po_t1 to po_t4.
 
 xdut vdd_ip vpo_ip 0 rfp rfn xin xout en c6 c5 c4 c3 c2 c1 c0 p2 p1 p0
-+ po_on inj_on po_ps_on ref_ps_on po_div ref_div bias_ok bigilt_analog lscale={coil_scale}
++ po_on inj_on po_ps_on ref_ps_on po_div ref_div bias_ok ref_ok bigilt_analog lscale={coil_scale}
 rload rfp rfn 200
 cdivp po_div 0 5f
 cdivr ref_div 0 5f
+crefok ref_ok 0 5f
 
 * PACKAGE
 vdd vdd 0 {vdd}

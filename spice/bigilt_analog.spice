@@ -1,7 +1,7 @@
 * bigilt_analog: every analog block, the coil and the drivers, no logic
 .subckt bigilt_analog vdd vpo vss rfp rfn xin xout en
 + code[6] code[5] code[4] code[3] code[2] code[1] code[0] pwr[2] pwr[1] pwr[0]
-+ po_on inj_on po_ps_on ref_ps_on po_div ref_div bias_ok lscale=1
++ po_on inj_on po_ps_on ref_ps_on po_div ref_div bias_ok ref_ok lscale=1
 
 * TANK
 xcoil rfp rfn vpo coil lscale={lscale}
@@ -17,6 +17,7 @@ xdecdd vdd vss cap_cmim w=50u l=50u m=5
 * REFERENCE AND BIAS
 xbias vdd vss en vbp vbn vb_po vb_inj bias_ok bias
 xpierce vdd vss xin xout vbp vbn pierce
+xrefdet vdd vss en xout vbp ref_ok refdet
 
 * PRESCALERS
 * The reference prescaler sees xout through 20 fF, the PO one sees rfp through the core's tap.
