@@ -190,8 +190,9 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
   the controller the latched pwr, the error state on a bad count and the reset held until the
   reference has amplitude, with the power-up record.
 - The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
-- ref_div's fastest rate while the reference starts has no trustworthy figure, so the controller's
-  wait of 1500 cycles covers a starting reference up to 150 MHz only.
+- The reference detector keeps the reference prescaler off until the reference has amplitude,
+  and the startup bench sees no ref_div edge before ref_ok at any corner, but only through a kit
+  and2 that stands in for the controller's gate; the controller's side is not built yet.
 - The startup bench loads the reference with the injection pair's schematic, which has carried
   no wire estimates since the core is simulated extracted.
 
@@ -205,6 +206,7 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
 | core | po, inj, bank, the fixed tank MIM, the prescaler tap on rfp and its dummy on rfn; drawn in `layout/` |
 | bias | constant-gm reference on rppd with start-up (bias_core inside a wrapper of the same ports), the Pierce's mirror biases, the PO and injection gate biases, and bias_ok, high once the loop carries its current |
 | pierce | current-reuse complementary inverter starved from the bias, gates AC-coupled to xin and held a fixed drop from xout, C1 and C2 |
+| refdet | amplitude detector on xout: a rectifier in weak inversion, AC-coupled and biased from a replica on vbp, against twice the current of its own copy at the same gate level, with hysteresis; ref_ok rises at 0.13 to 0.14 V peak on xout and is cleared by en low |
 | prescaler | AC-coupled input amplifier of three self-biased gain stages and an offset stage whose rest level parks ck1 low, a PMOS clamp that holds the off input's peaks near vdd, and five TSPC divide-by-2 stages with an enable (prescaler_core inside a wrapper of the same ports; two copies) |
 | bigilt_analog | every block above, the coil model, the foot-switch drivers and the IP's decoupling: 101 pF of MIM on vpo and 19 pF on vdd (SPICE) |
 | bigilt_ctrl | calibration controller on ref_div: reset synchroniser, wait, two po_div edge counters, successive approximation and the nearer of the last two trials (`rtl/`) |
@@ -229,6 +231,7 @@ the controller's design note.
 | po_ps_on, ref_ps_on | in | vdd | prescaler enables |
 | po_div, ref_div | out | vdd | divided PO and reference clocks |
 | bias_ok | out | vdd | the bias has started |
+| ref_ok | out | vdd | the reference has amplitude |
 
 ## Benches
 
@@ -239,7 +242,7 @@ the controller's design note.
 | function | the same search and pre-run with the reference 3 MHz above the search's early f0 (5 to 6 MHz above the settled f0), then the whole IP (`benches/transmitter_ip.sp`) keyed through the controller in d_cosim, which starts in its post-trim state at the operating code; two 110 ns bursts 40 ns apart, and a burst counts when it locks within 10 degrees in at most 1 us and reaches -3 dBm, and only when the gap is 30 dB down; it prints the code that the controller holds |
 | divide | bigilt_analog at pwr 0 in the calibration state (PO on, injection off, both prescalers on) at codes 0 and 127, with the reference running; the cycles of the PO and of the reference counted between the first and last rising edges of po_div and ref_div over 40 to 110 ns |
 | bank | the core at pwr 7 with injection off and the PO prescaler in place as the tap's load, 18 codes from their own operating points, 2.1 ns each at a fixed 14 ps step; a capacitor model fitted to them gives the other 110 codes (`bigilt/bank_model.py`) |
-| startup | bias, Pierce, injection pair and the running reference prescaler, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude, and when bias_ok rises in each case |
+| startup | bias, Pierce, injection pair, reference detector and the reference prescaler, enabled by a kit and2 of en and ref_ok in place of the controller, from a 1 us supply ramp and from an enable edge after the bias has discharged; the longer start-up to 90% of the settled amplitude, when bias_ok and ref_ok rise in each case, the xout amplitude at the rise of ref_ok against the settled one, the ref_div edges before it, and ref_ok over a third ramp with the motional arm open |
 | stability | .ac at the operating point: the constant-gm loop's gain and the phase margins of the prescaler's three self-biased gain stages (the row takes the smallest), each loop opened at a gate by 1 GH and driven through 1 F |
 | prescaler | one prescaler behind the 15 fF tap, 0.3 V peak at 1.5, 1.9 and 2.4 GHz, its current and input capacitance on and off, and its output edges with en high and no input (quiet_edges) |
 | rtl | the controller in Icarus under cocotb against the calibration model (tables from the bank bench and the model, ties, odd totals, early ref_div, random power-ups), and a reset test from unknown flops (`doc/controller.md`) |
