@@ -47,11 +47,12 @@ the row names that part, and the part stands in ``signoff/pending``.
      - With the controller in the loop key is ignored for 236 to 268 us, far beyond a 3 us run.
      - high
      - The function bench starts the controller in d_cosim in its post-trim state at the operating
-       code, so key reaches the foot switches through the controller; a make target will run the
-       whole calibration once with N = 475.
+       code, so key reaches the foot switches through the controller. A whole calibration on
+       transistors with N = 475 was planned and withdrawn: at about 1 CPU second per simulated ns
+       it would take some 26 CPU hours.
      - ``function_typical`` and ``function_corners`` on the whole IP (bigilt), which print the
-       code that the controller holds. The N = 475 calibration is not built yet
-       (``signoff/pending``, row controller).
+       code that the controller holds; the logic bench runs every calibration around the model
+       and replays the power-up of ``make power-up-record``.
    * - R5
      - The rhigh-biased switch nodes of the bank settle with tau of 6 to 63 ns, so a stepped
        sweep reads codes around a carry 1 to 7 MHz off.

@@ -185,14 +185,8 @@ what its rows need:
 SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is signed off.
 
 - The model's lock agreement misses its 25% (pending row, with its figures).
-- Not built yet: both trim states in bigilt_analog with the refitted OFFSET and the keyed
-  benches' f0 in the keyed state, the pull during calibration in the calibration model, and in
-  the controller the latched pwr, the error state on a bad count and the reset held until the
-  reference has amplitude, with the power-up record.
+- Not built yet: the pull of the PO by the reference during calibration in the calibration model.
 - The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
-- The reference detector keeps the reference prescaler off until the reference has amplitude,
-  and the startup bench sees no ref_div edge before ref_ok at any corner, but only through a kit
-  and2 that stands in for the controller's gate; the controller's side is not built yet.
 - The startup bench loads the reference with the injection pair's schematic, which has carried
   no wire estimates since the core is simulated extracted.
 
