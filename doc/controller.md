@@ -228,6 +228,7 @@ otherwise), and every calibration is checked for:
 |---|---|---|
 | N = 1900, WAIT = 1500 | burst_150mhz | ref_div at 150 MHz for 9.5 us from ref_ok, which rises 0.5 us before bias_ok |
 | | burst_94mhz | ref_div at 94 MHz for 5 us from ref_ok |
+| | recorded_power_up (six) | bias_ok, ref_ok and the first 64 ref_div edges after it as recorded on transistors at a 5 ps step, at three corners, from a supply ramp and from an en edge |
 | | corner_typical, corner_slow_cold, corner_fast_hot | the bank bench's tables |
 | | cross_ss_coil_low, cross_ff_coil_high | the two crossings' tables |
 | | tie_62, kept_nearer_62, rejected_nearer_62 | a tie and unequal pairs in both orders at codes 62 and 63 |
@@ -358,15 +359,9 @@ from 10 to 100 ns.
 
 These come from `signoff sim signoff/bigilt.toml function --corner NAME`, run one corner at a time
 at typical and two at once for the others, with the core extracted, on the controller before it
-had ref_ok, pwr_held and error. The function bench has not run on the present ports, because
-bigilt_analog does not have its ref_ok pin yet.
-
-Two scratch decks (not kept) placed bigilt with a stand-in bigilt_analog (RC delays for bias_ok
-and ref_ok, ref_div and po_div from gated pulse sources) at typical. With the controller's own
-build, ref_ps_on rose with ref_ok, po_on followed two ref_div cycles later, pwr_held read 101 for
-pwr 101, and error and ready stayed low over 1.5 us. With the post-trim build at +code=42 and pwr
-110, the code pins read 42, pwr_held 110, ready high, error and ref_ps_on low, and po_on and
-inj_on followed key.
+had ref_ok, pwr_held and error. On the present ports and with the amplitude detector in
+bigilt_analog, the function bench at typical held code 65 with error low, and both bursts locked
+(1.49 ns each, 2.83 and 2.89 dBm, 53.8 dB gap, 301 CPU s).
 
 ## Open points
 
