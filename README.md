@@ -127,8 +127,9 @@ reduction moved the frequency by 0.01 MHz and cut the core's CPU by about 40%
 
 ## Recorded runs
 
-Outside CI, each written to `runs/` by a make target, failures too. The power, divide-crossing,
-ratings, bank-crossing and block-crossing records ran on the circuit as it is now. The others
+Outside CI, each written to `runs/` by a make target, failures too. The trim, states and power-up
+records ran on the circuit as it is now, and the power, divide-crossing, ratings, bank-crossing and
+block-crossing records on it before the amplitude detector was added. The others
 ran before the PO's main pair grew to 84 um and the prescaler's input to four stages, and have
 not been run again.
 
@@ -148,7 +149,8 @@ not been run again.
 | `crossings-blocks` (crossings_blocks.txt) | startup, stability and prescaler at every crossing | every row met: start-up 2.04 to 2.39 us, prescaler gain stage phase margin 107.7 degrees at worst (ss, high supply), division by exactly 32 at 1.9 GHz; the stability runs were repeated after the operating point fix (doc/failures/stability-operating-point.md) |
 | `crossings-divide` (crossings_divide.txt) | the divide bench at pwr 0, codes 0 and 127, at every crossing, extracted core | po_div divides by exactly 32 at all 16 runs; the divided periods held 31.974 to 32.016 PO cycles |
 | `power-record` (power.txt) | tx at +6 MHz at every pwr code at the three corners, f0 from 30 to 120 ns of the free run, extracted core | the output rises with every code: 1.79 to 2.93 dBm at typical, -1.36 to 0.66 dBm at slow_cold, 3.24 to 4.20 dBm at fast_hot; efficiency 24.7% at worst (slow_cold, pwr 0); lock within 32.4 ns |
-| `trim-record` (trim.txt) | the trim bench at every corner with its coil sweep printed | worst trim error 1.83, 2.32 and 2.61 MHz at typical, slow_cold and fast_hot; calibration within 262.8 us (295.3 us for the eight-window search) |
+| `trim-record` (trim.txt) | the trim bench at every corner with its coil sweep printed, both states in bigilt_analog at pwr 7 and 0 | worst trim error 1.76, 2.02 and 1.93 MHz at typical, slow_cold and fast_hot (slow_cold at pwr 0, the others at pwr 7); OFFSET 0 gives the smallest worst error over the corners (2.02 MHz, against 2.49 at -1 and 2.55 at +1); calibration within 262.8 us (295.3 us for the eight-window search) |
+| `states-record` (states.txt) | the PO's f0 in both trim states at each corner's operating code, in the core fixture and in bigilt_analog (pwr 7 and 0), extracted core | the injection foot moves f0 by -1.85, -1.10 and -2.76 MHz in the fixture against -0.28, -0.02 and -0.66 MHz in bigilt_analog at pwr 7 (typical, slow_cold, fast_hot) and -0.07, +0.11 and -0.46 MHz at pwr 0 |
 | `model-record` (model_lock.txt) | the model bench at typical at both offsets | -6 MHz: agreement within 18.2% (lock 8.50 against 9.13 ns); +6 MHz: 39.8%, the transistors settle 29.6 degrees behind the injection against the model's 17.3 |
 | by hand (model_lock_attempts.txt) | the model bench's three attempts at typical | see the pending row model_lock_agreement |
 | `phase-noise-record` (phase_noise.txt) | the phase noise estimate from .noise at each corner (`doc/phase_noise.md`) | locked output -143.3 to -139.6 dBc/Hz at 1 MHz offset over the corners, an estimate |
