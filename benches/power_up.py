@@ -35,7 +35,8 @@ def deck(case, step):
             *[f".param {key}={value:.9g}" for key, value in CASES[case].items()],
             f'.include "{FIXTURE}"', model, ".option method=trap trtol=1000", ".control", "set num_threads=1",
             # ngspice cuts trtol to 1 in a circuit with XSPICE devices unless xtrtol is set.
-            "set xtrtol=1000", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            # A step beside the en edge prints as an equal time unless numdgt is raised.
+            "set xtrtol=1000", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
             "save " + " ".join(f"v({name})" for name in SIGNALS),
             f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
             f"wrdata {case}.txt " + " ".join(f"v({name})" for name in SIGNALS), ".endc", ".end"]

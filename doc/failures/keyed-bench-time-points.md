@@ -5,3 +5,5 @@ Two runs of the keyed benches failed after they had finished simulating. A refer
 Each run now stops half a step past a whole number of steps, and the decks set numdgt=15 so that wrdata prints every time point apart. The reader still fails on any time that does not increase.
 
 Runs: `signoff sim benches/records.toml ratings --corner fast_hot --samples 0 --at code=0` (the pre-run failure), `signoff sim signoff/bigilt.toml function --corner fast_hot --samples 0` (the reader's failure), and a small deck comparing wrdata's output with and without numdgt (not kept).
+
+The power-up record met the same failure in its first run: with numdgt=12, the enable case at a 5 ps step wrote equal times beside the en edge and was rejected at all three corners after about 20 CPU minutes each, while the supply ramp case passed. It now sets numdgt=15 as well (`make power-up-record`).
