@@ -168,7 +168,9 @@ The table is rewritten from a run's values.csv by
       build/signoff/bigilt/spec/values.csv
 
 The trim bench runs the calibration model on each corner's transistor table over 201 coil values
-within the coil's 5% tolerance and 48 sets of window phases, so its figure is a worst case. The flow times
+within the coil's 5% tolerance and 48 sets of window phases, so its figure is a worst case. It
+adds the shift of f0 between the calibration and transmit states, measured in bigilt_analog with
+the Pierce's own loading at pwr 7 and at pwr 0, and the larger error of the two is the figure. The flow times
 its own slow and fast Liberty corners, and the logic bench has no corner, so their figures stand in
 the typical column.
 
@@ -208,9 +210,10 @@ tx_low's pull and step are read before the reference has settled.
 ## Plots
 
 All plots are made by `make datasheet-plots` (`doc/plot_datasheet.py`) from the records in
-`runs/`, and each names its record. The lock, bank, trim and supply records ran on the earlier PO
+`runs/`, and each names its record. The lock, bank and supply records ran on the earlier PO
 (a 24 um main pair with 12, 24 and 48 um binary pairs) and the two-stage prescaler input, and have
-not been run again. The power record ran on the circuit as it is now.
+not been run again. The trim record ran on the circuit as it is now, and the power record on it
+before the amplitude detector was added.
 
 ### Lock after the key
 
@@ -235,7 +238,8 @@ and are 64, 43 and 92 now.
 ![trim error over the coil](datasheet_trim.png)
 
 The worst f0 - f1 in transmit after calibration, over the window phases, at every tenth of the
-trim bench's 201 coil values (`make trim-record`, runs/trim.txt). The dotted lines are the 3 MHz
+trim bench's 201 coil values (`make trim-record`, runs/trim.txt), at the pwr code that gives each
+corner's larger error (pwr 0 at slow_cold, pwr 7 elsewhere). The dotted lines are the 3 MHz
 limit. The worst errors over the whole sweep are in the table above.
 
 ### Supply current while keyed
