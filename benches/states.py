@@ -12,6 +12,7 @@ import resource
 import numpy as np
 
 from benches import settling, transmit
+from benches.trim import STATES
 from bigilt import bank_model, fixed_step, measure, post
 
 # CORE FIXTURE
@@ -39,8 +40,6 @@ def fixture_readings(folder, name, code, vdd, step, state):
 
 
 def main():
-    from benches.trim import STATES
-
     folder = post.run_dir()
     vdd = post.corner_value("VDD")
     step = settling.csparam("step_c")
