@@ -8,6 +8,7 @@ vdd, so a ref_div edge is a crossing of that level.
 
 import os
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -70,8 +71,29 @@ def envelope(time, value):
     return np.array(centres), np.array(halves)
 
 
+def read_run(path):
+    """The run's waveforms, the last row kept where XSPICE events repeat a time point.
+
+    Beside a bridge's event ngspice takes steps of 1e-21 s and writes some time points twice, which
+    even 15 digits print as equal.
+    """
+    with open(path) as handle:
+        names = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: no header or no data")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError(f"{path}: time falls")
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(names)}
+
+
 def case_figures(folder, case, step):
-    wave = measure.read_wrdata(folder / f"{case}.txt")
+    wave = read_run(folder / f"{case}.txt")
     time = wave["time"]
     start = START[case]
     supply = float(np.mean(wave["v(vdd)"][time >= time[-1] - FINAL]))
@@ -102,8 +124,8 @@ def case_figures(folder, case, step):
                "half_min_ns": float(np.min(halves)) * 1e9, "half_max_ns": float(np.max(halves)) * 1e9,
                "out_of_reset_us": (out_of_reset - start) * 1e6}
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    lines = [f"# power-up, {case}, {corner}, {step * 1e12:.0f} ps step: ref_div at the "
-             "controller's input in ns from ref_ok's rise",
+    lines = [f"# Written by benches/power_up.py (make power-up-record): power-up, {case}, {corner}, "
+             f"{step * 1e12:.0f} ps step", "# ref_div at the controller's input in ns from ref_ok's rise",
              f"bias_ok {(bias_ok - release) * 1e9:.4f}", "ref_ok 0",
              *[f"edge {(edge - release) * 1e9:.4f} {level}" for edge, level in zip(edges[:REPLAYED], levels)]]
     (folder / f"power_up_{case}.txt").write_text("\n".join(lines) + "\n")
@@ -121,7 +143,9 @@ def main():
     link = folder / BUILD.name
     link.unlink(missing_ok=True)
     link.symlink_to(BUILD)
-    for case in CASES:
+    for case in sys.argv[1:] or CASES:
+        if case not in CASES:
+            raise measure.MeasureError(f"no case {case}, only {', '.join(CASES)}")
         post.run_deck(folder, case, deck(case, step))
         for name, value in case_figures(folder, case, step).items():
             post.emit(f"{case}_{name}", value)
