@@ -377,14 +377,25 @@ core and the landed calibration model, and the plan's revision was read the same
      - The controller's wait was sized for an early ref_div of at most 150 MHz, while the
        recorded rates disagree (880 MHz at 50 ps, 242 MHz at 5 ps).
      - high
-     - Not built yet: a reset held until the reference has amplitude, and a power-up record.
-     - ``signoff/pending`` (controller, ref_div_rate).
+     - An amplitude detector at xout (refdet) raises ref_ok once the reference's swing passes
+       about 0.1 V peak. The controller is held in reset, and the reference prescaler off, until
+       then, so no early ref_div edge reaches the controller and the first window opens about
+       25 us after a running reference released it.
+     - ``make power-up-record`` (runs/power_up.txt): three corners, supply ramp and en edge, 5 and
+       50 ps; ref_ok comes 0.09 to 0.13 us ahead of the 90% amplitude, with no ref_div edge before
+       it. Own rows ``reference_release_edges``, ``reference_release_fraction``,
+       ``reference_release_fraction_low``, ``reference_release_amplitude``,
+       ``reference_release_time`` and ``reference_release_quiet`` (startup bench, every corner); the
+       logic bench's six recorded_power_up cases.
    * - Early ref_div edges reach the controller (P3)
      - An early ref_div edge 1.1 ns after the last breaks the 4 ns timing that the flow closed and
        can leave the wait timer at any value.
      - medium
-     - Not built yet: no ref_div edge before the reset release.
-     - ``signoff/pending`` (controller).
+     - The reset is held while not (en and bias_ok and ref_ok), and ref_ps_on = en and ref_ok and
+       not ready and not error, so no ref_div edge comes before the release. The first 64 half
+       periods after it lie within 8.2 to 8.9 ns.
+     - ``make power-up-record`` at two steps; ``reference_release_edges`` at every corner; the
+       logic bench replays the six 5 ps records.
    * - po_div stopping inside a window (P4)
      - A po_div that stops mid-window keeps DRAINING waiting and leaves the PO on until en falls,
        or is counted short, so the search ends far from the reference with ready high.

@@ -150,6 +150,7 @@ not been run again.
 | `crossings-divide` (crossings_divide.txt) | the divide bench at pwr 0, codes 0 and 127, at every crossing, extracted core | po_div divides by exactly 32 at all 16 runs; the divided periods held 31.974 to 32.016 PO cycles |
 | `power-record` (power.txt) | tx at +6 MHz at every pwr code at the three corners, f0 from 30 to 120 ns of the free run, extracted core | the output rises with every code: 1.79 to 2.93 dBm at typical, -1.36 to 0.66 dBm at slow_cold, 3.24 to 4.20 dBm at fast_hot; efficiency 24.7% at worst (slow_cold, pwr 0); lock within 32.4 ns |
 | `trim-record` (trim.txt) | the trim bench at every corner with its coil sweep printed, both states in bigilt_analog at pwr 7 and 0 | worst trim error 1.76, 2.02 and 1.93 MHz at typical, slow_cold and fast_hot (slow_cold at pwr 0, the others at pwr 7); OFFSET 0 gives the smallest worst error over the corners (2.02 MHz, against 2.49 at -1 and 2.55 at +1); calibration within 262.8 us (295.3 us for the eight-window search) |
+| `power-up-record` (power_up.txt) | bias, Pierce with resonator and loads, amplitude detector, reference prescaler and the controller in d_cosim, from a 1 us supply ramp with en high and from an en edge, three corners, 5 and 50 ps | no ref_div edge before ref_ok in any run; ref_ok 1.93 to 2.18 us after the ramp starts and 1.15 to 1.34 us after the en edge, 0.09 to 0.13 us ahead of the reference's 90% amplitude, at 0.43 to 0.68 of its settled swing (5 ps); the first 64 half periods after it within 8.2 to 8.9 ns; the 50 ps runs put ref_ok 0.08 to 0.11 us later |
 | `states-record` (states.txt) | the PO's f0 in both trim states at each corner's operating code, in the core fixture and in bigilt_analog (pwr 7 and 0), extracted core | the injection foot moves f0 by -1.85, -1.10 and -2.76 MHz in the fixture against -0.28, -0.02 and -0.66 MHz in bigilt_analog at pwr 7 (typical, slow_cold, fast_hot) and -0.07, +0.11 and -0.46 MHz at pwr 0 |
 | `model-record` (model_lock.txt) | the model bench at typical at both offsets | -6 MHz: agreement within 18.2% (lock 8.50 against 9.13 ns); +6 MHz: 39.8%, the transistors settle 29.6 degrees behind the injection against the model's 17.3 |
 | by hand (model_lock_attempts.txt) | the model bench's three attempts at typical | see the pending row model_lock_agreement |

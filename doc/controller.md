@@ -363,14 +363,37 @@ had ref_ok, pwr_held and error. On the present ports and with the amplitude dete
 bigilt_analog, the function bench at typical held code 65 with error low, and both bursts locked
 (1.49 ns each, 2.83 and 2.89 dBm, 53.8 dB gap, 301 CPU s).
 
-## Open points
+## Power-up on transistors
 
-- The reset now waits for ref_ok, so the early ref_div of a prescaler without input no longer
-  reaches the controller, and WAIT = 1500 is kept as margin. What remains to show on transistors
-  is that ref_ok rises only once the reference has amplitude and that no ref_div edge reaches the
-  controller before its release, at three corners, from a supply ramp and from an en edge.
-  `benches/power_up.sp` still takes ref_ok from a source at 3 us, and its deck ran 3 us at
-  typical only, before ref_ok existed.
-- The function bench needs bigilt_analog's ref_ok pin before it can run on the present ports.
-- The whole calibration has not run on transistors. The make target that runs it once with
-  N = 475 is not built yet.
+`make power-up-record` (runs/power_up.txt) runs the bias, the Pierce with its resonator and loads
+(injection off), the amplitude detector, the reference prescaler and the controller in d_cosim,
+from a 1 us supply ramp with en tied high and from an en edge 0.2 us into a run with vdd settled.
+It runs at three corners and at fixed steps of 5 ps and 50 ps. Every figure is read as the
+controller's bridges see it, at half the settled vdd, and times are from the start of the ramp or
+from the en edge.
+
+| corner | start | bias_ok (us) | ref_ok (us) | 90% amplitude (us) | ref_ok ahead of 90% (us) | xout at ref_ok, share of settled | ref_div edges before ref_ok | first 64 half periods (ns) |
+|---|---|---|---|---|---|---|---|---|
+| typical | ramp | 0.790 | 1.925 | 2.018 | 0.093 | 0.50 | 0 | 8.32 to 8.47 |
+| typical | en edge | 0.119 | 1.150 | 1.243 | 0.093 | 0.50 | 0 | 8.22 to 8.47 |
+| slow_cold | ramp | 0.971 | 2.086 | 2.213 | 0.126 | 0.43 | 0 | 8.27 to 8.51 |
+| slow_cold | en edge | 0.194 | 1.338 | 1.468 | 0.130 | 0.43 | 0 | 8.18 to 8.51 |
+| fast_hot | ramp | 0.624 | 2.179 | 2.273 | 0.094 | 0.68 | 0 | 8.36 to 8.91 |
+| fast_hot | en edge | 0.084 | 1.328 | 1.423 | 0.094 | 0.68 | 0 | 8.36 to 8.87 |
+
+These are the 5 ps runs. No ref_div edge reaches the controller before ref_ok in any of the twelve
+runs, because the reference prescaler stays off until then. The first edge comes 1.8 to 3.6 ns
+after ref_ok, and the first 64 half periods stay within 8.2 to 8.9 ns, far from the 4 ns that the
+flow closed. The controller leaves reset two ref_div edges later, 36 to 38 ns after ref_ok. The
+50 ps runs read the reference about 3% slow and put ref_ok 0.08 to 0.11 us later, with the same
+edge count. The enable case at slow_cold and fast_hot at 5 ps was simulated to its end and then
+rejected by the waveform reader, on time points that XSPICE events repeat, and its waveforms were
+read again with the mended reader (both steps are in the record).
+
+WAIT = 1500 is kept as margin, so the first window opens about 25 us after the release, long after
+the reference has settled. The logic bench replays the six 5 ps records (recorded_power_up): it
+raises bias_ok and ref_ok at their recorded times, drives the first 64 ref_div edges as recorded
+and then runs the search to ready.
+
+A whole calibration on transistors with N = 475 was planned and withdrawn, because at about
+1 CPU second per simulated ns it would take some 26 CPU hours.
