@@ -34,29 +34,29 @@ from its layout and every other block on its schematic (transistors, junction ar
 kit's model, estimated wire loads). signoff reports such a row as met "on the schematic",
 because the other blocks are not drawn. The drawn core is also judged alone by
 `signoff run signoff/core.toml`. Both ran whole in one run of `.ci/run` on a fresh clone of
-commit a638b72 (2026-12-21), and every figure below comes from that run unless another run is
+commit e2ab37c (2026-12-22), and every figure below comes from that run unless another run is
 named (the table is written by `doc/results_table.py` from the run's spec/values.csv). The
 corners are typical (tt, 1.2 V, 27 C, vpo 0.5 V), slow_cold (ss, 1.08 V, 0 C, vpo 0.45 V,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| output_power (tx.pout_dbm) | at least -3 dBm | 2.931 to 2.932 | 0.5837 to 0.6618 | 4.199 to 4.211 | 3.58 dBm at slow_cold |
-| efficiency (tx.efficiency_pct) | at least 22 % | 37.49 to 37.59 | 32.63 to 33.05 | 33.43 to 33.53 | 10.6 % at slow_cold |
-| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 37.49 to 37.59 |  |  | 7.49 % at typical |
-| lock_time (tx.lock_ns) | at most 1000 ns | 1.442 to 8.913 | 7.94 to 32.87 | 0.8927 to 11.07 | 967 ns at slow_cold |
-| transmit_power (tx.power_mw) | at most 6 mW | 5.224 to 5.239 |  |  | 0.761 mW at typical |
+| output_power (tx.pout_dbm) | at least -3 dBm | 2.931 to 2.932 | 0.5855 to 0.6629 | 4.202 to 4.212 | 3.59 dBm at slow_cold |
+| efficiency (tx.efficiency_pct) | at least 22 % | 37.47 to 37.59 | 32.62 to 33.05 | 33.45 to 33.5 | 10.6 % at slow_cold |
+| efficiency_typical (stretch) (tx.efficiency_pct) | at least 30 % | 37.47 to 37.59 |  |  | 7.47 % at typical |
+| lock_time (tx.lock_ns) | at most 1000 ns | 1.445 to 8.988 | 7.926 to 32.87 | 0.9029 to 11.29 | 967 ns at slow_cold |
+| transmit_power (tx.power_mw) | at most 6 mW | 5.226 to 5.242 |  |  | 0.758 mW at typical |
 | bank_step_max (bank.step_max_mhz) | at most 4 MHz | 3.389 | 3.65 | 3.19 | 0.35 MHz at slow_cold |
 | bank_step_min (bank.step_min_mhz) | at least 0 MHz | 2.022 | 2.096 | 1.937 | 1.94 MHz at fast_hot |
 | bank_span (bank.span_mhz) | at least 300 MHz | 330.2 | 350.1 | 311.5 | 11.5 MHz at fast_hot |
 | bank_step_max_mismatch (bank.step_max_mhz) | at most 4 MHz | 3.336 to 3.404 |  |  | 0.596 MHz at typical |
 | bank_step_min_mismatch (bank.step_min_mhz) | at least 0 MHz | 1.97 to 2.019 |  |  | 1.97 MHz at typical |
 | bank_span_mismatch (bank.span_mhz) | at least 300 MHz | 327.2 to 330.6 |  |  | 27.2 MHz at typical |
-| trim_error (trim.error_mhz) | at most 3 MHz | 1.839 | 2.349 | 2.652 | 0.348 MHz at fast_hot |
+| trim_error (trim.error_mhz) | at most 3 MHz | 1.761 | 2.02 | 1.93 | 0.98 MHz at slow_cold |
 | calibration_time (trim.time_us) | at most 300 us | 262.7 | 262.8 | 262.6 | 37.2 us at slow_cold |
 | calibration_time_stretch (stretch) (trim.time_us) | at most 150 us | 262.7 | 262.8 | 262.6 | -113 us at slow_cold |
-| model_lock_agreement (model.lock_error_pct) | at most 25 % | 29.55 to 55.98 | 42.32 to 64.75 | 20.1 to 87.1 | -62.1 % at fast_hot |
-| reference_startup (startup.time_us) | at most 10 us | 2.089 | 2.299 | 2.39 | 7.61 us at fast_hot |
+| model_lock_agreement (model.lock_error_pct) | at most 25 % | 29.61 to 56.14 | 42.21 to 65.07 | 20.29 to 87.16 | -62.2 % at fast_hot |
+| reference_startup (startup.time_us) | at most 10 us | 2.098 | 2.309 | 2.381 | 7.62 us at fast_hot |
 | bias_loop_stability (stability.bias_loop_gain_db) | at most -3 dB | -6.059 to -6.059 | -5.863 to -5.863 | -6.04 to -6.04 | 2.86 dB at slow_cold |
 | prescaler_input_stability (stability.prescaler_phase_margin_deg) | at least 60 deg | 109.1 | 110.4 | 109.2 | 49.1 deg at typical |
 | function_typical (function.bursts_locked) | at least 2 | 2 |  |  | 0  at typical |
@@ -64,26 +64,32 @@ passives wcs) and fast_hot (ff, 1.32 V, 85 C, vpo 0.55 V, passives bcs).
 | logic_bench (rtl.failures) | at most 0 | 0 |  |  | 0  at typical |
 | logic_reset (rtl.reset_unknowns) | at most 0 | 0 |  |  | 0  at typical |
 | logic_routed (flow.violations) | at most 0 | 0 |  |  | 0  at typical |
-| logic_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.3446 |  |  | 0.345 ns at typical |
-| logic_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1177 |  |  | 0.118 ns at typical |
-| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.09 | -6.075 | 0.111 MHz at slow_cold |
-| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
-| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 0.02538 to 0.0303 | 0.01574 to 0.01999 | 0.3183 to 0.3428 | 1.66 % at fast_hot |
-| lock_time_lowest_power (tx_low.lock_ns) | at most 1000 ns | 1.452 to 6.358 | 2.462 to 5.095 | 1.401 to 8.441 | 992 ns at fast_hot |
-| offset_guard_low_lowest_power (tx_low.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.063 | -6.09 | -6.075 | 0.11 MHz at slow_cold |
-| offset_guard_high_lowest_power (tx_low.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.935 | 5.909 | 5.923 | 0.109 MHz at slow_cold |
+| logic_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.2886 |  |  | 0.289 ns at typical |
+| logic_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1102 |  |  | 0.11 ns at typical |
+| offset_guard_low (tx.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.062 | -6.088 | -6.074 | 0.112 MHz at slow_cold |
+| offset_guard_high (tx.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.936 | 5.911 | 5.925 | 0.111 MHz at slow_cold |
+| reference_amplitude_at_key (tx.ref_amplitude_error_pct) | at most 2 % | 0.007762 to 0.01724 | 0.0117 to 0.04207 | 0.2864 to 0.3017 | 1.7 % at fast_hot |
+| lock_time_lowest_power (tx_low.lock_ns) | at most 1000 ns | 1.448 to 6.285 | 2.461 to 5.047 | 1.405 to 8.459 | 992 ns at fast_hot |
+| offset_guard_low_lowest_power (tx_low.offset_mhz) | at least -6.2 and at most -5.8 MHz | -6.062 | -6.088 | -6.074 | 0.112 MHz at slow_cold |
+| offset_guard_high_lowest_power (tx_low.offset_mhz) | at least 5.8 and at most 6.2 MHz | 5.936 | 5.91 | 5.924 | 0.111 MHz at slow_cold |
 | po_prescaler_in_place (divide.po_ratio) | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.01  at fast_hot |
 | reference_prescaler_in_place (divide.ref_ratio) | at least 31.99 and at most 32.01 | 32 | 32 | 32 | 0.01  at fast_hot |
 | prescaler_ratio (prescaler.ratio) | at least 31.99 and at most 32.01 | 32 to 32 | 32 | 32 to 32 | 0.0099  at typical |
 | prescaler_off_current (prescaler.idd_off_ua) | at most 1 uA | 0.002752 | 0.001084 | 0.09095 | 0.909 uA at fast_hot |
 | prescaler_input_shift (prescaler.cin_shift_ff) | at least -0.8 and at most 0.8 fF | -0.4693 | -0.3437 | -0.08104 | 0.331 fF at typical |
 | prescaler_quiet (prescaler.quiet_edges) | at most 0 | 0 | 0 | 0 | 0  at fast_hot |
+| reference_release_edges (startup.early_edges) | at most 0 | 0 | 0 | 0 | 0  at fast_hot |
+| reference_release_fraction (startup.release_fraction_max) | at most 0.75 | 0.4716 | 0.403 | 0.6585 | 0.0915  at fast_hot |
+| reference_release_fraction_low (startup.release_fraction_min) | at least 0.25 | 0.469 | 0.402 | 0.6575 | 0.152  at slow_cold |
+| reference_release_amplitude (startup.release_amp_min_v) | at least 0.1 V | 0.1412 | 0.132 | 0.145 | 0.032 V at slow_cold |
+| reference_release_time (startup.release_us) | at most 10 us | 2.007 | 2.176 | 2.291 | 7.71 us at fast_hot |
+| reference_release_quiet (startup.ref_ok_quiet_v) | at most 0.3 V | 0.02139 | 0.02926 | 0.0115 | 0.271 V at slow_cold |
 
 The benches that hold the core (tx, function, divide, bank, trim and model) ran it extracted;
 startup, stability and prescaler hold no part of it and ran on the schematics. trim and model
 are the calibration and Adler models on each corner's own transistor figures, rtl is the
 controller in Icarus and flow the routed controller. One row misses and stands in
-`signoff/pending`: model_lock_agreement, met only at -6 MHz at fast_hot (20.1%).
+`signoff/pending`: model_lock_agreement, met only at -6 MHz at fast_hot (20.3%).
 calibration_time_stretch is a stretch row and gates nothing. The [datasheet](doc/datasheet.md) tags every figure with its netlist.
 
 The tx bench runs at each corner's operating code, the code whose free-running frequency f0 lies
@@ -91,7 +97,7 @@ nearest 1.9 GHz: 64 at typical, 43 at slow_cold and 92 at fast_hot (65, 44 and 9
 is the geometric limit of three 15 ns windows of a 55 ns run (30 ns windows of a 120 ns run at
 pwr 0), because the PO's swing and gate bias settle slowly after a start. After the key the
 reference is pulled by the injection gates by -0.07 to -0.33 MHz (tx.pull_mhz), its amplitude
-steps by -2.0 to +3.8% (tx.ref_step_pct), and the final phase is read 200 to 260 ns after the
+steps by -1.7 to +4.0% (tx.ref_step_pct), and the final phase is read 200 to 260 ns after the
 key. The function bench keys
 the whole IP through the controller in d_cosim, started after a trim at the code its search
 found.
@@ -159,14 +165,16 @@ not been run again.
 
 ## CI time
 
-The last `.ci/run` on a fresh clone of a638b72 took 1369 s (22.8 minutes) on this machine's 8
-cores, with nothing else running, of which `make signoff` took 1360 s. The transmitter's planted
-faults took 159 s after its spec runs, and the drawn core's configuration ran beside it. The runs
-add up to 154 CPU minutes over 61 runs (`runs/cpu.csv`, made by `make cpu-record`; the rtl and
-flow commands print no CPU figure, so they are not in it). The largest shares are tx (37.7 CPU
-minutes over six runs), tx_low (34.6), model (22.8), function (15.2), divide (10.1) and trim (10.0),
-and the longest run took 388 s (tx, slow_cold, +6 MHz). The landing before this one took 2,381 s
-in CI and 1,940 s in a review's run on an idle machine.
+The last `.ci/run` on a fresh clone of e2ab37c took 1953 s (32.6 minutes) on this machine's 8
+cores, with nothing else running, of which `signoff run` took 1943 s. That is over the 30 minutes
+aimed at and within the 45 allowed. The transmitter's spec runs took 1525 s and its planted
+faults 417 s after them, because the injection-mirror fault reruns trim, now about 6.5 CPU minutes
+a corner, at every corner. The drawn core's configuration ran beside them. The runs add up to
+192 CPU minutes over 61 runs (`runs/cpu.csv`, made by `make cpu-record`; the rtl and flow commands
+print no CPU figure, so they are not in it). The largest shares are tx (45.7 CPU minutes over six
+runs), tx_low (42.9), model (25.9), trim (25.4), function (18.9) and divide (10.5), and the longest
+run took 515 s (trim, typical). The run of a638b72 before this landing took 1369 s, the landing
+before that 2,381 s in CI and 1,940 s in a review's run on an idle machine.
 
 A whole-transmitter transient costs well over 1 s of CPU per simulated ns at a fixed 20 ps step,
 because every bank slice and both prescalers are evaluated at every step, so every run is cut to
