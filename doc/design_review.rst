@@ -404,7 +404,7 @@ core and the landed calibration model, and the plan's revision was read the same
        4408 (0.85 to 1.16 of 2N at N = 1900), ends the calibration in an error state: PO, both
        prescalers and the search off, ready low, error high. The trim bench's calibration model
        counts 0.869 to 1.156 of 2N over every code and coil, and 0.946 to 1.062 for the trials
-       that a search visits.
+       that a search visits (CI run of e2ab37c).
      - The logic bench's cases po_div_silent, po_div_stop_60pct_window_0,
        po_div_stop_97pct_window_3, drain_never_ends, and first_count at 3298, 4382 (pass), 3229 and
        4409 (error); the trim bench fails on any visited count outside the band.

@@ -360,8 +360,8 @@ from 10 to 100 ns.
 These come from `signoff sim signoff/bigilt.toml function --corner NAME`, run one corner at a time
 at typical and two at once for the others, with the core extracted, on the controller before it
 had ref_ok, pwr_held and error. On the present ports and with the amplitude detector in
-bigilt_analog, the function bench at typical held code 65 with error low, and both bursts locked
-(1.49 ns each, 2.83 and 2.89 dBm, 53.8 dB gap, 301 CPU s).
+bigilt_analog, the function bench in the CI run of e2ab37c held code 65 at typical with error low, and both bursts locked
+(1.49 ns each, 2.83 and 2.89 dBm, 53.8 dB gap, 356 CPU s).
 
 ## Power-up on transistors
 
