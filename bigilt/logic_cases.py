@@ -58,14 +58,18 @@ def window_phase(opened, first, half):
 
 # TABLES
 
+def case_lines(path):
+    """Line number, text and fields of every line of a case file that holds more than a comment."""
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            yield number, line, line.split()
+
+
 def read_table(path):
     """f0 in Hz of every code from a file of lines 'code f0_MHz'."""
     values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
+    for number, line, fields in case_lines(path):
         try:
             code, f0 = int(fields[0]), float(fields[1])
         except (IndexError, ValueError):
@@ -87,11 +91,7 @@ def read_power_up(path):
     in turn, from ref_div low.
     """
     bias_ok, reference, edges = None, None, []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
+    for number, line, fields in case_lines(path):
         try:
             if fields[0] == "edge" and len(fields) == 3:
                 edges.append((round(float(fields[1]) * 1e6), int(fields[2])))
@@ -116,11 +116,7 @@ def read_power_up(path):
 def read_crossings(path):
     """Crossing name to (f0 of codes 0, 64 and 127, largest step, smallest step), all in Hz."""
     rows = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
+    for number, line, fields in case_lines(path):
         try:
             values = [float(field) * MHZ for field in fields[1:]]
         except ValueError:
