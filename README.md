@@ -197,6 +197,9 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
 
 - The model's lock agreement misses its 25% (pending row, with its figures).
 - Not built yet: the pull of the PO by the reference during calibration in the calibration model.
+- The tuning table's steps come from the core fixture, moved as a whole to the IP's f0 at the
+  code nearest 1.9 GHz.
+- The ratings record does not yet name the amplitude detector's devices.
 - The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
 - The startup bench loads the reference with the injection pair's schematic, which has carried
   no wire estimates since the core is simulated extracted.
