@@ -133,8 +133,8 @@ reduction moved the frequency by 0.01 MHz and cut the core's CPU by about 40%
 
 ## Recorded runs
 
-Outside CI, each written to `runs/` by a make target, failures too. The trim, states and power-up
-records ran on the circuit as it is now, and the power, divide-crossing, ratings, bank-crossing and
+Outside CI, each written to `runs/` by a make target, failures too. The trim, states, power-up and
+l1-free records ran on the circuit as it is now, and the power, divide-crossing, ratings, bank-crossing and
 block-crossing records on it before the amplitude detector was added. The others
 ran before the PO's main pair grew to 84 um and the prescaler's input to four stages, and have
 not been run again.
@@ -144,7 +144,7 @@ not been run again.
 | `r1-record` (r1_series_resonance.txt) | the reference with Lm left at series resonance for f0 + 6 MHz | lands 30.6 MHz above f0, so the offset guard fails as it should (first landing) |
 | `l1-record` (l1_frequency_method.txt) | the bank bench's codes 0, 64 and 127 against a 2 ps run, every corner, extracted core | within 0.016 MHz |
 | `l1-reference-record` (l1_reference_method.txt) | the reference alone at the keyed benches' 20 ps against 2 ps, every corner | within 0.006 MHz |
-| `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code as the keyed benches read it (14 ps and the 7 ps remainder) against 2 ps, extracted core | 0.09, 0.13 and 0.03 MHz low at typical, slow_cold and fast_hot, which misses 0.1 MHz (signoff/pending); without the remainder 0.003, 0.45 and 0.32 MHz |
+| `l1-free-record` (l1_free_method.txt) | the PO's f0 at the operating code as the keyed benches read it, in the keyed state (14 ps and the 7 ps remainder), against 2 ps, extracted core, present circuit | 0.098, 0.123 and 0.038 MHz low at typical, slow_cold and fast_hot, which misses 0.1 MHz at slow_cold (signoff/pending); without the remainder 0.04, 0.48 and 0.27 MHz |
 | `r5-record` (r5_settling.txt) | codes 56 to 72 and every carry against a 60 ns dwell, typical | steps within 0.021 MHz except at the carries (up to 0.22 MHz), where the dwell has not settled |
 | `r5-carry-record` (r5_carry.txt) | the carries 1 to 2, 15 to 16, 31 to 32 and 63 to 64 over a 150 ns dwell, typical, extracted core | every step within 0.053 MHz of the bench's after 150 ns (0.39 to 0.61 MHz after 60 ns) |
 | `l3-record` (l3_switch_stress.txt) | voltages across bit 0's switch, free-running at fast_hot, codes 0, 64 and 127 | at most 1.30 V off and 1.37 V on |
@@ -200,7 +200,7 @@ SIGNOFF OPEN while every failing item stands there, and only SIGNOFF PASS is sig
 - The tuning table's steps come from the core fixture, moved as a whole to the IP's f0 at the
   code nearest 1.9 GHz.
 - The ratings record does not yet name the amplitude detector's devices.
-- The keyed benches' f0 method lies within 0.13 MHz of a 2 ps run, against 0.1 MHz.
+- The keyed benches' f0 method lies within 0.123 MHz of a 2 ps run (slow_cold), against 0.1 MHz.
 - The startup bench loads the reference with the injection pair's schematic, which has carried
   no wire estimates since the core is simulated extracted.
 

@@ -227,8 +227,9 @@ in d_cosim at a 5 ps step, `make power-up-record` gives the same picture (runs/p
 - calibration_time_stretch, a stretch goal of 150 us, is missed by every corner (263 us).
 - The calibration model does not yet include the pull of the PO by the reference through the off
   injection pair during calibration. It stands in `signoff/pending`.
-- The keyed benches read f0 within 0.13 MHz of a 2 ps run against the 0.1 MHz aimed at
-  (runs/l1_free_method.txt, on the earlier PO). It stands in `signoff/pending`.
+- The keyed benches read f0 within 0.123 MHz of a 2 ps run against the 0.1 MHz aimed at
+  (runs/l1_free_method.txt, keyed state, present circuit, slow_cold). It stands in
+  `signoff/pending`.
 
 ## Plots
 
