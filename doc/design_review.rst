@@ -425,11 +425,11 @@ core and the landed calibration model, and the plan's revision was read the same
        last pre-run, in the same state, and tx prints the step after the key as ref_step_pct.
      - ``reference_amplitude_at_key`` at every corner and both offsets.
    * - Pull during calibration (S7)
-     - The reference drives 7 to 11 uA into the tank through the off injection pair, which pulls a
-       calibration trial within about 1 MHz of f1.
+     - The reference drives 7 to 11 uA at f1 into the tank through the off injection pair, which
+       pulls a calibration trial near f1; its hold range is not measured on transistors.
      - low
      - Not built yet: the pull in the calibration model.
-     - ``signoff/pending`` (trim_transmit_state).
+     - ``signoff/pending`` (calibration_pull).
    * - Datasheet and CI time out of date (S8)
      - The datasheet said that the two blocks were not joined and that bias_ok was not brought
        out, and the CI time came from a loaded machine.

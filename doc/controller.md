@@ -18,7 +18,7 @@ on every case.
 
 | port | direction | function |
 |---|---|---|
-| en | in | low powers down and resets |
+| en | in | low powers down all of the IP but the bank's off-state bias (vbank), and resets the controller |
 | bias_ok | in | high once the bias has started |
 | ref_ok | in | high once the reference has amplitude at xout, from the amplitude detector |
 | key | in | OOK data, acted on only when ready is high |

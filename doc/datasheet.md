@@ -18,8 +18,10 @@ controller-side pins directly.
 
 ## Operation
 
-- With en high, the constant-gm bias and the reference start. The reference reaches 90% of its
-  amplitude within 2.39 us at every corner.
+- Raise en only once vdd and vpo are within their operating ranges, because calibration starts as
+  soon as the bias and the reference run, and trims f0 at the supplies present then. With en high,
+  the constant-gm bias and the reference start. The reference reaches 90% of its amplitude within
+  2.39 us at every corner.
 - An amplitude detector at xout raises ref_ok once the reference's swing passes about 0.1 V peak,
   0.40 to 0.66 of its settled swing and 0.09 to 0.13 us before the 90% point (startup bench in
   the CI run of e2ab37c). Until then the
@@ -59,7 +61,7 @@ The ports of the whole IP are those of the two blocks that no other block drives
 | vss | ground | | |
 | rfp, rfn | out | RF | tank nodes, to the 200 ohm differential load of the balun |
 | xin, xout | analog | vdd | resonator terminals |
-| en | in | vdd | enable, low powers down and resets the controller |
+| en | in | vdd | enable, low powers down all but the bank's off-state bias (vbank), and resets the controller |
 | key | in | vdd | OOK data, acted on only while ready is high |
 | pwr[2:0] | in | vdd | power code, 7 is the maximum, taken once as the controller leaves reset |
 | ready | out | vdd | calibration done |
