@@ -165,16 +165,17 @@ not been run again.
 
 ## CI time
 
-The last `.ci/run` on a fresh clone of e2ab37c took 1953 s (32.6 minutes) on this machine's 8
-cores, with nothing else running, of which `signoff run` took 1943 s. That is over the 30 minutes
-aimed at and within the 45 allowed. The transmitter's spec runs took 1525 s and its planted
-faults 417 s after them, because the injection-mirror fault reruns trim, now about 6.5 CPU minutes
+The last `.ci/run` on a fresh clone of bba244a took 1990 s (33.2 minutes) on this machine's 8
+cores, with nothing else running, of which `signoff run` took 1979 s. That is over the 30 minutes
+aimed at and within the 45 allowed. The transmitter's spec runs took 1544 s and its planted
+faults 434 s after them, because the injection-mirror fault reruns trim, about 6.5 CPU minutes
 a corner, at every corner. The drawn core's configuration ran beside them. The runs add up to
-192 CPU minutes over 61 runs (`runs/cpu.csv`, made by `make cpu-record`; the rtl and flow commands
-print no CPU figure, so they are not in it). The largest shares are tx (45.7 CPU minutes over six
-runs), tx_low (42.9), model (25.9), trim (25.4), function (18.9) and divide (10.5), and the longest
-run took 515 s (trim, typical). The run of a638b72 before this landing took 1369 s, the landing
-before that 2,381 s in CI and 1,940 s in a review's run on an idle machine.
+194 CPU minutes over 61 runs (`runs/cpu.csv`, made by `make cpu-record`; the rtl and flow commands
+print no CPU figure, so they have no CPU in it). The largest shares are tx (45.0 CPU minutes over
+six runs), tx_low (42.0), model (26.9), trim (25.2), function (18.5) and divide (11.1), and the
+longest run took 510 s (trim, typical). The run of e2ab37c, with the same circuit and benches,
+took 1953 s; the run of a638b72 before the landing of e2ab37c took 1369 s, the landing before
+that 2,381 s in CI and 1,940 s in a review's run on an idle machine.
 
 A whole-transmitter transient costs well over 1 s of CPU per simulated ns at a fixed 20 ps step,
 because every bank slice and both prescalers are evaluated at every step, so every run is cut to

@@ -21,12 +21,11 @@ controller-side pins directly.
 - Raise en only once vdd and vpo are within their operating ranges, because calibration starts as
   soon as the bias and the reference run, and trims f0 at the supplies present then. With en high,
   the constant-gm bias and the reference start. The reference reaches 90% of its amplitude within
-  2.39 us at every corner.
+  2.38 us at every corner (startup bench in the CI run of e2ab37c).
 - An amplitude detector at xout raises ref_ok once the reference's swing passes about 0.1 V peak,
   0.40 to 0.66 of its settled swing and 0.09 to 0.13 us before the 90% point (startup bench in
-  the CI run of e2ab37c). Until then the
-  controller is held in reset and the reference prescaler is off, so no ref_div edge reaches the
-  controller before it has a running reference to count.
+  the CI run of e2ab37c). Until then the controller is held in reset and the reference prescaler
+  is off, so no ref_div edge reaches the controller before it has a running reference to count.
 - The controller leaves reset two ref_div edges after ref_ok, takes pwr at that moment and keeps
   that copy until en falls, so a new pwr needs a new enable. It waits 1500 ref_div cycles and then
   runs seven successive-approximation trials from bit 6 down. Each trial counts both edges of
@@ -34,18 +33,19 @@ controller-side pins directly.
   IP the injection foot moves f0 by 0.0 to -0.7 MHz at the key (runs/states.txt), and the trim
   bench's calibration model includes that shift.
 - ready rises at most 263 us after en in the calibration model, over the trim bench's sweep of
-  coil and window phase. A search that ends at code 0 needs an eighth window and 295 us. From
-  then on the code holds, both prescalers are off, and po_on and inj_on both follow key.
+  coil and window phase. A search that ends at code 0 needs an eighth window and 295 us (trim
+  bench in the CI run of e2ab37c). From then on the code holds, both prescalers are off, and po_on
+  and inj_on both follow key.
 - A window whose count lies outside 3230 to 4408 (0.85 to 1.16 of 2N) or whose counters do not
   stop within 16 ref_div cycles ends the calibration in an error state. error rises, ready stays
   low, and the PO, both prescalers and the search are off until en falls. The calibration model
   counts 0.87 to 1.16 of 2N over every code, corner and coil within 5%, and 0.95 to 1.06 for the
   trials that a search visits (trim bench in the CI run of e2ab37c), so a working PO is never
   refused.
-- When key rises, the PO starts and locks to the reference within 33 ns at every corner. The output
-  power is set by pwr[2:0]. The main pair alone (pwr 0) starts and holds the PO at every corner,
-  and each binary pair adds to it (Power control, below). The rows of the table are at pwr 7
-  unless their name says the lowest power code.
+- When key rises, the PO starts and locks to the reference within 33 ns at every corner (tx bench
+  in the CI run of e2ab37c). The output power is set by pwr[2:0]. The main pair alone (pwr 0)
+  starts and holds the PO at every corner, and each binary pair adds to it (Power control, below).
+  The rows of the table are at pwr 7 unless their name says the lowest power code.
 
 ref_div runs at 59.4 MHz during calibration. en low powers the bias, the reference and the PO's
 gate biases down and resets the controller.
